@@ -1,0 +1,1 @@
+"""Post-processing of the Emedac testbench waveforms into signoff figures."""

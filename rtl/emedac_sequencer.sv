@@ -1,0 +1,95 @@
+// Enable sequencer of the DAC channel. A cycle counter is restarted by sync and
+// wraps at period, and en is raised WAKE_CYCLES before the group at start and
+// dropped when the group of length cycles has ended. en is only dropped when it
+// can then stay low for at least MIN_OFF_CYCLES, and it is held high from reset
+// until the first sync.
+module emedac_sequencer #(
+  parameter int unsigned WAKE_CYCLES    = 250,
+  parameter int unsigned MIN_OFF_CYCLES = 250
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        sync,
+  input  logic [15:0] period,
+  input  logic [15:0] start,
+  input  logic [15:0] length,
+  output logic        en
+);
+
+  // The channel holds its bias for at most 2 ms while en is low. The longest
+  // power-down, period - length - WAKE_CYCLES cycles, must stay under 50,000
+  // cycles at 25 MHz. Meeting that is up to the schedule, so nothing here checks it.
+
+  localparam int OFF_WIDTH = $clog2(MIN_OFF_CYCLES + 2);
+  localparam logic [17:0] WAKE = 18'(WAKE_CYCLES);
+  localparam logic [17:0] MIN_OFF = 18'(MIN_OFF_CYCLES);
+
+  logic [15:0] count;
+  logic [15:0] count_next;
+  logic        synced;
+  logic [OFF_WIDTH-1:0] off_count;
+  logic        en_next;
+
+  // Schedule, with start below period
+  logic [17:0] sleep_cycles;
+  logic        may_sleep;
+  logic [16:0] stop_sum;
+  logic [15:0] stop;
+
+  assign sleep_cycles = {2'b00, period} - {2'b00, length} - WAKE;
+  assign may_sleep = !sleep_cycles[17] && sleep_cycles >= MIN_OFF;
+  assign stop_sum = {1'b0, start} + {1'b0, length};
+  assign stop = (stop_sum >= {1'b0, period}) ? 16'(stop_sum - {1'b0, period}) : stop_sum[15:0];
+
+  // Cycle counter
+  always_comb begin
+    if (sync || {1'b0, count} + 17'd1 >= {1'b0, period})
+      count_next = '0;
+    else
+      count_next = count + 16'd1;
+  end
+
+  // Position after the end of the group
+  logic [15:0] offset;
+  logic        asleep;
+  logic        may_fall;
+  logic        rested;
+
+  assign offset = (count_next >= stop) ? count_next - stop : count_next - stop + period;
+  assign asleep = may_sleep && {2'b00, offset} < sleep_cycles;
+  assign may_fall = asleep && {2'b00, offset} + MIN_OFF <= sleep_cycles;
+  assign rested = off_count >= OFF_WIDTH'(MIN_OFF_CYCLES);
+
+  // A sync that moves the counter can shorten a power-down already under way.
+  // We then keep en low until MIN_OFF_CYCLES have passed, even if that eats
+  // into the wake-up, because a short drop disturbs the held bias.
+  always_comb begin
+    if (!(synced || sync))
+      en_next = 1'b1;
+    else if (en)
+      en_next = !may_fall;
+    else
+      en_next = !asleep && rested;
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      count <= '0;
+      synced <= 1'b0;
+      en <= 1'b1;
+      off_count <= '0;
+    end else begin
+      count <= count_next;
+      synced <= synced || sync;
+      en <= en_next;
+
+      if (en_next)
+        off_count <= '0;
+      else if (en)
+        off_count <= OFF_WIDTH'(1);
+      else if (!rested)
+        off_count <= off_count + OFF_WIDTH'(1);
+    end
+  end
+
+endmodule
