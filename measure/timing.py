@@ -59,8 +59,8 @@ def settle(directory, params):
 
 
 def _to_full_scale(directory, params, name, suffix, start):
-    wave = read_wrdata(os.path.join(directory, f"{name}.dat"), ["i"])
-    time, current = wave["time"], wave["i"]
+    wave = read_wrdata(os.path.join(directory, f"{name}.dat"), ["i_data"])
+    time, current = wave["time"], wave["i_data"]
     reference, lsb = _reference_lsb(time, current, param(params, f"tref{suffix}"),
                                     param(params, f"tref{suffix}_end"))
     return last_entry(time, current, param(params, start), param(params, f"tobs{suffix}"),

@@ -156,7 +156,7 @@ def wake_bench(directory, taus):
     directory = write_deck(directory, *lines)
     for k, tau in enumerate(taus, 1):
         time = np.linspace(0, 60e-6, 6001)
-        write_wave(directory / f"wake{k}.dat", "i", time, -decay(time, 2e-6, 0.0, FULL_SCALE, tau))
+        write_wave(directory / f"wake{k}.dat", "i_data", time, -decay(time, 2e-6, 0.0, FULL_SCALE, tau))
     return directory
 
 
@@ -182,7 +182,7 @@ def test_wake_cli_fails_on_a_missing_case(tmp_path):
 def startup_bench(directory):
     directory = write_deck(directory, ".param tramp=10u tobs=400u tref=350u tref_end=400u")
     time = np.linspace(0, 400e-6, 8001)
-    write_wave(directory / "startup.dat", "i", time, decay(time, 10e-6, 0.0, FULL_SCALE, 20e-6))
+    write_wave(directory / "startup.dat", "i_data", time, decay(time, 10e-6, 0.0, FULL_SCALE, 20e-6))
     return directory
 
 
@@ -201,7 +201,7 @@ def test_startup_cli_fails_on_a_missing_file(tmp_path):
 def test_startup_cli_fails_on_a_zero_reference(tmp_path):
     directory = startup_bench(tmp_path / "run")
     time = np.linspace(0, 400e-6, 101)
-    write_wave(directory / "startup.dat", "i", time, np.zeros_like(time))
+    write_wave(directory / "startup.dat", "i_data", time, np.zeros_like(time))
     assert_fails(run("startup", directory), "zero")
 
 

@@ -1,0 +1,44 @@
+# Emedac: netlists, co-simulation model, benches and sign-off
+
+CELLS := emedac_dac emedac_control emedac_precharge emedac_pixel
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+COSIM := build/cosim/emedac_sequencer_channel.vvp
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists cosim channel test pytest signoff clean
+
+all: netlists cosim channel
+
+netlists: $(NETLISTS)
+
+# xschem needs its own folder in HOME, and memory undo keeps parallel runs apart
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem "$(HOME)/.xschem"
+	xschem -n -s -q -x --rcfile "$(XSCHEMRC)" --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o build/xschem -N $*.spice $<
+	@grep -qi '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+cosim: $(COSIM)
+
+# The wrapper comes first, so that the sequencer takes its timescale
+$(COSIM): rtl/emedac_sequencer_cosim.sv rtl/emedac_sequencer.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -Wall -Wno-timescale -s emedac_sequencer_cosim -o $@ $^
+
+channel: netlists cosim
+	signoff sim signoff/emedac.toml channel --corner typical
+
+test: pytest signoff
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff: netlists cosim
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

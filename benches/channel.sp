@@ -1,0 +1,47 @@
+* channel: the whole channel woken by the enable sequencer, two groups of two lines
+
+.include fixture.spice
+.include ../spice/emedac_sequencer_cosim.spice
+
+* Sequencer: period of four lines, group of two from the third line.
+* The first sync comes at 2 us, and the counter starts on the next clock.
+.param tline=34.72u tperiod=138.88u tsync=2u tedge=5n
+vreset reset 0 pwl(0 0 0.2u 0 0.205u {vddl})
+vsync sync 0 pulse(0 {vddl} {tsync} {tedge} {tedge} 100n {tperiod})
+xsequencer reset sync en vddl 0 emedac_sequencer_cosim
+
+* Lines of each group start at 69.48 us and 104.2 us into the period (one
+* clock of sync latency included): code 0, then code 63. Other lines are black.
+vcode code 0 pwl(0 0 106.2u 0 106.205u {vdd} 140.92u {vdd} 140.925u 0
++ 245.08u 0 245.085u {vdd} 279.8u {vdd} 279.805u 0)
+rcode0 code d0 1k
+rcode1 code d1 1k
+rcode2 code d2 1k
+rcode3 code d3 1k
+rcode4 code d4 1k
+rcode5 code d5 1k
+
+* Strobes only in the group's lines
+vscan scan 0 pwl(0 {vdd} 71.48u {vdd} 71.485u 0 101.48u 0 101.485u {vdd}
++ 106.2u {vdd} 106.205u 0 136.2u 0 136.205u {vdd}
++ 210.36u {vdd} 210.365u 0 240.36u 0 240.365u {vdd}
++ 245.08u {vdd} 245.085u 0 275.08u 0 275.085u {vdd})
+vscand scand 0 pwl(0 {vdd} 71.48u {vdd} 71.485u 0 102.48u 0 102.485u {vdd}
++ 106.2u {vdd} 106.205u 0 137.2u 0 137.205u {vdd}
++ 210.36u {vdd} 210.365u 0 241.36u 0 241.365u {vdd}
++ 245.08u {vdd} 245.085u 0 276.08u 0 276.085u {vdd})
+rscan scan scan_n 1k
+rscand scand scand_n 1k
+
+.control
+set xtrtol=7
+save i(vdac) i(vcathode) v(en)
+tran 0.2u 282u
+meas tran programmed avg i(vdac) from=273u to=275u
+meas tran held avg i(vcathode) from=277u to=279.5u
+let held_full_scale_na = held*1e9
+let deamplification = programmed/held
+echo "held_full_scale_na = $&held_full_scale_na"
+echo "deamplification = $&deamplification"
+.endc
+.end

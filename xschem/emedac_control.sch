@@ -1,0 +1,805 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Emedac bias control} 0 -240 0 0 0.8 0.8 {}
+T {Enable
+E1 drives the latch
+from the 1.2 V domain} 300 -130 0 0 0.3 0.3 {}
+T {Level-shifting latch
+NMOS 2u/0.45u wins over PMOS 0.3u/1u
+with only VDDL on its gate} 700 -130 0 0 0.3 0.3 {}
+T {Off path
+slow chain 0.3u/20u with 37 fF delays the power gate and clamp
+to about 20 ns after the hold switches open} 1400 -130 0 0 0.3 0.3 {}
+T {Power gate and clamp
+PG 1u/0.45u in the Q2 drain branch
+CL holds VCAS at VSS while off and cuts
+data and dump current for any code} 2600 -130 0 0 0.3 0.3 {}
+T {Release delay
+one array unit with its cascode discharges CD (22u x 22u, 0.73 pF)
+and is then steered to VDD, tracking the LSB current without
+leaving saturation, about 16 us at typical} 300 570 0 0 0.3 0.3 {}
+T {Keeper
+DK 0.3u/2u holds the node
+after release and loses to DR} 1300 740 0 0 0.3 0.3 {}
+T {Release buffer
+D4 0.3u/10u limits crowbar
+current on the slow ramp} 1700 740 0 0 0.3 0.3 {}
+T {Hold logic
+hold = on and (rel or su)
+G2a, G2b 0.3u/20u into HC: hold rises over about 0.3 us,
+so MN0 supplies the switch charge without a spike,
+and falls at once through G2c, G2d} 300 1460 0 0 0.3 0.3 {}
+T {Hold switches
+H1, H2 0.5u/0.5u, about 1 fC into 5 pF
+HD takes back their charge on VBNA, driven by hold_b
+with the mirror-image edges of G3p, G3n and HBC
+CT 20u x 20u holds the trickle gate while off} 1800 1460 0 0 0.3 0.3 {}
+T {Start-up
+su is high while VBNA is below about 0.55 V
+S2 0.3u/60u pull-up, about 0.2 uA and only while enabled
+S3 6u/1u senses VBNA, S5 0.3u/2u pulls NOD1 down} 2800 1460 0 0 0.3 0.3 {}
+N 420 10 420 30 {}
+N 420 60 490 60 {}
+N 420 230 420 250 {}
+N 420 200 490 200 {}
+N 420 90 420 170 {}
+N 360 60 380 60 {}
+N 360 60 360 130 {}
+N 360 130 360 200 {}
+N 360 200 380 200 {}
+N 340 130 360 130 {}
+N 820 10 820 30 {}
+N 760 60 780 60 {}
+N 820 60 890 60 {}
+N 820 230 820 250 {}
+N 760 200 780 200 {}
+N 820 200 890 200 {}
+N 820 90 820 170 {}
+N 1120 10 1120 30 {}
+N 1060 60 1080 60 {}
+N 1120 60 1190 60 {}
+N 1120 230 1120 250 {}
+N 1060 200 1080 200 {}
+N 1120 200 1190 200 {}
+N 1120 90 1120 170 {}
+N 1520 10 1520 30 {}
+N 1520 60 1590 60 {}
+N 1520 230 1520 250 {}
+N 1520 200 1590 200 {}
+N 1520 90 1520 170 {}
+N 1460 60 1480 60 {}
+N 1460 60 1460 130 {}
+N 1460 130 1460 200 {}
+N 1460 200 1480 200 {}
+N 1440 130 1460 130 {}
+N 1820 10 1820 30 {}
+N 1820 60 1890 60 {}
+N 1820 230 1820 250 {}
+N 1820 200 1890 200 {}
+N 1820 90 1820 170 {}
+N 1760 60 1780 60 {}
+N 1760 60 1760 130 {}
+N 1760 130 1760 200 {}
+N 1760 200 1780 200 {}
+N 1740 130 1760 130 {}
+N 2040 150 2040 170 {}
+N 2040 230 2040 250 {}
+N 2320 10 2320 30 {}
+N 2320 60 2390 60 {}
+N 2320 230 2320 250 {}
+N 2320 200 2390 200 {}
+N 2320 90 2320 170 {}
+N 2260 60 2280 60 {}
+N 2260 60 2260 130 {}
+N 2260 130 2260 200 {}
+N 2260 200 2280 200 {}
+N 2240 130 2260 130 {}
+N 2720 10 2720 30 {}
+N 2660 60 2680 60 {}
+N 2720 60 2790 60 {}
+N 2720 230 2720 250 {}
+N 2660 200 2680 200 {}
+N 2720 200 2790 200 {}
+N 2720 90 2720 170 {}
+N 400 910 400 930 {}
+N 400 990 400 1010 {}
+N 720 710 720 730 {}
+N 660 760 680 760 {}
+N 720 760 790 760 {}
+N 660 960 680 960 {}
+N 720 960 790 960 {}
+N 720 790 720 930 {}
+N 1020 910 1020 930 {}
+N 960 960 980 960 {}
+N 1020 960 1090 960 {}
+N 720 990 720 1030 {}
+N 1020 990 1020 1030 {}
+N 720 1030 870 1030 {}
+N 870 1030 1020 1030 {}
+N 870 1030 870 1110 {}
+N 810 1140 830 1140 {}
+N 870 1140 940 1140 {}
+N 870 1170 870 1210 {}
+N 870 1270 870 1290 {}
+N 810 1240 830 1240 {}
+N 870 1240 940 1240 {}
+N 1420 910 1420 930 {}
+N 1420 990 1420 1010 {}
+N 1360 960 1380 960 {}
+N 1420 960 1490 960 {}
+N 1820 850 1820 870 {}
+N 1820 900 1890 900 {}
+N 1820 1070 1820 1090 {}
+N 1820 1040 1890 1040 {}
+N 1820 930 1820 1010 {}
+N 1760 900 1780 900 {}
+N 1760 900 1760 970 {}
+N 1760 970 1760 1040 {}
+N 1760 1040 1780 1040 {}
+N 1740 970 1760 970 {}
+N 2120 850 2120 870 {}
+N 2120 900 2190 900 {}
+N 2120 1070 2120 1090 {}
+N 2120 1040 2190 1040 {}
+N 2120 930 2120 1010 {}
+N 2060 900 2080 900 {}
+N 2060 900 2060 970 {}
+N 2060 970 2060 1040 {}
+N 2060 1040 2080 1040 {}
+N 2040 970 2060 970 {}
+N 2420 850 2420 870 {}
+N 2420 900 2490 900 {}
+N 2420 1070 2420 1090 {}
+N 2420 1040 2490 1040 {}
+N 2420 930 2420 1010 {}
+N 2360 900 2380 900 {}
+N 2360 900 2360 970 {}
+N 2360 970 2360 1040 {}
+N 2360 1040 2380 1040 {}
+N 2340 970 2360 970 {}
+N 2720 850 2720 870 {}
+N 2720 900 2790 900 {}
+N 2720 1070 2720 1090 {}
+N 2720 1040 2790 1040 {}
+N 2720 930 2720 1010 {}
+N 2660 900 2680 900 {}
+N 2660 900 2660 970 {}
+N 2660 970 2660 1040 {}
+N 2660 1040 2680 1040 {}
+N 2640 970 2660 970 {}
+N 420 1570 420 1590 {}
+N 360 1620 380 1620 {}
+N 420 1620 490 1620 {}
+N 420 1650 420 1690 {}
+N 360 1720 380 1720 {}
+N 420 1720 490 1720 {}
+N 420 1890 420 1910 {}
+N 360 1860 380 1860 {}
+N 420 1860 490 1860 {}
+N 720 1890 720 1910 {}
+N 660 1860 680 1860 {}
+N 720 1860 790 1860 {}
+N 420 1750 420 1790 {}
+N 420 1790 420 1830 {}
+N 420 1790 720 1790 {}
+N 720 1790 720 1830 {}
+N 1120 1570 1120 1590 {}
+N 1060 1620 1080 1620 {}
+N 1120 1620 1190 1620 {}
+N 1120 1650 1120 1690 {}
+N 1060 1720 1080 1720 {}
+N 1120 1720 1190 1720 {}
+N 1120 1890 1120 1910 {}
+N 1060 1860 1080 1860 {}
+N 1120 1860 1190 1860 {}
+N 1420 1890 1420 1910 {}
+N 1360 1860 1380 1860 {}
+N 1420 1860 1490 1860 {}
+N 1120 1750 1120 1790 {}
+N 1120 1790 1120 1830 {}
+N 1120 1790 1420 1790 {}
+N 1420 1790 1420 1830 {}
+N 1920 1630 1920 1650 {}
+N 1920 1710 1920 1730 {}
+N 1860 1680 1880 1680 {}
+N 1920 1680 1990 1680 {}
+N 2220 1630 2220 1650 {}
+N 2220 1710 2220 1730 {}
+N 2160 1680 2180 1680 {}
+N 2220 1680 2290 1680 {}
+N 2500 1630 2500 1650 {}
+N 2500 1710 2500 1730 {}
+N 2920 1570 2920 1590 {}
+N 2860 1620 2880 1620 {}
+N 2920 1620 2990 1620 {}
+N 2920 1650 2920 1690 {}
+N 2860 1720 2880 1720 {}
+N 2920 1720 2990 1720 {}
+N 2920 1890 2920 1910 {}
+N 2860 1860 2880 1860 {}
+N 2920 1860 2990 1860 {}
+N 3220 1890 3220 1910 {}
+N 3160 1860 3180 1860 {}
+N 3220 1860 3290 1860 {}
+N 2920 1750 2920 1790 {}
+N 2920 1790 2920 1830 {}
+N 2920 1790 3220 1790 {}
+N 3220 1790 3220 1830 {}
+N 3520 1810 3520 1830 {}
+N 3520 1890 3520 1910 {}
+N 3460 1860 3480 1860 {}
+N 3520 1860 3590 1860 {}
+C {iopin.sym} 0 0 0 0 {name=p1 lab=VDD sim_pinnumber=1}
+C {iopin.sym} 0 40 0 0 {name=p2 lab=VDDL sim_pinnumber=2}
+C {iopin.sym} 0 80 0 0 {name=p3 lab=VSS sim_pinnumber=3}
+C {ipin.sym} 0 120 0 0 {name=p4 lab=EN sim_pinnumber=4}
+C {iopin.sym} 0 160 0 0 {name=p5 lab=Q2D sim_pinnumber=5}
+C {iopin.sym} 0 200 0 0 {name=p6 lab=VCAS sim_pinnumber=6}
+C {iopin.sym} 0 240 0 0 {name=p7 lab=VBN sim_pinnumber=7}
+C {iopin.sym} 0 280 0 0 {name=p8 lab=VBNA sim_pinnumber=8}
+C {iopin.sym} 0 320 0 0 {name=p9 lab=VBNT sim_pinnumber=9}
+C {iopin.sym} 0 360 0 0 {name=p10 lab=NOD1 sim_pinnumber=10}
+C {lab_pin.sym} 420 10 0 1 {name=l1 sig_type=std_logic lab=VDDL}
+C {lab_pin.sym} 490 60 0 1 {name=l2 sig_type=std_logic lab=VDDL}
+C {lab_pin.sym} 420 250 0 1 {name=l3 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 490 200 0 1 {name=l4 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 130 0 1 {name=l5 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 340 130 0 0 {name=l6 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 820 10 0 1 {name=l7 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 760 60 0 0 {name=l8 sig_type=std_logic lab=on}
+C {lab_pin.sym} 890 60 0 1 {name=l9 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 250 0 1 {name=l10 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 760 200 0 0 {name=l11 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 890 200 0 1 {name=l12 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 130 0 1 {name=l13 sig_type=std_logic lab=latch_b}
+C {lab_pin.sym} 1120 10 0 1 {name=l14 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1060 60 0 0 {name=l15 sig_type=std_logic lab=latch_b}
+C {lab_pin.sym} 1190 60 0 1 {name=l16 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1120 250 0 1 {name=l17 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1060 200 0 0 {name=l18 sig_type=std_logic lab=en_b}
+C {lab_pin.sym} 1190 200 0 1 {name=l19 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1120 130 0 1 {name=l20 sig_type=std_logic lab=on}
+C {lab_pin.sym} 1520 10 0 1 {name=l21 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1590 60 0 1 {name=l22 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 250 0 1 {name=l23 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1590 200 0 1 {name=l24 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 130 0 1 {name=l25 sig_type=std_logic lab=on_b}
+C {lab_pin.sym} 1440 130 0 0 {name=l26 sig_type=std_logic lab=on}
+C {lab_pin.sym} 1820 10 0 1 {name=l27 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1890 60 0 1 {name=l28 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1820 250 0 1 {name=l29 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1890 200 0 1 {name=l30 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1820 130 0 1 {name=l31 sig_type=std_logic lab=off_slow_b}
+C {lab_pin.sym} 1740 130 0 0 {name=l32 sig_type=std_logic lab=on_b}
+C {lab_pin.sym} 2040 150 0 1 {name=l33 sig_type=std_logic lab=off_slow_b}
+C {lab_pin.sym} 2040 250 0 1 {name=l34 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2320 10 0 1 {name=l35 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2390 60 0 1 {name=l36 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2320 250 0 1 {name=l37 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2390 200 0 1 {name=l38 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2320 130 0 1 {name=l39 sig_type=std_logic lab=off}
+C {lab_pin.sym} 2240 130 0 0 {name=l40 sig_type=std_logic lab=off_slow_b}
+C {lab_pin.sym} 2720 10 0 1 {name=l41 sig_type=std_logic lab=Q2D}
+C {lab_pin.sym} 2660 60 0 0 {name=l42 sig_type=std_logic lab=off}
+C {lab_pin.sym} 2790 60 0 1 {name=l43 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2720 250 0 1 {name=l44 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2660 200 0 0 {name=l45 sig_type=std_logic lab=off}
+C {lab_pin.sym} 2790 200 0 1 {name=l46 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2720 130 0 1 {name=l47 sig_type=std_logic lab=VCAS}
+C {lab_pin.sym} 400 910 0 1 {name=l48 sig_type=std_logic lab=delay}
+C {lab_pin.sym} 400 1010 0 1 {name=l49 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 710 0 1 {name=l50 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 660 760 0 0 {name=l51 sig_type=std_logic lab=on}
+C {lab_pin.sym} 790 760 0 1 {name=l52 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 660 960 0 0 {name=l53 sig_type=std_logic lab=rel_b}
+C {lab_pin.sym} 790 960 0 1 {name=l54 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 860 0 1 {name=l55 sig_type=std_logic lab=delay}
+C {lab_pin.sym} 1020 910 0 1 {name=l56 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 960 960 0 0 {name=l57 sig_type=std_logic lab=rel}
+C {lab_pin.sym} 1090 960 0 1 {name=l58 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 870 1070 0 1 {name=l59 sig_type=std_logic lab=delay_cas}
+C {lab_pin.sym} 810 1140 0 0 {name=l60 sig_type=std_logic lab=VCAS}
+C {lab_pin.sym} 940 1140 0 1 {name=l61 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 870 1190 0 0 {name=l62 sig_type=std_logic lab=delay_unit}
+C {lab_pin.sym} 870 1290 0 1 {name=l63 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 810 1240 0 0 {name=l64 sig_type=std_logic lab=VBNA}
+C {lab_pin.sym} 940 1240 0 1 {name=l65 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1420 910 0 1 {name=l66 sig_type=std_logic lab=delay}
+C {lab_pin.sym} 1420 1010 0 1 {name=l67 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1360 960 0 0 {name=l68 sig_type=std_logic lab=rel}
+C {lab_pin.sym} 1490 960 0 1 {name=l69 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1820 850 0 1 {name=l70 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1890 900 0 1 {name=l71 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1820 1090 0 1 {name=l72 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1890 1040 0 1 {name=l73 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1820 970 0 1 {name=l74 sig_type=std_logic lab=delay_x1}
+C {lab_pin.sym} 1740 970 0 0 {name=l75 sig_type=std_logic lab=delay}
+C {lab_pin.sym} 2120 850 0 1 {name=l76 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2190 900 0 1 {name=l77 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2120 1090 0 1 {name=l78 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2190 1040 0 1 {name=l79 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 970 0 1 {name=l80 sig_type=std_logic lab=delay_x2}
+C {lab_pin.sym} 2040 970 0 0 {name=l81 sig_type=std_logic lab=delay_x1}
+C {lab_pin.sym} 2420 850 0 1 {name=l82 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2490 900 0 1 {name=l83 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2420 1090 0 1 {name=l84 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2490 1040 0 1 {name=l85 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2420 970 0 1 {name=l86 sig_type=std_logic lab=rel}
+C {lab_pin.sym} 2340 970 0 0 {name=l87 sig_type=std_logic lab=delay_x2}
+C {lab_pin.sym} 2720 850 0 1 {name=l88 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2790 900 0 1 {name=l89 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2720 1090 0 1 {name=l90 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2790 1040 0 1 {name=l91 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2720 970 0 1 {name=l92 sig_type=std_logic lab=rel_b}
+C {lab_pin.sym} 2640 970 0 0 {name=l93 sig_type=std_logic lab=rel}
+C {lab_pin.sym} 420 1570 0 1 {name=l94 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 360 1620 0 0 {name=l95 sig_type=std_logic lab=rel}
+C {lab_pin.sym} 490 1620 0 1 {name=l96 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 1670 0 0 {name=l97 sig_type=std_logic lab=wake_p}
+C {lab_pin.sym} 360 1720 0 0 {name=l98 sig_type=std_logic lab=su}
+C {lab_pin.sym} 490 1720 0 1 {name=l99 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 1910 0 1 {name=l100 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 360 1860 0 0 {name=l101 sig_type=std_logic lab=rel}
+C {lab_pin.sym} 490 1860 0 1 {name=l102 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 1910 0 1 {name=l103 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 660 1860 0 0 {name=l104 sig_type=std_logic lab=su}
+C {lab_pin.sym} 790 1860 0 1 {name=l105 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 1790 0 0 {name=l106 sig_type=std_logic lab=wake_b}
+C {lab_pin.sym} 1120 1570 0 1 {name=l107 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1060 1620 0 0 {name=l108 sig_type=std_logic lab=on_b}
+C {lab_pin.sym} 1190 1620 0 1 {name=l109 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1120 1670 0 0 {name=l110 sig_type=std_logic lab=hold_p}
+C {lab_pin.sym} 1060 1720 0 0 {name=l111 sig_type=std_logic lab=wake_b}
+C {lab_pin.sym} 1190 1720 0 1 {name=l112 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1120 1910 0 1 {name=l113 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1060 1860 0 0 {name=l114 sig_type=std_logic lab=on_b}
+C {lab_pin.sym} 1190 1860 0 1 {name=l115 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1420 1910 0 1 {name=l116 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1360 1860 0 0 {name=l117 sig_type=std_logic lab=wake_b}
+C {lab_pin.sym} 1490 1860 0 1 {name=l118 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1120 1790 0 0 {name=l119 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1920 1630 0 1 {name=l120 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1920 1730 0 1 {name=l121 sig_type=std_logic lab=VBNA}
+C {lab_pin.sym} 1860 1680 0 0 {name=l122 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1990 1680 0 1 {name=l123 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2220 1630 0 1 {name=l124 sig_type=std_logic lab=VBNA}
+C {lab_pin.sym} 2220 1730 0 1 {name=l125 sig_type=std_logic lab=VBNT}
+C {lab_pin.sym} 2160 1680 0 0 {name=l126 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 2290 1680 0 1 {name=l127 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2500 1630 0 1 {name=l128 sig_type=std_logic lab=VBNT}
+C {lab_pin.sym} 2500 1730 0 1 {name=l129 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2920 1570 0 1 {name=l130 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2860 1620 0 0 {name=l131 sig_type=std_logic lab=on_b}
+C {lab_pin.sym} 2990 1620 0 1 {name=l132 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2920 1670 0 0 {name=l133 sig_type=std_logic lab=su_p}
+C {lab_pin.sym} 2860 1720 0 0 {name=l134 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2990 1720 0 1 {name=l135 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2920 1910 0 1 {name=l136 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2860 1860 0 0 {name=l137 sig_type=std_logic lab=VBNA}
+C {lab_pin.sym} 2990 1860 0 1 {name=l138 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3220 1910 0 1 {name=l139 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3160 1860 0 0 {name=l140 sig_type=std_logic lab=on_b}
+C {lab_pin.sym} 3290 1860 0 1 {name=l141 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2920 1790 0 0 {name=l142 sig_type=std_logic lab=su}
+C {lab_pin.sym} 3520 1810 0 1 {name=l143 sig_type=std_logic lab=NOD1}
+C {lab_pin.sym} 3520 1910 0 1 {name=l144 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3460 1860 0 0 {name=l145 sig_type=std_logic lab=su}
+C {lab_pin.sym} 3590 1860 0 1 {name=l146 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 60 0 0 {name=E1p
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 200 0 0 {name=E1n
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 200 0 0 {name=La
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 200 0 0 {name=Lb
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 60 0 0 {name=Lc
+l=1u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 60 0 0 {name=Ld
+l=1u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 60 0 0 {name=B1p
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 200 0 0 {name=B1n
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 60 0 0 {name=B2p
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 200 0 0 {name=B2n
+l=20u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cmim.sym} 2040 200 0 0 {name=B2c
+model=cap_cmim
+w=5e-6
+l=5e-6
+m=1
+spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 60 0 0 {name=B3p
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 200 0 0 {name=B3n
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 60 0 0 {name=PG
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 200 0 0 {name=CL
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 850 1240 0 0 {name=DU
+l=20u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 850 1140 0 0 {name=DC
+l=2u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 960 0 0 {name=DS1
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 960 0 0 {name=DS2
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 760 0 0 {name=DR
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cmim.sym} 400 960 0 0 {name=CD
+model=cap_cmim
+w=22e-6
+l=22e-6
+m=1
+spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 960 0 0 {name=DK
+l=2u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 900 0 0 {name=D4p
+l=10u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1040 0 0 {name=D4n
+l=10u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 900 0 0 {name=D5p
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1040 0 0 {name=D5n
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 900 0 0 {name=D6p
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1040 0 0 {name=D6n
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 900 0 0 {name=D7p
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 1040 0 0 {name=D7n
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1620 0 0 {name=G1a
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1720 0 0 {name=G1b
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1860 0 0 {name=G1c
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 1860 0 0 {name=G1d
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 1620 0 0 {name=G2a
+l=20u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 1720 0 0 {name=G2b
+l=20u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 1860 0 0 {name=G2c
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1860 0 0 {name=G2d
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 1680 0 0 {name=H1
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 1680 0 0 {name=H2
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cmim.sym} 2500 1680 0 0 {name=CT
+model=cap_cmim
+w=20e-6
+l=20e-6
+m=1
+spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2900 1620 0 0 {name=S1
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2900 1720 0 0 {name=S2
+l=60u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 1860 0 0 {name=S3
+l=1u
+w=6u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 1860 0 0 {name=S4
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3500 1860 0 0 {name=S5
+l=2u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cmim.sym} 1300 2100 0 0 {name=HC
+model=cap_cmim
+w=5e-6
+l=5e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1300 2070 0 1 {name=l_HC_t sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1300 2130 0 1 {name=l_HC_b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 2040 0 0 {name=G3p
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 2010 0 1 {name=l_G3p_s sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1580 2040 0 0 {name=l_G3p_g sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1620 2070 0 1 {name=l_G3p_d sig_type=std_logic lab=hold_b}
+C {lab_pin.sym} 1620 2040 0 1 {name=l_G3p_b sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 2160 0 0 {name=G3n
+l=40u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 2130 0 1 {name=l_G3n_d sig_type=std_logic lab=hold_b}
+C {lab_pin.sym} 1580 2160 0 0 {name=l_G3n_g sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1620 2190 0 1 {name=l_G3n_s sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1620 2160 0 1 {name=l_G3n_b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1900 2100 0 0 {name=HBC
+model=cap_cmim
+w=5e-6
+l=5e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1900 2070 0 1 {name=l_HBC_t sig_type=std_logic lab=hold_b}
+C {lab_pin.sym} 1900 2130 0 1 {name=l_HBC_b sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 2100 0 0 {name=HD
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2220 2070 0 1 {name=l_HD_d sig_type=std_logic lab=VBNA}
+C {lab_pin.sym} 2180 2100 0 0 {name=l_HD_g sig_type=std_logic lab=hold_b}
+C {lab_pin.sym} 2220 2130 0 1 {name=l_HD_s sig_type=std_logic lab=VBNA}
+C {lab_pin.sym} 2220 2100 0 1 {name=l_HD_b sig_type=std_logic lab=VSS}
