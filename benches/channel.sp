@@ -12,8 +12,10 @@ xsequencer reset sync en vddl 0 emedac_sequencer_cosim
 
 * Lines of each group start at 69.48 us and 104.2 us into the period (one
 * clock of sync latency included): code 0, then code 63. Other lines are black.
-vcode code 0 pwl(0 0 106.2u 0 106.205u {vdd} 140.92u {vdd} 140.925u 0
-+ 245.08u 0 245.085u {vdd} 279.8u {vdd} 279.805u 0)
+* The code returns to black 100 ns after the group ends, because a code edge
+* on the enable's falling edge stops ngspice's time step.
+vcode code 0 pwl(0 0 106.2u 0 106.205u {vdd} 141.02u {vdd} 141.025u 0
++ 245.08u 0 245.085u {vdd} 279.9u {vdd} 279.905u 0)
 rcode0 code d0 1k
 rcode1 code d1 1k
 rcode2 code d2 1k
