@@ -23,12 +23,13 @@ rcode3 code d3 1k
 rcode4 code d4 1k
 rcode5 code d5 1k
 
-* Strobes only in the group's lines
-vscan scan 0 pwl(0 {vdd} 71.48u {vdd} 71.485u 0 101.48u 0 101.485u {vdd}
+* Strobes in the group's lines, and for the first microsecond so that N1 is
+* not left floating at the operating point
+vscan scan 0 pwl(0 0 1u 0 1.005u {vdd} 71.48u {vdd} 71.485u 0 101.48u 0 101.485u {vdd}
 + 106.2u {vdd} 106.205u 0 136.2u 0 136.205u {vdd}
 + 210.36u {vdd} 210.365u 0 240.36u 0 240.365u {vdd}
 + 245.08u {vdd} 245.085u 0 275.08u 0 275.085u {vdd})
-vscand scand 0 pwl(0 {vdd} 71.48u {vdd} 71.485u 0 102.48u 0 102.485u {vdd}
+vscand scand 0 pwl(0 0 1.5u 0 1.505u {vdd} 71.48u {vdd} 71.485u 0 102.48u 0 102.485u {vdd}
 + 106.2u {vdd} 106.205u 0 137.2u 0 137.205u {vdd}
 + 210.36u {vdd} 210.365u 0 241.36u 0 241.365u {vdd}
 + 245.08u {vdd} 245.085u 0 276.08u 0 276.085u {vdd})

@@ -2,7 +2,7 @@
 
 .include fixture.spice
 
-* Code 1 programmed in one line from 2 us, then held for 16.7 ms
+* Code 1 programmed from the start to 32 us, then held for 16.7 ms
 vcode0 code0 0 {vdd}
 vzero zero 0 0
 rcode0 code0 d0 1k
@@ -13,8 +13,8 @@ rcode4 zero d4 1k
 rcode5 zero d5 1k
 ven enable 0 {vddl}
 ren enable en 1k
-vscan scan 0 pwl(0 {vdd} 2u {vdd} 2.005u 0 32u 0 32.005u {vdd})
-vscand scand 0 pwl(0 {vdd} 2u {vdd} 2.005u 0 33u 0 33.005u {vdd})
+vscan scan 0 pwl(0 0 32u 0 32.005u {vdd})
+vscand scand 0 pwl(0 0 33u 0 33.005u {vdd})
 rscan scan scan_n 1k
 rscand scand scand_n 1k
 

@@ -31,8 +31,9 @@ ven enable 0 {vddl}
 ren enable en 1k
 
 * Strobes, every line
-vscan scan 0 pulse({vdd} 0 {t0} {tedge} {tedge} {30u - tedge} {tline})
-vscand scand 0 pulse({vdd} 0 {t0} {tedge} {tedge} {31u - tedge} {tline})
+* They start low, so that N1 is not left floating at the operating point.
+vscan scan 0 pulse(0 {vdd} {t0 + 30u} {tedge} {tedge} {tline - 30u - tedge} {tline})
+vscand scand 0 pulse(0 {vdd} {t0 + 31u} {tedge} {tedge} {tline - 31u - tedge} {tline})
 rscan scan scan_n 1k
 rscand scand scand_n 1k
 

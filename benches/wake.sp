@@ -35,12 +35,12 @@ vscan scan_n 0 0
 vscand scand_n 0 0
 
 .control
-save i(vdac) i(vdump)
+save i(vdac) i(vdump) v(xchannel.nod1) v(xchannel.vbn) v(xchannel.vbna)
 tran 0.2u 4.305m
 let i_data = i(vdac)
 set wr_singlescale
 set wr_vecnames
-wrdata wake1.dat i_data
+wrdata wake1.dat i_data v(xchannel.nod1) v(xchannel.vbn) v(xchannel.vbna)
 wrdata wake3.dat i_data
 let i_data = i(vdump)
 wrdata wake2.dat i_data

@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it, working concrete cases
+by hand. A second reading of the plan found two more cases (S1 and S2), which were simulated
+once the channel existed. The table keeps each case with its fix and the run that covers it.
+Results are from ``signoff run signoff/emedac.toml`` on the schematic netlists, 2026-12-21.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 20 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result at typical
+   * - R1
+     - Single-ended bit switches take units in and out of saturation, so a code-0 line before
+       code 63 puts about 0.7 pC on the array gate line and the held code-63 current reads
+       about 8 LSB high.
+     - serious
+     - Every bit steers its units between a DATA cascode and a DUMP cascode, driven by D and
+       its skewed inverse, so every unit stays saturated at every code.
+     - inl bench (codes 0, 63, 1, 62, ...); channel bench (code-0 line before code 63); wake
+       bench cases 1 and 2
+     - INL 0.218 LSB; held full scale 61.67 nA; wake 4.73 us
+   * - R2
+     - A power gate at Q2's source kicks NOD1 by about 0.2 V at wake, and the hold switch
+       closes on a starved MN0.
+     - serious
+     - Q2's source and well stay on VDD and the power gate sits in Q2's drain branch. The hold
+       switches open before the branch is cut and close after a delay that tracks the LSB
+       current.
+     - wake bench at every corner, NOD1, VBN and VBNA written with case 1
+     - wake 4.73 us (3.71 to 6.53 us over the corners)
+   * - R3
+     - Powered down at code 63 with nothing cutting the cascodes, the array keeps sinking
+       several microamps through the precharge.
+     - serious
+     - The latch clamps VCAS to VSS while powered down, which cuts data and dump current for
+       any code.
+     - supply bench, powered down at D = 63 and at D = 0, read 1 ms after EN falls
+     - 0.080 nA and 0.046 nA
+   * - R4
+     - Read literally, the sequencer raises EN too late when a group ends less than a wake-up
+       time before the next one, and after reset a group early in the period gets no rise.
+     - serious
+     - EN is high from start minus 250 clocks to the group's end, modulo the period, stays
+       high across short gaps, and stays high after reset until the first SYNC.
+     - channel bench over two groups (the sequencer's self-checking bench comes later; until
+       then only the channel bench covers it)
+     - EN fell at 2.02 us and 140.90 us and rose at 61.54 us and 200.42 us, as the schedule
+       gives; held full scale 61.67 nA
+   * - R5
+     - A start-up that releases with VBN near zero leaves the loop in weak inversion for
+       milliseconds at slow_cold.
+     - serious
+     - The start-up senses the held line VBNA, releases near 0.55 V and is powered only while
+       enabled.
+     - startup bench at every corner, VBNA written
+     - 40.4 us (78.3 us at slow); the time constant is not fitted from the tail yet
+   * - R6
+     - The sigma budget left out the loop gain on MN0 and the pair's width mismatch, so a
+       30-sample estimate reads above 2% about one seed in six.
+     - serious
+     - MN0 is four units, two in series by two in parallel, and the pair is 2u/40u.
+     - full_scale_sigma row, 30 fixed seeds (the 200-sample make target is not written yet)
+     - 1.15%
+   * - R7
+     - After SCAND_N rises, P2 leaves saturation and takes charge from N1, so the held current
+       is two thirds of the programmed one.
+     - serious
+     - P2 is 100 fingers of P1's width at L = 2 um, and Cstg (7.35 pF) is about 16 times P2's
+       gate capacitance.
+     - pixel bench at codes 1, 16 and 63 at every corner (row pixel_sampling, at most 5%)
+     - 1.91%, 2.54% and 2.82% (3.41% at fast)
+   * - S1
+     - Waking Q2 kicks NOD1 down, and a hold switch that closes about 4 us after EN, before
+       NOD1 has recovered, lifts VBNA. Full scale then rises by about 2 LSB and recovers with
+       a 22 us time constant, while a wake time taken at first entry into the band passes.
+     - serious
+     - The hold switches close about 16 us after EN at typical (20 us at slow), while the
+       array runs from the held VBNA. The hold gate rises slowly and a dummy gives back the
+       switch charge. The wake time is the last entry into the band over the whole first
+       line (10 us plus 34.72 us).
+     - wake bench at every corner
+     - 4.73 us; from 10 us after EN to the end of the first line the current stays within
+       -0.09 to +0.31 LSB of full scale at every corner
+   * - S2
+     - With a gap of 251 clocks the sequencer drops EN for one clock, shorter than the latch
+       and the release delay can handle, and the first line is sampled 1 LSB or more low.
+     - serious
+     - EN falls only when it will stay low for at least 250 clocks (MIN_OFF_CYCLES), which
+       fully resets the latch and the delay at every corner.
+     - wake bench case 3 (10 us off); sequencer checked in Icarus for gaps of 249 to 501
+       clocks, outside CI, until its self-checking bench lands
+     - 4.73 us
+
+One more case came from the pixel bench. A pixel held black and then programmed at code 1 does
+not settle within a line (0.11 nA held instead of 1.0 nA), because Cstg keeps N1 near VDD and
+100 nA needs about 45 us to pull it down. No row covers it yet, and it stays open among the
+design failures.

@@ -1,0 +1,79 @@
+Design failures
+===============
+
+Each entry is a failure met while building the channel, with its cause and the fix.
+Figures come from ngspice runs of the schematic netlists at the corner named.
+
+Pixel mirror ratio 76 instead of 100
+------------------------------------
+
+The first pixel had P1 at 0.4u/2u and P2 at 40u/2u in eight fingers of 5 um. At typical the
+held code-63 current was 82.9 nA for 6.29 uA on the data line, a ratio of 76. The narrow P1 has
+a lower threshold than P2's wide fingers, so it carried about 1.3 times its share. P2 is now
+100 fingers of 0.5 um, the same finger as P1 (0.5u/2u), and the ratio is 102 with a held full
+scale of 61.7 nA.
+
+Release delay kicked NOD1
+-------------------------
+
+The first release delay charged its capacitor from a PMOS copy of Q2 with its gate on NOD1.
+When the ramp reached VDD that PMOS left saturation and its channel charge pulled NOD1 up by
+7 mV. Only Q1 at 10 nA restores NOD1, so full scale fell by 1.1 LSB about 40 us after the wake
+and took tens of microseconds to recover (typical, 2 ms powered down). The delay now discharges
+its capacitor with one array unit on VBNA behind its own cascode, and once the delay has run
+out that unit is steered to VDD. It tracks the LSB current and never leaves saturation, and its
+gate sits on the 5 pF held line instead of the sub-picofarad NOD1.
+
+Floating delay node
+-------------------
+
+After that change the DC operating point failed at typical. Once released, the delay node was
+held by nothing but off transistors. A weak keeper (0.3u/2u, gate on rel) now holds it at VSS
+and loses to the reset PMOS when the channel powers down. The benches also give the solver the
+powered-up state as a nodeset, because the reference loop has a zero-current solution too.
+
+Power gate opened together with the hold switches
+-------------------------------------------------
+
+The hold switches must open before the Q2 branch is cut. The first slow chain had its long
+device on the edge that does not matter, so the power gate and the clamp acted 0.2 ns after the
+hold switches opened. The long pull-down (0.3u/20u) with 37 fF now delays them by about 20 ns.
+
+Held lines drooped at 50 C and above
+------------------------------------
+
+In the first whole run VBNA and VBNT fell by about 10 mV/ms while powered down at the slow
+corner, and the wake row failed there (4.2 uA against 5.2 uA at the end of the first line). No
+single device leaked in isolation, and the droop appeared only at 50 C and above, exactly where
+the DC operating point failed and ngspice fell back to its transient operating point. With
+`gmin=1e-13` in the sign-off options the operating point converges at every corner and the
+droop is gone (below 0.001 mV/ms). The droop was an artefact of the fallback, not of the
+circuit.
+
+Spike when the hold switches closed
+-----------------------------------
+
+At the slow corner the hold switches closed 34 us after the enable and drew their channel charge
+in about 10 ns, a dip of 0.7 LSB on the data current, so the wake figure became 33.8 us. The
+hold gate now rises over about 0.3 us (0.3u/20u pull-ups into 37 fF), a half-size dummy driven
+by hold_b gives the charge back on VBNA, and the release delay is shorter (0.73 pF, about 16 us
+at typical). The worst wake over the four corners is now 6.5 us.
+
+Code edge on the enable's edge
+------------------------------
+
+In the whole-channel bench at typical, the code returning to black exactly when the sequencer
+dropped the enable stopped ngspice with "timestep too small". The code now returns to black
+100 ns into the next period. The supply ramp of the start-up bench hit the same error at the
+fast corner and now runs with a 0.1 us maximum step.
+
+Black pixel to code 1 does not settle in one line (open)
+--------------------------------------------------------
+
+When a pixel held black is programmed at code 1, its held current after the line is 0.11 nA
+instead of 1.0 nA (typical). Cstg (7.35 pF) keeps N1 near VDD, and during programming it hangs
+on the data line through P3 and P4, so 100 nA needs about 45 us to pull it to the code-1 level.
+No row of the specification covers this step (the settle row is 63 to 1, which settles in 1.9
+us), so the pixel bench starts from a code-63 line. This is still open: a precharge level
+below the code-1 level on N1, or a smaller Cstg with P2's charge step handled otherwise, are
+the candidates.
