@@ -15,8 +15,10 @@ rcode4 code d4 1k
 rcode5 code d5 1k
 ven enable 0 {vddl}
 ren enable en 1k
-vscan scan_n 0 0
-vscand scand_n 0 0
+vscan scan 0 0
+vscand scand 0 0
+rscan scan scan_n 1k
+rscand scand scand_n 1k
 
 .control
 save i(vdac) v(xchannel.vbna)

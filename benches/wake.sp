@@ -8,11 +8,13 @@
 *   case 1            off 75 us to 2.075 ms after the code-0 line, woken at code 63
 *   case 2            code-63 line, off 2.15 ms to 4.15 ms, woken at code 0
 *   case 3            off 4.25 ms to 4.26 ms (250 clocks), woken at code 63
-* Every window runs over the whole first line after the wake (10 us + 34.72 us).
-.param ncase=3
-.param ten1=2.075m tobs1=2.11972m tref1=30u tref1_end=38u
-.param ten2=4.15m tobs2=4.19472m tref2=65u tref2_end=74u
-.param ten3=4.26m tobs3=4.30472m tref3=30u tref3_end=38u
+* Every window runs over the whole first line after the wake: the group starts
+* 10 us after the enable (tgroup) and its first line ends 34.72 us later (tobs).
+* Case 3 is the shortest power-down that the sequencer allows.
+.param ncase=3 short_case=3
+.param ten1=2.075m tgroup1=2.085m tobs1=2.11972m tref1=30u tref1_end=38u
+.param ten2=4.15m tgroup2=4.16m tobs2=4.19472m tref2=65u tref2_end=74u
+.param ten3=4.26m tgroup3=4.27m tobs3=4.30472m tref3=30u tref3_end=38u
 
 * Enable through 1 kohm with 5 ns edges
 ven enable 0 pwl(0 {vddl} 75u {vddl} 75.005u 0 2.075m 0 2.075005m {vddl}
@@ -31,8 +33,10 @@ rcode4 code d4 1k
 rcode5 code d5 1k
 
 * Pixel selected throughout, so the line has its load and the precharge is off
-vscan scan_n 0 0
-vscand scand_n 0 0
+vscan scan 0 0
+vscand scand 0 0
+rscan scan scan_n 1k
+rscand scand scand_n 1k
 
 .control
 save i(vdac) i(vdump) v(xchannel.nod1) v(xchannel.vbn) v(xchannel.vbna)

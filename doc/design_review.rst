@@ -60,7 +60,7 @@ Results are from ``signoff run signoff/emedac.toml`` on the schematic netlists, 
      - The start-up senses the held line VBNA, releases near 0.55 V and is powered only while
        enabled.
      - startup bench at every corner, VBNA written
-     - 40.4 us (78.3 us at slow); the time constant is not fitted from the tail yet
+     - 45.2 us (78.3 us at slow); the time constant is not fitted from the tail yet
    * - R6
      - The sigma budget left out the loop gain on MN0 and the pair's width mismatch, so a
        30-sample estimate reads above 2% about one seed in six.
@@ -85,18 +85,18 @@ Results are from ``signoff run signoff/emedac.toml`` on the schematic netlists, 
        array runs from the held VBNA. The hold gate rises slowly and a dummy gives back the
        switch charge. The wake time is the last entry into the band over the whole first
        line (10 us plus 34.72 us).
-     - wake bench at every corner
-     - 4.73 us; from 10 us after EN to the end of the first line the current stays within
-       -0.09 to +0.31 LSB of full scale at every corner
+     - wake bench at every corner; project row wake_first_line (error from the group start to
+       the end of the first line, at most 0.5 LSB)
+     - wake 4.73 us; first line within 0.376 LSB (0.157 to 0.376 LSB over the corners)
    * - S2
      - With a gap of 251 clocks the sequencer drops EN for one clock, shorter than the latch
        and the release delay can handle, and the first line is sampled 1 LSB or more low.
      - serious
      - EN falls only when it will stay low for at least 250 clocks (MIN_OFF_CYCLES), which
        fully resets the latch and the delay at every corner.
-     - wake bench case 3 (10 us off); sequencer checked in Icarus for gaps of 249 to 501
-       clocks, outside CI, until its self-checking bench lands
-     - 4.73 us
+     - wake bench case 3 (10 us off), project row wake_short_off; sequencer checked in Icarus
+       for gaps of 249 to 501 clocks, outside CI, until its self-checking bench lands
+     - 4.73 us (3.68 to 6.53 us over the corners)
 
 One more case came from the pixel bench. A pixel held black and then programmed at code 1 does
 not settle within a line (0.11 nA held instead of 1.0 nA), because Cstg keeps N1 near VDD and

@@ -45,10 +45,13 @@ Held lines drooped at 50 C and above
 In the first whole run VBNA and VBNT fell by about 10 mV/ms while powered down at the slow
 corner, and the wake row failed there (4.2 uA against 5.2 uA at the end of the first line). No
 single device leaked in isolation, and the droop appeared only at 50 C and above, exactly where
-the DC operating point failed and ngspice fell back to its transient operating point. With
-`gmin=1e-13` in the sign-off options the operating point converges at every corner and the
-droop is gone (below 0.001 mV/ms). The droop was an artefact of the fallback, not of the
-circuit.
+the DC operating point failed and ngspice fell back to its transient operating point. Two
+things made the operating point fail. N1 of the pixel floats while no pixel is selected, so
+every bench now starts with the strobes low, and the default gmin still left six benches on
+the fallback. With the fallback the inl row read 1.29 LSB at slow, against 0.31 LSB once the
+operating point converged. With `gmin=1e-13` in the sign-off options and the strobes low at the
+start, the operating point converges in every bench at every corner and the droop is gone
+(below 0.001 mV/ms). The droop was an artefact of the fallback, not of the circuit.
 
 Spike when the hold switches closed
 -----------------------------------

@@ -20,8 +20,8 @@ def interleaved_codes(n=CODES):
     return codes
 
 
-def window_mean(t, y, start, stop):
-    """Trapezoidal time average of y over [start, stop]."""
+def clip_window(t, y, start, stop):
+    """Times and values of y over [start, stop], with y interpolated at the window ends."""
     t, y = np.asarray(t, dtype=float), np.asarray(y, dtype=float)
     if not stop > start:
         raise MeasureError(f"empty or reversed window {start:.6g} s to {stop:.6g} s")
@@ -32,6 +32,12 @@ def window_mean(t, y, start, stop):
     inside = (t > start) & (t < stop)
     times = np.concatenate(([start], t[inside], [stop]))
     values = np.concatenate(([np.interp(start, t, y)], y[inside], [np.interp(stop, t, y)]))
+    return times, values
+
+
+def window_mean(t, y, start, stop):
+    """Trapezoidal time average of y over [start, stop]."""
+    times, values = clip_window(t, y, start, stop)
     area = np.sum(np.diff(times) * (values[1:] + values[:-1])) / 2
     return float(area / (stop - start))
 

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from measure.inl import CODES, window_mean
+from measure.inl import CODES, clip_window, window_mean
 from measure.spice import MeasureError, deck_params, param, read_wrdata, run_cli, run_dir
 
 USAGE = "python3 -m measure.timing settle|wake|startup DIR"
@@ -13,19 +13,9 @@ USAGE = "python3 -m measure.timing settle|wake|startup DIR"
 
 def last_entry(t, y, t_from, t_to, target, band):
     """Time after t_from at which y last entered |y - target| <= band within [t_from, t_to]."""
-    t, y = np.asarray(t, dtype=float), np.asarray(y, dtype=float)
     if not (np.isfinite(target) and np.isfinite(band) and band > 0):
         raise MeasureError(f"bad target {target!r} or band {band!r}")
-    if not t_to > t_from:
-        raise MeasureError(f"empty or reversed window {t_from:.6g} s to {t_to:.6g} s")
-    if t_from < t[0] or t_to > t[-1]:
-        raise MeasureError(
-            f"window {t_from:.6g} s to {t_to:.6g} s is outside the data "
-            f"({t[0]:.6g} s to {t[-1]:.6g} s)")
-
-    inside = (t > t_from) & (t < t_to)
-    times = np.concatenate(([t_from], t[inside], [t_to]))
-    values = np.concatenate(([np.interp(t_from, t, y)], y[inside], [np.interp(t_to, t, y)]))
+    times, values = clip_window(t, y, t_from, t_to)
     outside = np.abs(values - target) > band
     if outside[-1]:
         raise MeasureError(
@@ -58,24 +48,52 @@ def settle(directory, params):
     return [f"settle_us = {seconds * 1e6:.4f}"]
 
 
-def _to_full_scale(directory, params, name, suffix, start):
+def largest_deviation(t, y, start, stop, target):
+    """Largest |y - target| over [start, stop], with y interpolated at the window ends."""
+    _, values = clip_window(t, y, start, stop)
+    return float(np.max(np.abs(values - target)))
+
+
+def _full_scale_wave(directory, params, name, suffix):
     wave = read_wrdata(os.path.join(directory, f"{name}.dat"), ["i_data"])
     time, current = wave["time"], wave["i_data"]
     reference, lsb = _reference_lsb(time, current, param(params, f"tref{suffix}"),
                                     param(params, f"tref{suffix}_end"))
+    return time, current, reference, lsb
+
+
+def _to_full_scale(directory, params, name, suffix, start):
+    time, current, reference, lsb = _full_scale_wave(directory, params, name, suffix)
     return last_entry(time, current, param(params, start), param(params, f"tobs{suffix}"),
                       reference, 0.5 * lsb)
 
 
 def wake(directory, params):
-    """Enable to full scale within 0.5 LSB, worst over the cases."""
+    """Enable to full scale within 0.5 LSB, worst over the cases, and the first line's error.
+
+    The first line runs from tgroup{k} to tobs{k}. Case short_case is the shortest power-down,
+    which gets a figure of its own.
+    """
     cases = param(params, "ncase")
     if cases != int(cases) or cases < 1:
         raise MeasureError(f"ncase must be a positive integer, not {cases:g}")
-    times = [_to_full_scale(directory, params, f"wake{k}", k, f"ten{k}")
-             for k in range(1, int(cases) + 1)]
-    report = [f"wake_us = {max(times) * 1e6:.4f}"]
-    report += [f"wake case {k}: {seconds * 1e6:.4f} us" for k, seconds in enumerate(times, 1)]
+    short = param(params, "short_case")
+    if short != int(short) or not 1 <= short <= cases:
+        raise MeasureError(f"short_case must name one of the {int(cases)} cases, not {short:g}")
+
+    times, errors = [], []
+    for k in range(1, int(cases) + 1):
+        time, current, reference, lsb = _full_scale_wave(directory, params, f"wake{k}", k)
+        times.append(last_entry(time, current, param(params, f"ten{k}"), param(params, f"tobs{k}"),
+                                reference, 0.5 * lsb))
+        errors.append(largest_deviation(time, current, param(params, f"tgroup{k}"),
+                                        param(params, f"tobs{k}"), reference) / lsb)
+
+    report = [f"wake_us = {max(times) * 1e6:.4f}",
+              f"first_line_error_lsb = {max(errors):.4f}",
+              f"short_off_wake_us = {times[int(short) - 1] * 1e6:.4f}"]
+    report += [f"wake case {k}: {seconds * 1e6:.4f} us, first line within {error:.4f} LSB"
+               for k, (seconds, error) in enumerate(zip(times, errors), 1)]
     return report
 
 

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure.spice import MeasureError  # noqa: E402
+from measure import timing  # noqa: E402
 from measure.timing import last_entry  # noqa: E402
 
 TAU = 2e-6
@@ -103,9 +104,9 @@ def run(kind, directory):
 
 def figure(result, name):
     assert result.returncode == 0, result.stderr
-    found = [line.split(" = ") for line in result.stdout.splitlines() if " = " in line]
-    assert [key for key, _ in found] == [name]
-    return float(found[0][1])
+    found = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    assert name in found
+    return float(found[name])
 
 
 def assert_fails(result, message):
@@ -149,10 +150,10 @@ def test_settle_cli_fails_when_the_line_never_settles(tmp_path):
     assert_fails(run("settle", directory), "not settled")
 
 
-def wake_bench(directory, taus):
-    lines = [f".param ncase={len(taus)}"]
+def wake_bench(directory, taus, short_case=1):
+    lines = [f".param ncase={len(taus)} short_case={short_case}"]
     for k in range(1, len(taus) + 1):
-        lines.append(f".param ten{k}=2u tobs{k}=60u tref{k}=50u tref{k}_end=60u")
+        lines.append(f".param ten{k}=2u tgroup{k}=12u tobs{k}=60u tref{k}=50u tref{k}_end=60u")
     directory = write_deck(directory, *lines)
     for k, tau in enumerate(taus, 1):
         time = np.linspace(0, 60e-6, 6001)
@@ -160,13 +161,37 @@ def wake_bench(directory, taus):
     return directory
 
 
+def wake_time(tau):
+    return tau * math.log(FULL_SCALE / (0.5 * LSB)) * 1e6
+
+
+def first_line_error(tau):
+    return FULL_SCALE * math.exp(-10e-6 / tau) / LSB
+
+
 @pytest.mark.parametrize("taus", [(3e-6, 1e-6), (1e-6, 3e-6)])
 def test_wake_cli_reports_the_slow_case(tmp_path, taus):
-    expected = 3e-6 * math.log(FULL_SCALE / (0.5 * LSB)) * 1e6
     result = run("wake", wake_bench(tmp_path / "run", taus))
-    assert figure(result, "wake_us") == pytest.approx(expected, rel=0.01)
+    assert figure(result, "wake_us") == pytest.approx(wake_time(3e-6), rel=0.01)
+    assert figure(result, "first_line_error_lsb") == pytest.approx(first_line_error(3e-6), rel=0.01)
     cases = [line for line in result.stdout.splitlines() if line.startswith("wake case")]
     assert len(cases) == 2
+
+
+@pytest.mark.parametrize("taus, short_case, expected", [
+    ((3e-6, 1e-6), 2, 1e-6), ((3e-6, 1e-6), 1, 3e-6), ((1e-6, 3e-6), 2, 3e-6)])
+def test_wake_cli_reports_the_short_case_by_its_index(tmp_path, taus, short_case, expected):
+    result = run("wake", wake_bench(tmp_path / "run", taus, short_case))
+    assert figure(result, "short_off_wake_us") == pytest.approx(wake_time(expected), rel=0.01)
+
+
+def test_largest_deviation_takes_either_sign():
+    time = np.linspace(0, 10e-6, 1001)
+    wave = 1e-6 + 0.2e-6 * (time > 3e-6) * (time < 4e-6) - 0.5e-6 * (time > 6e-6) * (time < 7e-6)
+    assert timing.largest_deviation(time, wave, 0, 10e-6, 1e-6) == pytest.approx(0.5e-6)
+    assert timing.largest_deviation(time, -wave, 0, 5e-6, -1e-6) == pytest.approx(0.2e-6)
+    with pytest.raises(MeasureError):
+        timing.largest_deviation(time, wave, 5e-6, 20e-6, 1e-6)
 
 
 def test_wake_cli_fails_on_a_missing_case(tmp_path):
@@ -177,6 +202,14 @@ def test_wake_cli_fails_on_a_missing_case(tmp_path):
     deck = (directory / "run.sp").read_text().replace("tref2_end=60u", "")
     (directory / "run.sp").write_text(deck)
     assert_fails(run("wake", directory), "tref2_end")
+
+
+def test_wake_cli_fails_without_the_first_line_or_short_case(tmp_path):
+    directory = wake_bench(tmp_path / "run", (1e-6, 3e-6))
+    deck = (directory / "run.sp").read_text().replace("tgroup2=12u", "")
+    (directory / "run.sp").write_text(deck)
+    assert_fails(run("wake", directory), "tgroup2")
+    assert_fails(run("wake", wake_bench(tmp_path / "other", (1e-6, 3e-6), short_case=3)), "short_case")
 
 
 def startup_bench(directory):
