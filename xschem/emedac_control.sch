@@ -751,15 +751,37 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/cap_cmim.sym} 1300 2100 0 0 {name=HC
+T {Hold edges
+HC and HBC slow the rise of hold and the fall of hold_b} 1250 1960 0 0 0.3 0.3 {}
+N 1300 2090 1300 2110 {}
+N 1300 2170 1300 2190 {}
+N 1620 2020 1620 2040 {}
+N 1620 2070 1690 2070 {}
+N 1620 2100 1620 2140 {}
+N 1620 2140 1620 2180 {}
+N 1620 2140 1690 2140 {}
+N 1620 2240 1620 2260 {}
+N 1620 2210 1690 2210 {}
+N 1560 2070 1580 2070 {}
+N 1560 2070 1560 2140 {}
+N 1560 2140 1560 2210 {}
+N 1560 2210 1580 2210 {}
+N 1540 2140 1560 2140 {}
+N 1900 2090 1900 2110 {}
+N 1900 2170 1900 2190 {}
+N 2220 2090 2220 2110 {}
+N 2220 2170 2220 2190 {}
+N 2160 2140 2180 2140 {}
+N 2220 2140 2290 2140 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 2140 0 0 {name=HC
 model=cap_cmim
 w=5e-6
 l=5e-6
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 1300 2070 0 1 {name=l_HC_t sig_type=std_logic lab=hold}
-C {lab_pin.sym} 1300 2130 0 1 {name=l_HC_b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 2040 0 0 {name=G3p
+C {lab_pin.sym} 1300 2090 0 1 {name=l_new1 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1300 2190 0 1 {name=l_new2 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 2070 0 0 {name=G3p
 l=0.45u
 w=1u
 ng=1
@@ -767,11 +789,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 2010 0 1 {name=l_G3p_s sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1580 2040 0 0 {name=l_G3p_g sig_type=std_logic lab=hold}
-C {lab_pin.sym} 1620 2070 0 1 {name=l_G3p_d sig_type=std_logic lab=hold_b}
-C {lab_pin.sym} 1620 2040 0 1 {name=l_G3p_b sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 2160 0 0 {name=G3n
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 2210 0 0 {name=G3n
 l=40u
 w=0.3u
 ng=1
@@ -779,19 +797,21 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 2130 0 1 {name=l_G3n_d sig_type=std_logic lab=hold_b}
-C {lab_pin.sym} 1580 2160 0 0 {name=l_G3n_g sig_type=std_logic lab=hold}
-C {lab_pin.sym} 1620 2190 0 1 {name=l_G3n_s sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1620 2160 0 1 {name=l_G3n_b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1900 2100 0 0 {name=HBC
+C {lab_pin.sym} 1620 2020 0 1 {name=l_new3 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1690 2070 0 1 {name=l_new4 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1690 2140 0 1 {name=l_new5 sig_type=std_logic lab=hold_b}
+C {lab_pin.sym} 1620 2260 0 1 {name=l_new6 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1690 2210 0 1 {name=l_new7 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1540 2140 0 0 {name=l_new8 sig_type=std_logic lab=hold}
+C {sg13g2_pr/cap_cmim.sym} 1900 2140 0 0 {name=HBC
 model=cap_cmim
 w=5e-6
 l=5e-6
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 1900 2070 0 1 {name=l_HBC_t sig_type=std_logic lab=hold_b}
-C {lab_pin.sym} 1900 2130 0 1 {name=l_HBC_b sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 2100 0 0 {name=HD
+C {lab_pin.sym} 1900 2090 0 1 {name=l_new9 sig_type=std_logic lab=hold_b}
+C {lab_pin.sym} 1900 2190 0 1 {name=l_new10 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 2140 0 0 {name=HD
 l=0.5u
 w=0.5u
 ng=1
@@ -799,7 +819,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2220 2070 0 1 {name=l_HD_d sig_type=std_logic lab=VBNA}
-C {lab_pin.sym} 2180 2100 0 0 {name=l_HD_g sig_type=std_logic lab=hold_b}
-C {lab_pin.sym} 2220 2130 0 1 {name=l_HD_s sig_type=std_logic lab=VBNA}
-C {lab_pin.sym} 2220 2100 0 1 {name=l_HD_b sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2220 2090 0 1 {name=l_new11 sig_type=std_logic lab=VBNA}
+C {lab_pin.sym} 2220 2190 0 1 {name=l_new12 sig_type=std_logic lab=VBNA}
+C {lab_pin.sym} 2160 2140 0 0 {name=l_new13 sig_type=std_logic lab=hold_b}
+C {lab_pin.sym} 2290 2140 0 1 {name=l_new14 sig_type=std_logic lab=VSS}
