@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the channel, with its cause and the fix.
-Figures come from ngspice runs of the schematic netlists at the corner named.
+Each entry is a failure met while building the channel, with its cause and the fix. Figures
+come from ngspice runs at the corner named, of the cells as they stood then: hand-written
+subcircuits for the first four entries, the netlists from xschem after that.
 
 Pixel mirror ratio 76 instead of 100
 ------------------------------------
