@@ -33,8 +33,6 @@ vscand scand 0 pwl(0 0 1.5u 0 1.505u {vdd} 71.48u {vdd} 71.485u 0 102.48u 0 102.
 + 106.2u {vdd} 106.205u 0 137.2u 0 137.205u {vdd}
 + 210.36u {vdd} 210.365u 0 241.36u 0 241.365u {vdd}
 + 245.08u {vdd} 245.085u 0 276.08u 0 276.085u {vdd})
-rscan scan scan_n 1k
-rscand scand scand_n 1k
 
 .control
 set xtrtol=7

@@ -26,6 +26,10 @@ vlocal vss_local 0 0
 vdac line data_dac 0
 vdump vdd dump 0
 
+* Strobes through their source resistance; each bench drives scan and scand
+rscan scan scan_n 1k
+rscand scand scand_n 1k
+
 * Data line and pixel
 * vpixel_data reads the current the pixel sources into the line.
 xline line 0 cparasitic c=2.7p

@@ -15,8 +15,6 @@ ven enable 0 {vddl}
 ren enable en 1k
 vscan scan 0 pwl(0 0 32u 0 32.005u {vdd})
 vscand scand 0 pwl(0 0 33u 0 33.005u {vdd})
-rscan scan scan_n 1k
-rscand scand scand_n 1k
 
 .control
 save i(vcathode)

@@ -22,8 +22,6 @@ ren enable en 1k
 * operating point
 vscan scan 0 pulse(0 {vdd} {t0 + 30u} {tedge} {tedge} {tline - 30u - tedge} {tline})
 vscand scand 0 pulse(0 {vdd} {t0 + 31u} {tedge} {tedge} {tline - 31u - tedge} {tline})
-rscan scan scan_n 1k
-rscand scand scand_n 1k
 
 * Programmed: just before SCAN_N rises. Held: after SCAND_N rises.
 .control

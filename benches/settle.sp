@@ -23,8 +23,6 @@ ren enable en 1k
 * They start low, so that N1 is not left floating at the operating point.
 vscan scan 0 pulse(0 {vdd} {t0 + 30u} {tedge} {tedge} {tline - 30u - tedge} {tline})
 vscand scand 0 pulse(0 {vdd} {t0 + 31u} {tedge} {tedge} {tline - 31u - tedge} {tline})
-rscan scan scan_n 1k
-rscand scand scand_n 1k
 
 .control
 save i(vpixel_data)

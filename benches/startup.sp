@@ -17,8 +17,6 @@ ven enable 0 {vddl}
 ren enable en 1k
 vscan scan 0 0
 vscand scand 0 0
-rscan scan scan_n 1k
-rscand scand scand_n 1k
 
 .control
 save i(vdac) v(xchannel.vbna)

@@ -21,8 +21,6 @@ ren enable en 1k
 * One programming line at the start, then no pixel selected
 vscan scan 0 pwl(0 0 30u 0 30.005u {vdd})
 vscand scand 0 pwl(0 0 31u 0 31.005u {vdd})
-rscan scan scan_n 1k
-rscand scand scand_n 1k
 
 * The supply current is that of VDD (dump included) and VDDL
 .control

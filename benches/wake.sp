@@ -35,8 +35,6 @@ rcode5 code d5 1k
 * Pixel selected throughout, so the line has its load and the precharge is off
 vscan scan 0 0
 vscand scand 0 0
-rscan scan scan_n 1k
-rscand scand scand_n 1k
 
 .control
 save i(vdac) i(vdump) v(xchannel.nod1) v(xchannel.vbn) v(xchannel.vbna)
