@@ -102,11 +102,15 @@ def run(kind, directory):
                           cwd=ROOT, capture_output=True, text=True, timeout=60)
 
 
+FIGURES = {"settle": ["settle_us"], "startup": ["startup_us"],
+           "wake": ["wake_us", "first_line_error_lsb", "short_off_wake_us"]}
+
+
 def figure(result, name):
     assert result.returncode == 0, result.stderr
-    found = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
-    assert name in found
-    return float(found[name])
+    found = [line.split(" = ") for line in result.stdout.splitlines() if " = " in line]
+    assert [key for key, _ in found] == FIGURES[result.args[3]]
+    return float(dict(found)[name])
 
 
 def assert_fails(result, message):
