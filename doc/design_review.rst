@@ -60,7 +60,7 @@ Results are from ``signoff run signoff/emedac.toml`` on the schematic netlists, 
      - The start-up senses the held line VBNA, releases near 0.55 V and is powered only while
        enabled.
      - startup bench at every corner, VBNA written
-     - 45.2 us (78.3 us at slow); the time constant is not fitted from the tail yet
+     - 40.4 us (78.3 us at slow); the time constant is not fitted from the tail yet
    * - R6
      - The sigma budget left out the loop gain on MN0 and the pair's width mismatch, so a
        30-sample estimate reads above 2% about one seed in six.
@@ -87,7 +87,7 @@ Results are from ``signoff run signoff/emedac.toml`` on the schematic netlists, 
        line (10 us plus 34.72 us).
      - wake bench at every corner; project row wake_first_line (error from the group start to
        the end of the first line, at most 0.5 LSB)
-     - wake 4.73 us; first line within 0.376 LSB (0.157 to 0.376 LSB over the corners)
+     - wake 4.73 us; first line within 0.258 LSB (0.157 to 0.311 LSB over the corners)
    * - S2
      - With a gap of 251 clocks the sequencer drops EN for one clock, shorter than the latch
        and the release delay can handle, and the first line is sampled 1 LSB or more low.

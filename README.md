@@ -52,11 +52,11 @@ slow (ss, 3.0 V, 70 C), fast (ff, 3.6 V, 0 C) and slow_cold (ss, 3.0 V, 0 C).
 | wake (after 2 ms and after 10 us off) | at most 10 us | 4.73 us | 6.53 us at slow | schematic |
 | powered_down_current (D = 63 and D = 0) | at most 20 nA | 0.080 nA | (typical only) | schematic |
 | active_current (code 63) | at most 15 uA | 6.99 uA | (typical only) | schematic |
-| startup (supply ramp, enable high) | at most 500 us | 45.2 us | 78.3 us at slow | schematic |
+| startup (supply ramp, enable high) | at most 500 us | 40.4 us | 78.3 us at slow | schematic |
 | ground_bounce (stretch, 60 mV) | at most 0.5 LSB | 0.009 LSB | 0.016 LSB at fast | schematic |
 | hold_drift (stretch, code 1, 16.7 ms at 70 C) | at most 1 LSB | 0.037 LSB | 0.207 LSB at fast | schematic |
 | pixel_sampling (project row, codes 1, 16, 63) | at most 5% | 2.82% | 3.41% at fast | schematic |
-| wake_first_line (project row, error over the first line after a wake) | at most 0.5 LSB | 0.376 LSB | 0.376 LSB at typical | schematic |
+| wake_first_line (project row, error over the first line after a wake) | at most 0.5 LSB | 0.258 LSB | 0.311 LSB at fast | schematic |
 | wake_short_off (project row, wake after 250 clocks off) | at most 10 us | 4.73 us | 6.53 us at slow | schematic |
 
 The model, the sequencer's own bench and flow, the layout and the planted faults are not
