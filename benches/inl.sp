@@ -3,12 +3,14 @@
 .include fixture.spice
 
 * Line timing: 868 clocks of 40 ns, SCAN_N rises at 30 us and SCAND_N at 31 us
-.param tline=34.72u t0=2u tedge=5n nlines=64
+* A code-63 line from tlead comes before the scan, so that code 0 is a black
+* programmed after a bright line and not the operating point with N1 at VDD.
+.param tline=34.72u tlead=2u t0=36.72u tedge=5n nlines=64
 .param tread=32u tread_end=34.5u
 
 * Code of line n, interleaved so that every large step is followed by a small one
 .func line_of(t) {floor((t - t0)/tline)}
-.func code_of(n) {n < 0 ? 0 : ((n - 2*floor(n/2)) > 0.5 ? 63 - floor(n/2) : floor(n/2))}
+.func code_of(n) {n < 0 ? 63 : ((n - 2*floor(n/2)) > 0.5 ? 63 - floor(n/2) : floor(n/2))}
 .func bit_of(c, b) {floor(c/pow(2, b)) - 2*floor(c/pow(2, b + 1))}
 .func level(t, b) {vdd*(bit_of(code_of(line_of(t) - 1), b) + (bit_of(code_of(line_of(t)), b) - bit_of(code_of(line_of(t) - 1), b))*min(1, (t - t0 - line_of(t)*tline)/tedge))}
 
@@ -30,15 +32,15 @@ rcode5 code5 d5 1k
 ven enable 0 {vddl}
 ren enable en 1k
 
-* Strobes, every line
+* Strobes, every line from the leading one
 * They start low, so that N1 is not left floating at the operating point.
-vscan scan 0 pulse(0 {vdd} {t0 + 30u} {tedge} {tedge} {tline - 30u - tedge} {tline})
-vscand scand 0 pulse(0 {vdd} {t0 + 31u} {tedge} {tedge} {tline - 31u - tedge} {tline})
+vscan scan 0 pulse(0 {vdd} {tlead + 30u} {tedge} {tedge} {tline - 30u - tedge} {tline})
+vscand scand 0 pulse(0 {vdd} {tlead + 31u} {tedge} {tedge} {tline - 31u - tedge} {tline})
 
 .options method=gear reltol=1e-4
 .control
 save i(vcathode)
-tran 0.2u 2224.1u
+tran 0.2u 2258.82u
 let i_oled = i(vcathode)
 set wr_singlescale
 set wr_vecnames
