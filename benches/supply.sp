@@ -22,21 +22,25 @@ ren enable en 1k
 vscan scan 0 pwl(0 0 30u 0 30.005u {vdd})
 vscand scand 0 pwl(0 0 31u 0 31.005u {vdd})
 
-* The supply current is that of VDD (dump included) and VDDL
+* The supply current is that of every supply of the macro: VDD (dump
+* included), VDDL and VB1, which keeps the trickle running while powered down
 .control
-save i(vdd) i(vddl)
+save i(vdd) i(vddl) i(vbias)
 tran 0.5u 2.16m
 meas tran active_vdd avg i(vdd) from=65u to=74u
 meas tran active_vddl avg i(vddl) from=65u to=74u
+meas tran active_vb1 avg i(vbias) from=65u to=74u
 meas tran down63_vdd avg i(vdd) from=1.07m to=1.08m
 meas tran down63_vddl avg i(vddl) from=1.07m to=1.08m
+meas tran down63_vb1 avg i(vbias) from=1.07m to=1.08m
 meas tran down0_vdd avg i(vdd) from=2.145m to=2.155m
 meas tran down0_vddl avg i(vddl) from=2.145m to=2.155m
-let active_ua = -(active_vdd + active_vddl)*1e6
-let powered_down_na = -(down63_vdd + down63_vddl)*1e9
+meas tran down0_vb1 avg i(vbias) from=2.145m to=2.155m
+let active_ua = -(active_vdd + active_vddl + active_vb1)*1e6
+let powered_down_na = -(down63_vdd + down63_vddl + down63_vb1)*1e9
 echo "active_ua = $&active_ua"
 echo "powered_down_na = $&powered_down_na"
-let powered_down_na = -(down0_vdd + down0_vddl)*1e9
+let powered_down_na = -(down0_vdd + down0_vddl + down0_vb1)*1e9
 echo "powered_down_na = $&powered_down_na"
 .endc
 .end
