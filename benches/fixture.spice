@@ -6,13 +6,13 @@
 .param vset=0.292
 
 * Supplies
-* VDD and VB1 start at supply_start times their value and ramp up from tramp
-* over trise. The defaults keep them constant; the start-up bench ramps them.
+* Every supply and VB1 starts at supply_start times its value and ramps up from
+* tramp over trise. The defaults keep them constant; the start-up bench ramps them.
 * The pixel has its own source, so that the channel's supply current is read alone.
 .param supply_start=1 tramp=1u trise=10u
 vdd vdd 0 pwl(0 {vdd*supply_start} {tramp} {vdd*supply_start} {tramp + trise} {vdd})
-vpixel vdd_pixel 0 {vdd}
-vddl vddl 0 {vddl}
+vpixel vdd_pixel 0 pwl(0 {vdd*supply_start} {tramp} {vdd*supply_start} {tramp + trise} {vdd})
+vddl vddl 0 pwl(0 {vddl*supply_start} {tramp} {vddl*supply_start} {tramp + trise} {vddl})
 
 * Full-scale bias through its source resistance
 vbias vb1_source 0 pwl(0 {(vdd - vset)*supply_start} {tramp} {(vdd - vset)*supply_start} {tramp + trise} {vdd - vset})
