@@ -7,6 +7,8 @@ COSIM := build/cosim/emedac_sequencer_channel.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists cosim channel test pytest signoff clean
+.PHONY: crossings
+.PHONY: mismatch
 
 all: netlists cosim channel
 
@@ -39,6 +41,58 @@ signoff: netlists cosim
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# Sweeps outside CI
+# Each run leaves signoff's folders and log under build/, and a table or
+# summary that the records in doc/ are copied from.
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+CROSSINGS_CONFIG := sweeps/crossings.toml
+BLOCK_BENCHES := full_scale settle pixel wake startup
+LATCH_BENCHES := wake
+WHOLE_CROSSINGS := fast_hot_low slow_hot_high fast_wcs slow_bcs
+LATCH_CROSSINGS := sf_cold_wide sf_cold_narrow sf_hot_wide sf_hot_narrow \
+	fs_cold_wide fs_cold_narrow fs_hot_wide fs_hot_narrow
+CROSSINGS := $(foreach corner,$(WHOLE_CROSSINGS),$(corner):$(subst $(space),$(comma),$(BLOCK_BENCHES))) \
+	$(foreach corner,$(LATCH_CROSSINGS),$(corner):$(subst $(space),$(comma),$(LATCH_BENCHES)))
+
+MISMATCH_CONFIG := sweeps/mismatch.toml
+MISMATCH_SEED := 1
+FULL_SCALE_SAMPLES := 200
+INL_SAMPLES := 30
+
+# A missed row or a failed bench is part of the record, so signoff's exit
+# status is only echoed and the table is made from every log.
+crossings: netlists cosim
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@git rev-parse HEAD > build/crossings/commit
+	@date -u +%Y-%m-%d > build/crossings/date
+	@for item in $(CROSSINGS); do \
+		corner=$${item%%:*}; benches=$$(echo $${item#*:} | tr , ' '); \
+		start=$$(date +%s); \
+		signoff sim $(CROSSINGS_CONFIG) $$benches --corner $$corner --samples 0 -j 3 \
+			--out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
+		status=$$?; \
+		echo "$$corner ($$benches): signoff sim exited $$status after $$(( $$(date +%s) - start )) s"; \
+	done
+	python3 -m measure.crossings $(CROSSINGS_CONFIG) build/crossings $(CROSSINGS) \
+		> build/crossings/crossings.rst
+	@echo "table in build/crossings/crossings.rst"
+
+mismatch: netlists cosim
+	@rm -rf build/mismatch && mkdir -p build/mismatch
+	@git rev-parse HEAD > build/mismatch/commit
+	@date -u +%Y-%m-%d > build/mismatch/date
+	-signoff sim $(MISMATCH_CONFIG) full_scale --corner typical --samples $(FULL_SCALE_SAMPLES) \
+		--seed $(MISMATCH_SEED) -j 3 --out build/mismatch/full_scale > build/mismatch/full_scale.log 2>&1
+	-signoff sim $(MISMATCH_CONFIG) inl --corner typical --samples $(INL_SAMPLES) \
+		--seed $(MISMATCH_SEED) -j 3 --out build/mismatch/inl > build/mismatch/inl.log 2>&1
+	python3 -m measure.mismatch build/mismatch --seed $(MISMATCH_SEED) \
+		--full-scale $(FULL_SCALE_SAMPLES) --inl $(INL_SAMPLES) \
+		--histogram doc/full_scale_mismatch.png > build/mismatch/summary.txt
+	@cat build/mismatch/summary.txt
 
 clean:
 	rm -rf build
