@@ -75,6 +75,19 @@ def read_samples(bench_dir, figure, count, corner="typical"):
     return seeds, np.array([results[seed] for seed in seeds])
 
 
+def read_netlists(path):
+    """What signoff simulated, from the closing line of its log (Schematic of ...)."""
+    try:
+        with open(path) as handle:
+            lines = [line.strip() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    closing = "Not a sign-off. "
+    if not lines or not lines[-1].startswith(closing):
+        raise MeasureError(f"{path}: no closing line, so the run did not finish")
+    return lines[-1][len(closing):].split("; runs in")[0].strip()
+
+
 # Statistics
 
 def sigma_over_mean(values, confidence=0.95):
@@ -120,7 +133,7 @@ def seed_text(seeds):
 
 # Histogram
 
-def histogram(values, spread, path):
+def histogram(values, spread, netlists, path):
     """A small histogram of the full-scale samples, written as a PNG."""
     import matplotlib
     matplotlib.use("Agg")
@@ -131,8 +144,9 @@ def histogram(values, spread, path):
     axes.axvline(spread["mean"], color="black", linewidth=1)
     axes.set_xlabel("Data-line full scale at code 63 (uA)")
     axes.set_ylabel("Samples")
-    axes.set_title(f"{len(values)} seeds at typical, sigma/mean {100 * spread['ratio']:.2f} %",
-                   fontsize=10)
+    kind = netlists.split(" of ")[0].lower()
+    axes.set_title(f"{len(values)} seeds at typical, {kind}, sigma/mean "
+                   f"{100 * spread['ratio']:.2f} %", fontsize=10)
     figure.tight_layout()
     figure.savefig(path, dpi=100)
     pyplot.close(figure)
@@ -146,6 +160,10 @@ def main(argv):
     parser.add_argument("--histogram", help="PNG of the full-scale samples")
     args = parser.parse_args(argv)
 
+    netlists = [read_netlists(os.path.join(args.run, f"{bench}.log"))
+                for bench in ("full_scale", "inl")]
+    if netlists[0] != netlists[1]:
+        raise MeasureError(f"the runs simulated different netlists: {netlists[0]}; {netlists[1]}")
     full_scale_seeds, full_scale = read_samples(
         os.path.join(args.run, "full_scale", "spec", "full_scale"), "full_scale_ua",
         args.full_scale)
@@ -154,9 +172,10 @@ def main(argv):
         os.path.join(args.run, "inl", "spec", "inl"), "inl_lsb", args.inl)
     linearity = worst_and_mean(inl_seeds, inl)
     if args.histogram:
-        histogram(full_scale, spread, args.histogram)
+        histogram(full_scale, spread, netlists[0], args.histogram)
 
-    return [f"full_scale_samples = {full_scale.size}",
+    return [f"netlists = {netlists[0]}",
+            f"full_scale_samples = {full_scale.size}",
             f"full_scale_seeds = {seed_text(full_scale_seeds)}",
             f"full_scale_mean_ua = {spread['mean']:.4f}",
             f"full_scale_sigma_ua = {spread['sigma']:.4f}",
