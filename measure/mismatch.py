@@ -53,8 +53,27 @@ def read_figure(directory, name):
     return value
 
 
-def read_samples(bench_dir, figure, count, corner="typical"):
-    """Seed and figure of every mismatch sample of one bench, in seed order."""
+def read_code_current(directory, code):
+    """Held OLED current of one code in nA, from the per-code lines of the inl post.log."""
+    path = os.path.join(directory, "post.log")
+    try:
+        with open(path) as handle:
+            found = re.findall(rf"^code {code}: (\S+) nA, inl \S+ LSB$", handle.read(), re.MULTILINE)
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    if len(found) != 1:
+        raise MeasureError(f"{path}: code {code} given {len(found)} times, expected once")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise MeasureError(f"{path}: code {code} current is not a number: {found[0]!r}") from None
+
+
+def read_samples(bench_dir, figure, count, corner="typical", read=None):
+    """Seed and figure of every mismatch sample of one bench, in seed order.
+
+    read, if given, takes the sample folder and returns the value in place of the figure.
+    """
     try:
         names = sorted(os.listdir(bench_dir))
     except OSError as error:
@@ -70,7 +89,7 @@ def read_samples(bench_dir, figure, count, corner="typical"):
         seed = read_seed(os.path.join(directory, "run.sp"))
         if seed in results:
             raise MeasureError(f"{bench_dir}: seed {seed} drawn twice")
-        results[seed] = read_figure(directory, figure)
+        results[seed] = read(directory) if read else read_figure(directory, figure)
     seeds = sorted(results)
     return seeds, np.array([results[seed] for seed in seeds])
 
@@ -171,6 +190,15 @@ def main(argv):
     inl_seeds, inl = read_samples(
         os.path.join(args.run, "inl", "spec", "inl"), "inl_lsb", args.inl)
     linearity = worst_and_mean(inl_seeds, inl)
+    held_seeds, held = read_samples(
+        os.path.join(args.run, "inl", "spec", "inl"), "", args.inl,
+        read=lambda directory: read_code_current(directory, 63))
+    if held_seeds != inl_seeds:
+        raise MeasureError("the held code-63 currents and the INL come from different seeds")
+    # INL against each seed's gain error, to tell a smooth bow of the pixel mirror
+    # from steps of the array
+    gain_error = np.abs(held / np.mean(held) - 1)
+    correlation = float(np.corrcoef(inl, gain_error)[0, 1])
     if args.histogram:
         histogram(full_scale, spread, netlists[0], args.histogram)
 
@@ -188,7 +216,12 @@ def main(argv):
             f"inl_seeds = {seed_text(inl_seeds)}",
             f"inl_worst_lsb = {linearity['worst']:.4f}",
             f"inl_worst_seed = {linearity['worst_seed']}",
-            f"inl_mean_lsb = {linearity['mean']:.4f}"]
+            f"inl_mean_lsb = {linearity['mean']:.4f}",
+            f"held_full_scale_mean_na = {np.mean(held):.3f}",
+            f"held_full_scale_sigma_na = {np.std(held, ddof=1):.3f}",
+            f"held_full_scale_least_na = {held.min():.3f}",
+            f"held_full_scale_greatest_na = {held.max():.3f}",
+            f"inl_against_gain_error_correlation = {correlation:.3f}"]
 
 
 if __name__ == "__main__":

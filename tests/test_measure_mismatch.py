@@ -9,8 +9,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure.mismatch import (read_figure, read_samples, seed_text, sigma_over_mean,  # noqa: E402
-                              worst_and_mean)
+from measure.mismatch import (read_code_current, read_figure, read_samples,  # noqa: E402
+                              seed_text, sigma_over_mean, worst_and_mean)
 from measure.spice import MeasureError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "mismatch"
@@ -90,6 +90,18 @@ def test_reads_a_figure_from_the_post_log():
     assert values.tolist() == [0.2311, 0.4127]
 
 
+def test_reads_the_held_current_of_one_code(tmp_path):
+    assert read_code_current(CASES / "inl" / "typical_sample_8", 63) == 55.107
+    assert read_code_current(CASES / "inl" / "typical_sample_8", 1) == 1.002
+    with pytest.raises(MeasureError, match="code 62 given 0 times"):
+        read_code_current(CASES / "inl" / "typical_sample_8", 62)
+    (tmp_path / "post.log").write_text("code 63: 6l.1 nA, inl +0.0000 LSB\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        read_code_current(tmp_path, 63)
+    with pytest.raises(MeasureError, match="post.log"):
+        read_code_current(tmp_path / "nothing", 63)
+
+
 def test_a_wrong_sample_count_fails():
     with pytest.raises(MeasureError, match="3 samples at typical, expected 200"):
         read_samples(CASES / "full_scale", "full_scale_ua", 200)
@@ -151,8 +163,9 @@ def test_a_non_finite_figure_fails(copy):
 CLOSING = "Not a sign-off. Schematic of emedac_dac, emedac_pixel; runs in build/mismatch/{}/spec\n"
 
 
-def make_run(directory, full_scale, inl):
+def make_run(directory, full_scale, inl, held=None):
     """A mismatch run folder as make mismatch leaves it."""
+    held = list(held if held is not None else [63.0 + 0.5 * k for k in range(len(inl))])
     directory.mkdir()
     for bench in ("full_scale", "inl"):
         (directory / f"{bench}.log").write_text("row x, met on the schematic: 1\n"
@@ -167,6 +180,8 @@ def make_run(directory, full_scale, inl):
             (sample / "run.log").write_text("No. of Data Rows : 114\n")
             with open(sample / log, "a") as handle:
                 handle.write(f"{figure} = {float(value)!r}\n")
+                if bench == "inl":
+                    handle.write(f"code 63: {held[number - 10001]:.3f} nA, inl +0.0000 LSB\n")
     return directory
 
 
@@ -180,7 +195,8 @@ def figures(stdout):
 
 
 def test_cli_summary_and_histogram(tmp_path):
-    directory = make_run(tmp_path / "run", exact(40, 6.3, 0.126), [0.21, 0.43, 0.30])
+    directory = make_run(tmp_path / "run", exact(40, 6.3, 0.126), [0.21, 0.43, 0.30],
+                         held=[63.0, 58.0, 68.0])
     picture = tmp_path / "histogram.png"
     result = run(directory, "--full-scale", 40, "--inl", 3, "--histogram", picture)
     assert result.returncode == 0, result.stderr
@@ -194,6 +210,12 @@ def test_cli_summary_and_histogram(tmp_path):
     assert summary["inl_worst_lsb"] == "0.4300"
     assert summary["inl_worst_seed"] == "10002"
     assert summary["inl_mean_lsb"] == "0.3133"
+    assert summary["held_full_scale_mean_na"] == "63.000"
+    assert summary["held_full_scale_sigma_na"] == "5.000"
+    assert summary["held_full_scale_least_na"] == "58.000"
+    assert summary["held_full_scale_greatest_na"] == "68.000"
+    # Gain errors 0, 5/63 and 5/63 against INL 0.21, 0.43 and 0.30
+    assert float(summary["inl_against_gain_error_correlation"]) == pytest.approx(0.8091, abs=1e-3)
     assert picture.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     assert picture.stat().st_size < 100_000
 
