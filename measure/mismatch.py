@@ -221,7 +221,9 @@ def main(argv):
             f"held_full_scale_sigma_na = {np.std(held, ddof=1):.3f}",
             f"held_full_scale_least_na = {held.min():.3f}",
             f"held_full_scale_greatest_na = {held.max():.3f}",
-            f"inl_against_gain_error_correlation = {correlation:.3f}"]
+            f"inl_against_gain_error_correlation = {correlation:.3f}"] + [
+            f"seed {seed}: inl {value:.4f} LSB, held full scale {current:.3f} nA"
+            for seed, value, current in zip(inl_seeds, inl, held)]
 
 
 if __name__ == "__main__":

@@ -191,7 +191,7 @@ def run(*args):
 
 
 def figures(stdout):
-    return dict(line.split(" = ") for line in stdout.splitlines())
+    return dict(line.split(" = ") for line in stdout.splitlines() if " = " in line)
 
 
 def test_cli_summary_and_histogram(tmp_path):
@@ -216,6 +216,7 @@ def test_cli_summary_and_histogram(tmp_path):
     assert summary["held_full_scale_greatest_na"] == "68.000"
     # Gain errors 0, 5/63 and 5/63 against INL 0.21, 0.43 and 0.30
     assert float(summary["inl_against_gain_error_correlation"]) == pytest.approx(0.8091, abs=1e-3)
+    assert "seed 10002: inl 0.4300 LSB, held full scale 58.000 nA" in result.stdout.splitlines()
     assert picture.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     assert picture.stat().st_size < 100_000
 
