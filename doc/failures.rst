@@ -81,3 +81,32 @@ No row of the specification covers this step (the settle row is 63 to 1, which s
 us), so the pixel bench starts from a code-63 line. This is still open: a precharge level
 below the code-1 level on N1, or a smaller Cstg with P2's charge step handled otherwise, are
 the candidates.
+
+Wake bench stops at the fast corner with worst-case passives (open)
+-------------------------------------------------------------------
+
+In ``make crossings`` (2026-12-21, schematic netlists) the wake bench at fast_wcs (ff, 3.6 V,
+0 C, wcs passives) stopped at 75.02 us, just after the enable falls at code 0, with "timestep
+too small" on the OLED diode. The rows wake, wake_first_line and wake_short_off got no figure
+there and fail. The same deck rerun with reltol=1e-4 finished with a wake of 3.80 us and a
+first line within 0.31 LSB, and with cap_bcs in place of cap_wcs it finished with 3.71 us at
+the sign-off options. The latch and the hold sequence work, and the stop comes from ngspice's
+time-step control as the pixel current collapses. No fix yet, so it is listed. The candidates
+are reltol=1e-4 in the sign-off options, which the locked corners would then have to pass
+again, or a shorter maximum step around the enable edges of the wake bench.
+
+INL above 0.75 LSB under mismatch (open)
+----------------------------------------
+
+In ``make mismatch`` (2026-12-21, schematic netlists, seeds 10001 to 10030 at typical) 4 of the
+30 seeds read an INL above 0.75 LSB, the worst 1.294 LSB (seed 10004), with a mean of 0.456 LSB.
+Without mismatch the same bench reads 0.119 LSB. The error is a smooth bow over the lower half
+of the codes. In the two worst seeds the steps at the carries from 15 to 16 and from 47 to 48
+are 0.19 LSB at most, and over all seeds the size of the bow follows the error of the held full
+scale (correlation 0.91), which spreads 6.1% against 1.4% for the data-line full scale. The
+cause is most likely the threshold mismatch between the pixel's P1 (0.5u/2u, one device) and P2,
+whose gain then changes as the pixel moves from weak towards moderate inversion over the codes.
+A run with mismatch in the pixel alone would confirm it and was not made. The specification
+holds INL at the corners and not under mismatch, so no locked row fails. No fix yet, so it is
+listed. A larger P1, with P2 and Cstg scaled to keep the 100:1 ratio and the sampling error, is
+the first candidate.
