@@ -98,7 +98,52 @@ Results are from ``signoff run signoff/emedac.toml`` on the schematic netlists, 
        for gaps of 249 to 501 clocks, outside CI, until its self-checking bench lands
      - 4.73 us (3.68 to 6.53 us over the corners)
 
-One more case came from the pixel bench. A pixel held black and then programmed at code 1 does
-not settle within a line (0.11 nA held instead of 1.0 nA), because Cstg keeps N1 near VDD and
-100 nA needs about 45 us to pull it down. No row covers it yet, and it stays open among the
-design failures.
+A review of the first cut on transistors found four more cases (C1 to C4). Their results are
+from ``signoff sim signoff/emedac.toml BENCH --corner typical`` on the schematic netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 20 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result at typical
+   * - C1
+     - The supply bench left out VB1, which keeps the trickle running while the channel is
+       powered down, so both supply figures read about 10 nA low.
+     - moderate
+     - The supply bench adds the current of VB1's source to those of VDD and VDDL in both
+       figures. The trickle stays on while powered down, because it holds NOD1 for the wake.
+     - supply bench (rows powered_down_current and active_current)
+     - powered down 10.31 nA (VB1 10.23 nA), active 7.00 uA
+   * - C2
+     - The inl bench read code 0 in its first line, straight from the operating point with N1 at
+       VDD, so the endpoint at code 0 held 0.3 pA instead of a real black.
+     - moderate
+     - A code-63 line is programmed before the scan, so every code, code 0 included, follows a
+       programmed line.
+     - inl bench at every corner
+     - 0.119 LSB (was 0.218 LSB), code 0 holds 0.141 nA
+   * - C3
+     - The open case of a black pixel programmed to code 1 read as a general failure. Only a pixel
+       whose N1 still sits at VDD, as after power-up, misses code 1 in one line. After a
+       programmed black line it holds within 0.02 LSB.
+     - minor
+     - The failure note is narrowed, and the pixel bench programs code 1 after a black line.
+     - pixel bench at every corner, project row pixel_code1_after_black (at most 0.5 LSB)
+     - 0.008 LSB (0.994 nA against 1.002 nA)
+   * - C4
+     - The start-up bench was the one bench whose operating point converged only through
+       ngspice's transient fallback, so the start-up row rested on an unstated state.
+     - moderate
+     - The bench starts from every node at zero (uic), with VDD, VDDL, VB1 and the pixel supply
+       ramped from zero.
+     - startup bench at every corner
+     - 11.7 us (was 40.4 us from the fallback state)
+
+The one case that stays open is a pixel held at VDD since power-up and then programmed at code 1.
+Its first line holds far below 1 nA, because Cstg keeps N1 near VDD. It is listed among the design
+failures. No row of the specification covers the first line after power-up.

@@ -71,13 +71,17 @@ dropped the enable stopped ngspice with "timestep too small". The code now retur
 100 ns into the next period. The supply ramp of the start-up bench hit the same error at the
 fast corner and now runs with a 0.1 us maximum step.
 
-Black pixel to code 1 does not settle in one line (open)
---------------------------------------------------------
+Pixel at VDD since power-up misses code 1 (open)
+------------------------------------------------
 
-When a pixel held black is programmed at code 1, its held current after the line is 0.11 nA
-instead of 1.0 nA (typical). Cstg (7.35 pF) keeps N1 near VDD, and during programming it hangs
-on the data line through P3 and P4, so 100 nA needs about 45 us to pull it to the code-1 level.
-No row of the specification covers this step (the settle row is 63 to 1, which settles in 1.9
-us), so the pixel bench starts from a code-63 line. This is still open: a precharge level
-below the code-1 level on N1, or a smaller Cstg with P2's charge step handled otherwise, are
-the candidates.
+The first pixel bench programmed code 1 into a pixel that had held black since the operating
+point, and the held current after the line was 0.11 nA instead of 1.0 nA (typical). The case is
+narrower than that run made it look. Runs of the same deck with other code orders held code 1 at
+0.994, 0.987 and 0.981 nA at typical after one, two and three programmed black lines. A
+programmed black leaves N1 at the code-0 level, from which 100 nA reaches the code-1 level in a
+line. Only a pixel whose N1 still sits at VDD, as after power-up, fails, because Cstg (7.35 pF)
+hangs on the data line through P3 and P4 during programming and 100 nA needs about 45 us to pull
+it down. The pixel bench now programs code 1 after a black line and holds it to project row
+pixel_code1_after_black (at most 0.5 LSB from code 1 programmed after code 63, 0.008 LSB at
+typical). The power-up case stays open. A precharge level below the code-1 level on N1, or a
+smaller Cstg with P2's charge step handled otherwise, are the candidates.
