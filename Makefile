@@ -1,6 +1,6 @@
 # Emedac: netlists, co-simulation model, benches and sign-off
 
-CELLS := emedac_dac emedac_control emedac_precharge emedac_pixel
+CELLS := emedac_dac emedac_steer emedac_control emedac_precharge emedac_pixel
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/emedac_sequencer_channel.vvp
