@@ -2,13 +2,15 @@
 
 CELLS := emedac_dac emedac_steer emedac_control emedac_precharge emedac_pixel
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := build/layout/emedac_dac.gds
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/emedac_sequencer_channel.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists cosim channel test pytest signoff clean
+.PHONY: all netlists cosim layout channel test pytest signoff clean
 
-all: netlists cosim channel
+all: netlists cosim layout channel
 
 netlists: $(NETLISTS)
 
@@ -18,6 +20,15 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile "$(XSCHEMRC)" --tcl 'set top_is_subckt 1; set undo_type memory' \
 		-o build/xschem -N $*.spice $<
 	@grep -qi '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+layout: $(LAYOUTS)
+
+# Magic reads commands from stdin once the script ends, so give it none
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile "$(MAGICRC)" $< < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { cat build/layout/$*.log; echo "no layout from $<"; exit 1; }
 
 cosim: $(COSIM)
 
@@ -34,7 +45,7 @@ test: pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-signoff: netlists cosim
+signoff: netlists cosim layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
