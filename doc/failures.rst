@@ -81,3 +81,30 @@ No row of the specification covers this step (the settle row is 63 to 1, which s
 us), so the pixel bench starts from a code-63 line. This is still open: a precharge level
 below the code-1 level on N1, or a smaller Cstg with P2's charge step handled otherwise, are
 the candidates.
+
+N-well taps of the pair inside the PMOS pSD
+-------------------------------------------
+
+The first drawn core put the n-tap of each pair device 0.36 um above its p+ diffusion. The
+kit's PMOS generator extends pSD 0.4 um beyond the diffusion, so pSD covered the lower edge of
+both taps, and the KLayout deck reported 222 Cnt.g1 errors (pSD within 0.09 um of a contact on
+nSD) and one pSD.e and one pSD.f error per tap. The taps now sit 0.7 um above the diffusion,
+and the n-wells and the tap row above the pair moved up with them.
+
+VBN line short of its left track
+--------------------------------
+
+In the same layout the VBN line on Metal3 started at the edge of column 1 and missed the VBN
+track in the channel to its left. The via there was left as a lone 0.09 um2 piece of Metal3
+(M3.d, 0.144 um2 at least). LVS still matched, because VBN also reached the line through the
+track beside N0c. The line now runs over every channel from column 0 to column 9.
+
+INL on the extracted core
+-------------------------
+
+With the core extracted (capacitance only), INL at typical reads 0.229 LSB against 0.217 LSB
+on the schematic, and full scale is unchanged at 6.3123 uA. The extraction gives far more
+wiring than the estimated loads that the schematic had. VBNA carries 600 fF against the 50 fF
+estimate, VBN 112 fF against 10 fF and NOD1 72 fF against 10 fF, and the tails carry 26 to
+153 fF. The row keeps a wide margin (0.75 LSB), so nothing was changed, and which of these
+loads moves INL has not been separated yet.
