@@ -103,12 +103,15 @@ track in the channel to its left. The via there was left as a lone 0.09 um2 piec
 (M3.d, 0.144 um2 at least). LVS still matched, because VBN also reached the line through the
 track beside N0c. The line now runs over every channel from column 0 to column 9.
 
-INL on the extracted core
--------------------------
+Wire-load estimates far below the extraction
+--------------------------------------------
 
-With the core extracted (capacitance only), INL at typical reads 0.229 LSB against 0.217 LSB
-on the schematic, and full scale is unchanged at 6.3123 uA. The extraction gives far more
-wiring than the estimated loads that the schematic had. VBNA carries 600 fF against the 50 fF
-estimate, VBN 112 fF against 10 fF and NOD1 72 fF against 10 fF, and the tails carry 26 to
-153 fF. The row keeps a wide margin (0.75 LSB), so nothing was changed, and which of these
-loads moves INL has not been separated yet.
+The schematic of the core carried estimated wire loads of 50 fF on VBNA and 10 fF each on VBN
+and NOD1. The extraction of the drawn core (capacitance only) gives 600 fF on VBNA, 112 fF on
+VBN and 72 fF on NOD1, and 26 to 153 fF on the tails. On the scan that started with code 0 from
+the operating point, INL at typical read 0.229 LSB with the core extracted against 0.217 LSB on
+the schematic. With the leading code-63 line that the inl bench now has, both read 0.1188 LSB
+and full scale is 6.3123 uA on both (``signoff sim signoff/emedac.toml inl --corner typical``,
+with and without ``--schematic``). The estimates are gone from the core's schematic, because
+every row now runs on the extracted core. The steering leaf keeps its estimates on VCAS and
+DATA (30 fF each), since it stays a schematic.
