@@ -71,16 +71,50 @@ dropped the enable stopped ngspice with "timestep too small". The code now retur
 100 ns into the next period. The supply ramp of the start-up bench hit the same error at the
 fast corner and now runs with a 0.1 us maximum step.
 
-Black pixel to code 1 does not settle in one line (open)
---------------------------------------------------------
+Pixel at VDD since power-up misses code 1 (open)
+------------------------------------------------
 
-When a pixel held black is programmed at code 1, its held current after the line is 0.11 nA
-instead of 1.0 nA (typical). Cstg (7.35 pF) keeps N1 near VDD, and during programming it hangs
-on the data line through P3 and P4, so 100 nA needs about 45 us to pull it to the code-1 level.
-No row of the specification covers this step (the settle row is 63 to 1, which settles in 1.9
-us), so the pixel bench starts from a code-63 line. This is still open: a precharge level
-below the code-1 level on N1, or a smaller Cstg with P2's charge step handled otherwise, are
-the candidates.
+The first pixel bench programmed code 1 into a pixel that had held black since the operating
+point, and the held current after the line was 0.11 nA instead of 1.0 nA (typical). The case is
+narrower than that run made it look. Runs of the same deck with other code orders held code 1 at
+0.994, 0.987 and 0.981 nA at typical after one, two and three programmed black lines. A
+programmed black leaves N1 at the code-0 level, from which 100 nA reaches the code-1 level in a
+line. Only a pixel whose N1 still sits at VDD, as after power-up, fails, because Cstg (7.35 pF)
+hangs on the data line through P3 and P4 during programming and 100 nA needs about 45 us to pull
+it down. The pixel bench now programs code 1 after a black line and holds it to project row
+pixel_code1_after_black (at most 0.5 LSB from code 1 programmed after code 63, 0.008 LSB at
+typical). The power-up case stays open. A precharge level below the code-1 level on N1, or a
+smaller Cstg with P2's charge step handled otherwise, are the candidates.
+
+N-well taps of the pair inside the PMOS pSD
+-------------------------------------------
+
+The first drawn core put the n-tap of each pair device 0.36 um above its p+ diffusion. The
+kit's PMOS generator extends pSD 0.4 um beyond the diffusion, so pSD covered the lower edge of
+both taps, and the KLayout deck reported 222 Cnt.g1 errors (pSD within 0.09 um of a contact on
+nSD) and one pSD.e and one pSD.f error per tap. The taps now sit 0.7 um above the diffusion,
+and the n-wells and the tap row above the pair moved up with them.
+
+VBN line short of its left track
+--------------------------------
+
+In the same layout the VBN line on Metal3 started at the edge of column 1 and missed the VBN
+track in the channel to its left. The via there was left as a lone 0.09 um2 piece of Metal3
+(M3.d, 0.144 um2 at least). LVS still matched, because VBN also reached the line through the
+track beside N0c. The line now runs over every channel from column 0 to column 9.
+
+Wire-load estimates far below the extraction
+--------------------------------------------
+
+The schematic of the core carried estimated wire loads of 50 fF on VBNA and 10 fF each on VBN
+and NOD1. The extraction of the drawn core (capacitance only) gives 600 fF on VBNA, 112 fF on
+VBN and 72 fF on NOD1, and 26 to 153 fF on the tails. On the scan that started with code 0 from
+the operating point, INL at typical read 0.229 LSB with the core extracted against 0.217 LSB on
+the schematic. With the leading code-63 line that the inl bench now has, both read 0.1188 LSB
+and full scale is 6.3123 uA on both (``signoff sim signoff/emedac.toml inl --corner typical``,
+with and without ``--schematic``). The estimates are gone from the core's schematic, because
+every row now runs on the extracted core. The steering leaf keeps its estimates on VCAS and
+DATA (30 fF each), since it stays a schematic.
 
 Wake bench stops at the fast corner with worst-case passives (open)
 -------------------------------------------------------------------
