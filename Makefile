@@ -76,7 +76,7 @@ INL_SAMPLES := 30
 
 # A missed row or a failed bench is part of the record, so signoff's exit
 # status is only echoed and the table is made from every log.
-crossings: netlists cosim
+crossings: netlists cosim layout
 	@rm -rf build/crossings && mkdir -p build/crossings
 	@git rev-parse HEAD > build/crossings/commit
 	@date -u +%Y-%m-%d > build/crossings/date
@@ -92,7 +92,7 @@ crossings: netlists cosim
 		> build/crossings/crossings.rst
 	@echo "table in build/crossings/crossings.rst"
 
-mismatch: netlists cosim
+mismatch: netlists cosim layout
 	@rm -rf build/mismatch && mkdir -p build/mismatch
 	@git rev-parse HEAD > build/mismatch/commit
 	@date -u +%Y-%m-%d > build/mismatch/date
