@@ -100,7 +100,7 @@ mismatch: netlists cosim layout
 		--seed $(MISMATCH_SEED) -j 3 --out build/mismatch/full_scale > build/mismatch/full_scale.log 2>&1
 	-signoff sim $(MISMATCH_CONFIG) inl --corner typical --samples $(INL_SAMPLES) \
 		--seed $(MISMATCH_SEED) -j 3 --out build/mismatch/inl > build/mismatch/inl.log 2>&1
-	python3 -m measure.mismatch build/mismatch --full-scale $(FULL_SCALE_SAMPLES) --inl $(INL_SAMPLES) \
+	python3 -m measure.mismatch build/mismatch --config $(MISMATCH_CONFIG) --full-scale $(FULL_SCALE_SAMPLES) --inl $(INL_SAMPLES) \
 		--histogram doc/full_scale_mismatch.png > build/mismatch/summary.txt
 	@cat build/mismatch/summary.txt
 

@@ -20,7 +20,7 @@ _CLOSING = "Not a sign-off. "
 
 def load_config(path, root="."):
     """Corners, rows and bench names of a configuration and everything it includes."""
-    config = {"corners": [], "specs": [], "benches": []}
+    config = {"corners": [], "specs": [], "benches": [], "cells": []}
     _load(path, root, config, [])
     names = [corner["name"] for corner in config["corners"]]
     repeated = sorted({name for name in names if names.count(name) > 1})
@@ -48,6 +48,26 @@ def _load(path, root, config, seen):
     config["corners"] += data.get("corner", [])
     config["specs"] += data.get("spec", [])
     config["benches"] += [bench["name"] for bench in data.get("bench", [])]
+    config["cells"] += data.get("cell", [])
+
+
+def extracted_cells(config, simulated):
+    """Drawn cells of a run, those with a layout that signoff did not name as schematic.
+
+    simulated is the account of the closing line (Schematic of A, B), which names
+    only the cells taken from their schematics.
+    """
+    schematic = simulated.partition(" of ")[2].split(", ") if " of " in simulated else []
+    return [cell for cell in config["cells"]
+            if cell.get("layout") and cell["name"] not in schematic]
+
+
+def describe_netlists(config, simulated):
+    """What a run simulated, extracted cells first."""
+    parts = [f"{cell['name']} extracted from its layout"
+             + (f" (parasitics {cell['parasitics']})" if cell.get("parasitics") else "")
+             for cell in extracted_cells(config, simulated)]
+    return "; ".join(parts + ([simulated] if simulated else []))
 
 
 def row_bench(spec):
@@ -269,8 +289,9 @@ def main(argv):
     records, netlists, counts = [], [], {}
     for name, benches in plan:
         log = read_sim_log(os.path.join(run, f"{name}.log"))
-        if log["netlists"] not in netlists:
-            netlists.append(log["netlists"])
+        described = describe_netlists(config, log["netlists"])
+        if described not in netlists:
+            netlists.append(described)
         for record in crossing_records(config, name, benches, log):
             records.append(record)
             for row in record["rows"]:

@@ -8,6 +8,7 @@ import sys
 import numpy as np
 from scipy import stats
 
+from measure.crossings import describe_netlists, extracted_cells, load_config
 from measure.spice import MeasureError, run_cli
 
 _SAMPLE = re.compile(r"(?P<corner>\w+)_sample_(?P<number>\d+)")
@@ -152,7 +153,7 @@ def seed_text(seeds):
 
 # Histogram
 
-def histogram(values, spread, netlists, path):
+def histogram(values, spread, label, path):
     """A small histogram of the full-scale samples, written as a PNG."""
     import matplotlib
     matplotlib.use("Agg")
@@ -163,8 +164,7 @@ def histogram(values, spread, netlists, path):
     axes.axvline(spread["mean"], color="black", linewidth=1)
     axes.set_xlabel("Data-line full scale at code 63 (uA)")
     axes.set_ylabel("Samples")
-    kind = netlists.split(" of ")[0].lower()
-    axes.set_title(f"{len(values)} seeds at typical, {kind}, sigma/mean "
+    axes.set_title(f"{len(values)} seeds at typical, {label}, sigma/mean "
                    f"{100 * spread['ratio']:.2f} %", fontsize=10)
     figure.tight_layout()
     figure.savefig(path, dpi=100)
@@ -174,6 +174,7 @@ def histogram(values, spread, netlists, path):
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m measure.mismatch")
     parser.add_argument("run", help="folder of make mismatch")
+    parser.add_argument("--config", required=True, help="configuration the runs used")
     parser.add_argument("--full-scale", type=int, required=True, help="full_scale samples")
     parser.add_argument("--inl", type=int, required=True, help="inl samples")
     parser.add_argument("--histogram", help="PNG of the full-scale samples")
@@ -183,6 +184,9 @@ def main(argv):
                 for bench in ("full_scale", "inl")]
     if netlists[0] != netlists[1]:
         raise MeasureError(f"the runs simulated different netlists: {netlists[0]}; {netlists[1]}")
+    config = load_config(args.config)
+    drawn = [cell["name"] for cell in extracted_cells(config, netlists[0])]
+    label = f"{', '.join(drawn)} extracted" if drawn else "schematic"
     full_scale_seeds, full_scale = read_samples(
         os.path.join(args.run, "full_scale", "spec", "full_scale"), "full_scale_ua",
         args.full_scale)
@@ -200,9 +204,9 @@ def main(argv):
     gain_error = np.abs(held / np.mean(held) - 1)
     correlation = float(np.corrcoef(inl, gain_error)[0, 1])
     if args.histogram:
-        histogram(full_scale, spread, netlists[0], args.histogram)
+        histogram(full_scale, spread, label, args.histogram)
 
-    return [f"netlists = {netlists[0]}",
+    return [f"netlists = {describe_netlists(config, netlists[0])}",
             f"full_scale_samples = {full_scale.size}",
             f"full_scale_seeds = {seed_text(full_scale_seeds)}",
             f"full_scale_mean_ua = {spread['mean']:.4f}",

@@ -8,8 +8,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure.crossings import (crossing_records, held_at, load_config, parse_plan,  # noqa: E402
-                               read_sim_log)
+from measure.crossings import (crossing_records, describe_netlists, held_at,  # noqa: E402
+                               load_config, parse_plan, read_sim_log)
 from measure.spice import MeasureError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "crossings"
@@ -61,6 +61,15 @@ def test_a_missing_or_broken_configuration_fails(tmp_path):
     (tmp_path / "loop.toml").write_text(f'include = "{tmp_path / "loop.toml"}"\n')
     with pytest.raises(MeasureError, match="included twice"):
         load_config(str(tmp_path / "loop.toml"))
+
+
+def test_drawn_cells_are_extracted_unless_signoff_names_them_schematic():
+    config = {"cells": [{"name": "emedac_dac", "layout": "build/layout/emedac_dac.gds",
+                         "parasitics": "c"}, {"name": "emedac_pixel"}]}
+    assert describe_netlists(config, "Schematic of emedac_pixel") == (
+        "emedac_dac extracted from its layout (parasitics c); Schematic of emedac_pixel")
+    assert describe_netlists(config, "Schematic of emedac_dac, emedac_pixel") == (
+        "Schematic of emedac_dac, emedac_pixel")
 
 
 # Logs
