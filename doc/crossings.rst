@@ -137,13 +137,13 @@ still shown.
 Results
 -------
 
-``make crossings`` took 11 min 18 s with three runs at a time. The table was copied from
+``make crossings`` took 10 min 57 s with three runs at a time. The table was copied from
 build/crossings/crossings.rst, which ``python3 -m measure.crossings`` writes from signoff's
-logs. The design was at commit 72d92b9, whose circuits, benches and sign-off configuration are
-those of 591e303.
+logs. The design was at commit ce8bc74, whose circuits, benches and sign-off configuration are
+those of c5d0583 on main, with the core emedac_dac extracted from its layout.
 
-Run: ``signoff sim sweeps/crossings.toml BENCHES --corner CROSSING --samples 0 -j 3`` on 2026-12-21, design at commit ``72d92b95a33b2782a8aac286ac41ad9789209b09``.
-Netlists: Schematic of emedac_pixel, emedac_dac, emedac_control, emedac_precharge.
+Run: ``signoff sim sweeps/crossings.toml BENCHES --corner CROSSING --samples 0 -j 3`` on 2026-12-21, design at commit ``ce8bc74feed74ff43c1f6e0c7c62d6b0be9cc70b``.
+Netlists: emedac_dac extracted from its layout (parasitics c); Schematic of emedac_pixel, emedac_steer, emedac_control, emedac_precharge.
 
 .. list-table::
    :header-rows: 1
@@ -173,38 +173,38 @@ Netlists: Schematic of emedac_pixel, emedac_dac, emedac_control, emedac_precharg
      - 70 C
      - bcs
      - settle
-     - | settle_us 2.3459
-     - | settle met (2.3459 us)
+     - | settle_us 2.3443
+     - | settle met (2.3443 us)
    * - fast_hot_low
      - ff
      - 3.0 V, VDDL 1.08 V
      - 70 C
      - bcs
      - pixel
-     - | sampling_error_pct 1.553..2.8278
-       | code1_after_black_lsb 0.021184
-     - | pixel_sampling met (2.82782 %)
-       | pixel_code1_after_black met (0.0211836 LSB)
+     - | sampling_error_pct 1.5508..2.8276
+       | code1_after_black_lsb 0.020818
+     - | pixel_sampling met (2.82757 %)
+       | pixel_code1_after_black met (0.0208184 LSB)
    * - fast_hot_low
      - ff
      - 3.0 V, VDDL 1.08 V
      - 70 C
      - bcs
      - wake
-     - | wake_us 5.0451
-       | first_line_error_lsb 0.3177
-       | short_off_wake_us 5.0207
-     - | wake met (5.0451 us)
-       | wake_first_line met (0.3177 LSB)
-       | wake_short_off met (5.0207 us)
+     - | wake_us 4.5435
+       | first_line_error_lsb 0.2582
+       | short_off_wake_us 4.4286
+     - | wake met (4.5435 us)
+       | wake_first_line met (0.2582 LSB)
+       | wake_short_off met (4.4286 us)
    * - fast_hot_low
      - ff
      - 3.0 V, VDDL 1.08 V
      - 70 C
      - bcs
      - startup
-     - | startup_us 50.899
-     - | startup met (50.8987 us)
+     - | startup_us 65.381
+     - | startup met (65.3806 us)
    * - slow_hot_high
      - ss
      - 3.6 V, VDDL 1.32 V
@@ -222,38 +222,38 @@ Netlists: Schematic of emedac_pixel, emedac_dac, emedac_control, emedac_precharg
      - 70 C
      - wcs
      - settle
-     - | settle_us 3.1947
-     - | settle met (3.1947 us)
+     - | settle_us 3.192
+     - | settle met (3.192 us)
    * - slow_hot_high
      - ss
      - 3.6 V, VDDL 1.32 V
      - 70 C
      - wcs
      - pixel
-     - | sampling_error_pct 1.5735..2.2706
-       | code1_after_black_lsb 0.06693
-     - | pixel_sampling met (2.27065 %)
-       | pixel_code1_after_black met (0.0669304 LSB)
+     - | sampling_error_pct 1.5731..2.2718
+       | code1_after_black_lsb 0.066428
+     - | pixel_sampling met (2.27177 %)
+       | pixel_code1_after_black met (0.0664275 LSB)
    * - slow_hot_high
      - ss
      - 3.6 V, VDDL 1.32 V
      - 70 C
      - wcs
      - wake
-     - | wake_us 6.4871
-       | first_line_error_lsb 0.284
-       | short_off_wake_us 6.4871
-     - | wake met (6.4871 us)
-       | wake_first_line met (0.284 LSB)
-       | wake_short_off met (6.4871 us)
+     - | wake_us 5.5458
+       | first_line_error_lsb 0.2814
+       | short_off_wake_us 5.5458
+     - | wake met (5.5458 us)
+       | wake_first_line met (0.2814 LSB)
+       | wake_short_off met (5.5458 us)
    * - slow_hot_high
      - ss
      - 3.6 V, VDDL 1.32 V
      - 70 C
      - wcs
      - startup
-     - | startup_us 85.919
-     - | startup met (85.9186 us)
+     - | startup_us 101.73
+     - | startup met (101.7319 us)
    * - fast_wcs
      - ff
      - 3.6 V, VDDL 1.32 V
@@ -271,36 +271,36 @@ Netlists: Schematic of emedac_pixel, emedac_dac, emedac_control, emedac_precharg
      - 0 C
      - wcs
      - settle
-     - | settle_us 1.6211
-     - | settle met (1.6211 us)
+     - | settle_us 1.6197
+     - | settle met (1.6197 us)
    * - fast_wcs
      - ff
      - 3.6 V, VDDL 1.32 V
      - 0 C
      - wcs
      - pixel
-     - | sampling_error_pct 2.0627..2.8227
-       | code1_after_black_lsb 0.0029345
-     - | pixel_sampling met (2.82274 %)
-       | pixel_code1_after_black met (0.00293451 LSB)
+     - | sampling_error_pct 2.0617..2.8226
+       | code1_after_black_lsb 0.0028102
+     - | pixel_sampling met (2.82264 %)
+       | pixel_code1_after_black met (0.00281024 LSB)
    * - fast_wcs
      - ff
      - 3.6 V, VDDL 1.32 V
      - 0 C
      - wcs
      - wake
-     - | bench failed: ngspice: doAnalyses: TRAN:  Timestep too small; time = 7.50187e-05, timestep = 2.5e-19: trouble with oled-instance doled, tran simulation(s) aborted and 1 more; see build/crossings/fast_wcs/spec/wake/fast_wcs/run.log
-     - | wake failed (not measured: 1 of 1 runs gave no value: at fast_wcs, ngspice: doAnalyses: TRAN:  Timestep too small; time = 7.50187e-05, timestep = 2.5e-19: trouble with oled-instance doled, tran simulation(s) aborted and 1 more; see build/crossings/fast_wcs/spec/wake/fast_wcs/run.log)
-       | wake_first_line failed (not measured: 1 of 1 runs gave no value: at fast_wcs, ngspice: doAnalyses: TRAN:  Timestep too small; time = 7.50187e-05, timestep = 2.5e-19: trouble with oled-instance doled, tran simulation(s) aborted and 1 more; see build/crossings/fast_wcs/spec/wake/fast_wcs/run.log)
-       | wake_short_off failed (not measured: 1 of 1 runs gave no value: at fast_wcs, ngspice: doAnalyses: TRAN:  Timestep too small; time = 7.50187e-05, timestep = 2.5e-19: trouble with oled-instance doled, tran simulation(s) aborted and 1 more; see build/crossings/fast_wcs/spec/wake/fast_wcs/run.log)
+     - | bench failed: ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.00215002, timestep = 2.5e-19: trouble with node "vb1", tran simulation(s) aborted and 1 more; see build/crossings/fast_wcs/spec/wake/fast_wcs/run.log
+     - | wake failed (not measured: 1 of 1 runs gave no value: at fast_wcs, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.00215002, timestep = 2.5e-19: trouble with node "vb1", tran simulation(s) aborted and 1 more; see build/crossings/fast_wcs/spec/wake/fast_wcs/run.log)
+       | wake_first_line failed (not measured: 1 of 1 runs gave no value: at fast_wcs, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.00215002, timestep = 2.5e-19: trouble with node "vb1", tran simulation(s) aborted and 1 more; see build/crossings/fast_wcs/spec/wake/fast_wcs/run.log)
+       | wake_short_off failed (not measured: 1 of 1 runs gave no value: at fast_wcs, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.00215002, timestep = 2.5e-19: trouble with node "vb1", tran simulation(s) aborted and 1 more; see build/crossings/fast_wcs/spec/wake/fast_wcs/run.log)
    * - fast_wcs
      - ff
      - 3.6 V, VDDL 1.32 V
      - 0 C
      - wcs
      - startup
-     - | startup_us 55.125
-     - | startup met (55.125 us)
+     - | startup_us 37.002
+     - | startup met (37.0023 us)
    * - slow_bcs
      - ss
      - 3.0 V, VDDL 1.08 V
@@ -318,144 +318,166 @@ Netlists: Schematic of emedac_pixel, emedac_dac, emedac_control, emedac_precharg
      - 70 C
      - bcs
      - settle
-     - | settle_us 2.5784
-     - | settle met (2.5784 us)
+     - | settle_us 2.5764
+     - | settle met (2.5764 us)
    * - slow_bcs
      - ss
      - 3.0 V, VDDL 1.08 V
      - 70 C
      - bcs
      - pixel
-     - | sampling_error_pct 1.6854..2.7045
-       | code1_after_black_lsb 0.034824
-     - | pixel_sampling met (2.70449 %)
-       | pixel_code1_after_black met (0.034824 LSB)
+     - | sampling_error_pct 1.6798..2.705
+       | code1_after_black_lsb 0.034328
+     - | pixel_sampling met (2.70496 %)
+       | pixel_code1_after_black met (0.0343277 LSB)
    * - slow_bcs
      - ss
      - 3.0 V, VDDL 1.08 V
      - 70 C
      - bcs
      - wake
-     - | wake_us 6.4039
-       | first_line_error_lsb 0.2659
-       | short_off_wake_us 6.4032
-     - | wake met (6.4039 us)
-       | wake_first_line met (0.2659 LSB)
-       | wake_short_off met (6.4032 us)
+     - | wake_us 6.0522
+       | first_line_error_lsb 0.2414
+       | short_off_wake_us 5.818
+     - | wake met (6.0522 us)
+       | wake_first_line met (0.2414 LSB)
+       | wake_short_off met (5.818 us)
    * - slow_bcs
      - ss
      - 3.0 V, VDDL 1.08 V
      - 70 C
      - bcs
      - startup
-     - | startup_us 82.21
-     - | startup met (82.2095 us)
+     - | startup_us 94.757
+     - | startup met (94.7565 us)
    * - sf_cold_wide
      - sf
      - 3.6 V, VDDL 1.08 V
      - 0 C
      - typical
      - wake
-     - | wake_us 4.1876
-       | first_line_error_lsb 0.2496
-       | short_off_wake_us 4.1525
-     - | wake met (4.1876 us)
-       | wake_first_line met (0.2496 LSB)
-       | wake_short_off met (4.1525 us)
+     - | wake_us 3.7073
+       | first_line_error_lsb 0.202
+       | short_off_wake_us 3.6029
+     - | wake met (3.7073 us)
+       | wake_first_line met (0.202 LSB)
+       | wake_short_off met (3.6029 us)
    * - sf_cold_narrow
      - sf
      - 3.0 V, VDDL 1.32 V
      - 0 C
      - typical
      - wake
-     - | wake_us 4.2031
-       | first_line_error_lsb 0.1752
-       | short_off_wake_us 4.1948
-     - | wake met (4.2031 us)
-       | wake_first_line met (0.1752 LSB)
-       | wake_short_off met (4.1948 us)
+     - | wake_us 3.9831
+       | first_line_error_lsb 0.1884
+       | short_off_wake_us 3.8395
+     - | wake met (3.9831 us)
+       | wake_first_line met (0.1884 LSB)
+       | wake_short_off met (3.8395 us)
    * - sf_hot_wide
      - sf
      - 3.6 V, VDDL 1.08 V
      - 70 C
      - typical
      - wake
-     - | wake_us 5.692
-       | first_line_error_lsb 0.3402
-       | short_off_wake_us 5.692
-     - | wake met (5.692 us)
-       | wake_first_line met (0.3402 LSB)
-       | wake_short_off met (5.692 us)
+     - | bench failed: ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0042, timestep = 2.5e-19: trouble with oled-instance doled, tran simulation(s) aborted and 1 more; see build/crossings/sf_hot_wide/spec/wake/sf_hot_wide/run.log
+     - | wake failed (not measured: 1 of 1 runs gave no value: at sf_hot_wide, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0042, timestep = 2.5e-19: trouble with oled-instance doled, tran simulation(s) aborted and 1 more; see build/crossings/sf_hot_wide/spec/wake/sf_hot_wide/run.log)
+       | wake_first_line failed (not measured: 1 of 1 runs gave no value: at sf_hot_wide, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0042, timestep = 2.5e-19: trouble with oled-instance doled, tran simulation(s) aborted and 1 more; see build/crossings/sf_hot_wide/spec/wake/sf_hot_wide/run.log)
+       | wake_short_off failed (not measured: 1 of 1 runs gave no value: at sf_hot_wide, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0042, timestep = 2.5e-19: trouble with oled-instance doled, tran simulation(s) aborted and 1 more; see build/crossings/sf_hot_wide/spec/wake/sf_hot_wide/run.log)
    * - sf_hot_narrow
      - sf
      - 3.0 V, VDDL 1.32 V
      - 70 C
      - typical
      - wake
-     - | wake_us 5.7504
-       | first_line_error_lsb 0.2595
-       | short_off_wake_us 5.731
-     - | wake met (5.7504 us)
-       | wake_first_line met (0.2595 LSB)
-       | wake_short_off met (5.731 us)
+     - | wake_us 5.3582
+       | first_line_error_lsb 0.1908
+       | short_off_wake_us 5.166
+     - | wake met (5.3582 us)
+       | wake_first_line met (0.1908 LSB)
+       | wake_short_off met (5.166 us)
    * - fs_cold_wide
      - fs
      - 3.6 V, VDDL 1.08 V
      - 0 C
      - typical
      - wake
-     - | wake_us 4.1989
-       | first_line_error_lsb 0.2557
-       | short_off_wake_us 4.172
-     - | wake met (4.1989 us)
-       | wake_first_line met (0.2557 LSB)
-       | wake_short_off met (4.172 us)
+     - | wake_us 3.6224
+       | first_line_error_lsb 0.228
+       | short_off_wake_us 3.5307
+     - | wake met (3.6224 us)
+       | wake_first_line met (0.228 LSB)
+       | wake_short_off met (3.5307 us)
    * - fs_cold_narrow
      - fs
      - 3.0 V, VDDL 1.32 V
      - 0 C
      - typical
      - wake
-     - | wake_us 4.194
-       | first_line_error_lsb 0.1777
-       | short_off_wake_us 4.1738
-     - | wake met (4.194 us)
-       | wake_first_line met (0.1777 LSB)
-       | wake_short_off met (4.1738 us)
+     - | wake_us 3.879
+       | first_line_error_lsb 0.1325
+       | short_off_wake_us 3.7651
+     - | wake met (3.879 us)
+       | wake_first_line met (0.1325 LSB)
+       | wake_short_off met (3.7651 us)
    * - fs_hot_wide
      - fs
      - 3.6 V, VDDL 1.08 V
      - 70 C
      - typical
      - wake
-     - | wake_us 5.6842
-       | first_line_error_lsb 0.3778
-       | short_off_wake_us 5.6842
-     - | wake met (5.6842 us)
-       | wake_first_line met (0.3778 LSB)
-       | wake_short_off met (5.6842 us)
+     - | wake_us 4.6926
+       | first_line_error_lsb 0.347
+       | short_off_wake_us 4.6926
+     - | wake met (4.6926 us)
+       | wake_first_line met (0.347 LSB)
+       | wake_short_off met (4.6926 us)
    * - fs_hot_narrow
      - fs
      - 3.0 V, VDDL 1.32 V
      - 70 C
      - typical
      - wake
-     - | wake_us 5.7296
-       | first_line_error_lsb 0.2745
-       | short_off_wake_us 5.7285
-     - | wake met (5.7296 us)
-       | wake_first_line met (0.2745 LSB)
-       | wake_short_off met (5.7285 us)
+     - | wake_us 5.1993
+       | first_line_error_lsb 0.2315
+       | short_off_wake_us 5.0634
+     - | wake met (5.1993 us)
+       | wake_first_line met (0.2315 LSB)
+       | wake_short_off met (5.0634 us)
 
-Every row held at a crossing is met, except the three wake rows at fast_wcs. There the wake
-bench did not finish. ngspice stopped at 75.02 us, just after the enable falls, with "timestep
-too small" on the OLED diode, so the rows wake, wake_first_line and wake_short_off have no
-figure and count as failed. The same deck (build/crossings/fast_wcs/spec/wake/fast_wcs/run.sp,
-schematic netlists), rerun directly in ngspice with reltol=1e-4 added to its options, finished
-with a wake of 3.80 us, a first line within 0.31 LSB and 3.74 us after the shortest power-down.
-With its own options and cap_bcs in place of cap_wcs it finished with 3.71 us. This points at
-ngspice's time-step control rather than at the latch, but the rows stay failed at this crossing
-until the sign-off options change. The design failures list it.
+Every row held at a crossing is met, except the three wake rows at fast_wcs and at sf_hot_wide.
+At both crossings the wake bench did not finish, because ngspice stopped with "timestep too
+small". At fast_wcs it stopped at 2.150 ms, as the enable falls before the second case, on node
+vb1. At sf_hot_wide it stopped at 4.200 ms, as the code steps from 0 to 63 before the third
+case, on the OLED diode. The rows wake, wake_first_line and wake_short_off have no figure at
+these two crossings and count as failed.
+
+To see whether the latch or the simulator fails, the two decks that signoff wrote were rerun
+directly in ngspice with changed options. These reruns are not part of the target.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Options
+     - Result
+   * - fast_wcs
+     - sign-off options and reltol=1e-4
+     - wake 3.27 us, first line within 0.28 LSB, 3.15 us after the shortest power-down
+   * - sf_hot_wide
+     - sign-off options and reltol=1e-4
+     - stopped at 4.260 ms, as the enable rises after the shortest power-down, on the start-up
+       node su
+   * - sf_hot_wide
+     - sign-off options and a 0.1 us maximum step
+     - wake 4.86 us, first line within 0.31 LSB, 4.86 us after the shortest power-down
+
+An earlier run of the same target on the schematic core (design 591e303) stopped only at
+fast_wcs, at 75.02 us on the OLED diode, and finished at sf_hot_wide with a wake of 5.69 us.
+The stops move with the netlist and the options, and each case finishes at some setting, so
+they point at ngspice's time-step control at the enable and code edges of the wake bench
+rather than at the latch. The rows stay failed at these crossings until the bench or the
+sign-off options change, and the design failures list them.
 
 Away from 27 C and 3.3 V the data-line full scale runs from 4.75 uA (slow_bcs) to 7.66 uA
 (fast_wcs), which is -25% to +21% against 6.31 uA at typical. No row holds full scale there,
@@ -464,7 +486,8 @@ to 6.64 uA). The figures show how far the white level moves with temperature whi
 fixed. The passives do not move it (6.6387 uA at 27 C and 3.3 V at both fast_hot_low and
 fast_wcs).
 
-The slowest figures are all at slow_hot_high: a settle of 3.19 us, a wake of 6.49 us and a
-start-up of 85.9 us, against limits of 30 us, 10 us and 500 us. At the skewed crossings the
-wake runs from 4.15 us to 5.75 us with the first line within 0.38 LSB, so the latch flips with
-slow NMOS pull-downs from VDDL 1.08 V against fast PMOS loads on 3.6 V at 0 C.
+The slowest figures are a settle of 3.19 us and a start-up of 101.7 us at slow_hot_high, and a
+wake of 6.05 us at slow_bcs, against limits of 30 us, 500 us and 10 us. At the skewed crossings
+that finished, the wake runs from 3.62 us to 5.36 us with the first line within 0.35 LSB, so
+the latch flips with slow NMOS pull-downs from VDDL 1.08 V against fast PMOS loads on 3.6 V at
+0 C.

@@ -116,18 +116,21 @@ with and without ``--schematic``). The estimates are gone from the core's schema
 every row now runs on the extracted core. The steering leaf keeps its estimates on VCAS and
 DATA (30 fF each), since it stays a schematic.
 
-Wake bench stops at the fast corner with worst-case passives (open)
--------------------------------------------------------------------
+Wake bench stops at two crossings (open)
+----------------------------------------
 
-In ``make crossings`` (2026-12-21, schematic netlists) the wake bench at fast_wcs (ff, 3.6 V,
-0 C, wcs passives) stopped at 75.02 us, just after the enable falls at code 0, with "timestep
-too small" on the OLED diode. The rows wake, wake_first_line and wake_short_off got no figure
-there and fail. The same deck rerun with reltol=1e-4 finished with a wake of 3.80 us and a
-first line within 0.31 LSB, and with cap_bcs in place of cap_wcs it finished with 3.71 us at
-the sign-off options. The latch and the hold sequence work, and the stop comes from ngspice's
-time-step control as the pixel current collapses. No fix yet, so it is listed. The candidates
-are reltol=1e-4 in the sign-off options, which the locked corners would then have to pass
-again, or a shorter maximum step around the enable edges of the wake bench.
+In ``make crossings`` (2026-12-21, design ce8bc74 with the core extracted) ngspice stopped the
+wake bench with "timestep too small" at two crossings: fast_wcs (ff, 3.6 V, 0 C, wcs passives)
+at 2.150 ms, as the enable falls, and sf_hot_wide (sf, 3.6 V from VDDL 1.08 V, 70 C) at 4.200
+ms, as the code steps from 0 to 63. The rows wake, wake_first_line and wake_short_off got no
+figure there and fail. The same decks rerun in ngspice finished at other settings: fast_wcs with
+reltol=1e-4 (wake 3.27 us, first line within 0.28 LSB), and sf_hot_wide with a 0.1 us maximum
+step (wake 4.86 us, first line within 0.31 LSB), while sf_hot_wide with reltol=1e-4 stopped at
+4.260 ms instead. On the schematic core the same target stopped only at fast_wcs, at 75.02 us.
+The stops move with the netlist and the options, which points at ngspice's time-step control at
+the enable and code edges rather than at the latch or the hold sequence. No fix yet, so it is
+listed. The candidates are a shorter maximum step around the edges of the wake bench, or
+reltol=1e-4 in the sign-off options, and the locked corners would then have to pass again.
 
 INL above 0.75 LSB under mismatch (open)
 ----------------------------------------
