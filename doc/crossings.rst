@@ -118,8 +118,9 @@ Each block is run on its shortest bench:
      - 600 us
      - startup
 
-The wake bench is the only one that takes the latch through a power-down and back, so it is
-also the longest. The deamplification row sits on the channel bench with the sequencer in
+The supply bench (2.16 ms) also takes the latch through power-downs, but its rows are held at
+typical only, so the wake bench is the shortest whose rows judge the latch and the hold sequence
+at a crossing. The deamplification row sits on the channel bench with the sequencer in
 d_cosim, which was not run at the crossings, so the pixel's ratio is not checked there.
 
 Judging the rows
