@@ -135,15 +135,16 @@ reltol=1e-4 in the sign-off options, and the locked corners would then have to p
 INL above 0.75 LSB under mismatch (open)
 ----------------------------------------
 
-In ``make mismatch`` (2026-12-21, schematic netlists, seeds 10001 to 10030 at typical) 4 of the
-30 seeds read an INL above 0.75 LSB, the worst 1.294 LSB (seed 10004), with a mean of 0.456 LSB.
-Without mismatch the same bench reads 0.119 LSB. The error is a smooth bow over the lower half
-of the codes. In the two worst seeds the steps at the carries from 15 to 16 and from 47 to 48
-are 0.19 LSB at most, and over all seeds the size of the bow follows the error of the held full
-scale (correlation 0.91), which spreads 6.1% against 1.4% for the data-line full scale. The
-cause is most likely the threshold mismatch between the pixel's P1 (0.5u/2u, one device) and P2,
-whose gain then changes as the pixel moves from weak towards moderate inversion over the codes.
-A run with mismatch in the pixel alone would confirm it and was not made. The specification
-holds INL at the corners and not under mismatch, so no locked row fails. No fix yet, so it is
-listed. A larger P1, with P2 and Cstg scaled to keep the 100:1 ratio and the sampling error, is
-the first candidate.
+In ``make mismatch`` (2026-12-21, design a60aa35 with the core extracted, seeds 10001 to 10030
+at typical) 2 of the 30 seeds read an INL above 0.75 LSB, the worst 0.995 LSB (seed 10022), with
+a mean of 0.363 LSB. Without mismatch the same bench reads 0.119 LSB. An earlier run on the
+schematic core gave 4 of 30 above, and 1.294 LSB at worst. The error is a smooth bow over the
+lower half of the codes. In the two worst seeds the steps at the bit carries are 0.15 LSB at
+most, and over all seeds the size of the bow follows the error of the held full scale
+(correlation 0.77), which spreads 4.7% against 1.3% for the data-line full scale. The cause is
+most likely the threshold mismatch between the pixel's P1 (0.5u/2u, one device) and P2, whose
+gain then changes as the pixel moves from weak towards moderate inversion over the codes. A run
+with mismatch in the pixel alone would confirm it and was not made. The specification holds INL
+at the corners and not under mismatch, so no locked row fails. No fix yet, so it is listed. A
+larger P1, with P2 and Cstg scaled to keep the 100:1 ratio and the sampling error, is the first
+candidate.

@@ -30,14 +30,15 @@ writes build/mismatch/summary.txt and draws the histogram below from the same va
    * - Date
      - 2026-12-21
    * - Design
-     - commit ``591e303c8849dc1639b8a0e6b2c205baec91fe8f``
+     - commit ``a60aa35656288efccf3a8400fc5ad34fd16e154d``, whose circuits, benches and sign-off
+       configuration are those of c5d0583 on main
    * - Netlists
-     - schematic, netlisted from xschem (emedac_pixel, emedac_dac, emedac_control,
-       emedac_precharge)
+     - emedac_dac extracted from its layout (capacitance only), schematics of emedac_pixel,
+       emedac_steer, emedac_control and emedac_precharge
    * - Seeds
      - 10001 to 10200 for full_scale, 10001 to 10030 for inl
    * - Wall time
-     - 19 min 54 s with three runs at a time (full_scale about 2 min, inl about 18 min)
+     - 14 min 50 s with three runs at a time
 
 Full scale
 ----------
@@ -55,13 +56,13 @@ divided by the sample mean. The mean is known to about 0.1% here, so its own spr
    * - Mean
      - 6.312 uA
    * - Sigma
-     - 0.0895 uA
+     - 0.0847 uA
    * - Sigma over mean
-     - 1.418%
+     - 1.343%
    * - 95% interval of sigma over mean
-     - 1.291% to 1.572%
+     - 1.223% to 1.489%
    * - Least and greatest
-     - 6.067 uA and 6.590 uA
+     - 6.069 uA and 6.518 uA
 
 The estimate is above the plan's 1.0% target, but even the top of its interval is well inside
 the 2% limit. The ``full_scale_sigma`` row, judged by signoff in the same run over the same 200
@@ -81,21 +82,21 @@ INL
    * - Samples
      - 30
    * - Worst INL
-     - 1.294 LSB (seed 10004)
+     - 0.995 LSB (seed 10022)
    * - Mean INL
-     - 0.456 LSB
+     - 0.363 LSB
    * - Samples above 0.75 LSB
-     - 4
+     - 2
    * - INL without mismatch, same run
      - 0.119 LSB
    * - Held code-63 OLED current, mean and sigma
-     - 61.35 nA and 3.76 nA
+     - 62.12 nA and 2.90 nA
    * - Held code-63 OLED current, least and greatest
-     - 53.20 nA and 70.13 nA
+     - 56.10 nA and 67.47 nA
    * - Correlation of INL with the size of the held full-scale error
-     - 0.911
+     - 0.773
 
-Four of the 30 seeds miss 0.75 LSB:
+Two of the 30 seeds miss 0.75 LSB, and a third comes close:
 
 .. list-table::
    :header-rows: 1
@@ -103,33 +104,35 @@ Four of the 30 seeds miss 0.75 LSB:
    * - Seed
      - INL
      - Held code-63 current
-   * - 10004
-     - 1.294 LSB
-     - 53.35 nA
-   * - 10005
-     - 0.807 LSB
-     - 66.44 nA
-   * - 10006
-     - 1.202 LSB
-     - 53.20 nA
-   * - 10012
-     - 1.201 LSB
-     - 70.13 nA
+   * - 10022
+     - 0.995 LSB
+     - 67.47 nA
+   * - 10019
+     - 0.946 LSB
+     - 67.16 nA
+   * - 10007
+     - 0.747 LSB
+     - 56.10 nA
 
-In the worst seeds the error is a smooth bow across the lower half of the range (-1.29 LSB at
-code 23 in seed 10004, -1.20 LSB at code 28 in seed 10006). The steps at the bit carries from 15
-to 16 and from 47 to 48 are 0.01 and 0.08 LSB in seed 10004, and 0.11 and 0.19 LSB in seed
-10006, as the inl bench prints them code by code. The array adds tenths of an LSB at its
-carries, but the bow of more than 1 LSB comes from elsewhere.
+In the worst seeds the error is a smooth bow across the lower half of the range (+0.98 LSB at
+code 24 in seed 10022, +0.95 LSB at code 28 in seed 10019). The steps at the bit carries from
+15 to 16, 31 to 32 and 47 to 48 are 0.15 LSB at most in these two seeds, as the inl bench
+prints them code by code. The array adds a tenth of an LSB or so at its carries, but the bow of
+nearly 1 LSB comes from elsewhere.
 
-The held code-63 current spreads 6.1% (sigma over mean) while the data-line full scale spreads
-1.4%, and the INL of a seed follows the size of its held full-scale error. This points at the
+The held code-63 current spreads 4.7% (sigma over mean) while the data-line full scale spreads
+1.3%, and the INL of a seed follows the size of its held full-scale error. This points at the
 pixel mirror. P1 is a single 0.5u/2u device (1 um2) against P2's 50u/2u in 100 fingers, and a
 threshold offset between them gives a gain that changes as the pixel moves from weak inversion
 at code 1 (1 nA a finger) towards moderate inversion at code 63. We have not yet confirmed this
 with a run that draws mismatch in the pixel alone. The plan's INL budget has no item for pixel
 mismatch.
 
-Note that three of these seeds (10004, 10006 and 10012) also hold a code-63 current outside the
-56.7 to 69.3 nA window of the ``held_full_scale_typical`` row, which the specification holds
-without mismatch. The design failures list this case.
+An earlier run of the same target on the schematic core (design 591e303) gave a full-scale
+sigma over mean of 1.418% (1.291% to 1.572%), and an INL of 1.294 LSB at worst and 0.456 LSB on
+average, with 4 of 30 seeds above 0.75 LSB and the same bow. A seed draws other devices once
+the netlist changes, so the two runs are two draws and their seeds do not correspond.
+
+Note that seed 10007 also holds a code-63 current just below the 56.7 to 69.3 nA window of the
+``held_full_scale_typical`` row, which the specification holds without mismatch. The design
+failures list this case.

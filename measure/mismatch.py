@@ -159,7 +159,7 @@ def histogram(values, spread, label, path):
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    figure, axes = pyplot.subplots(figsize=(5, 3), dpi=100)
+    figure, axes = pyplot.subplots(figsize=(5.6, 3), dpi=100)
     axes.hist(values, bins=20, color="0.45", edgecolor="white")
     axes.axvline(spread["mean"], color="black", linewidth=1)
     axes.set_xlabel("Data-line full scale at code 63 (uA)")
