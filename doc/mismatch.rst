@@ -135,4 +135,4 @@ the netlist changes, so the two runs are two draws and their seeds do not corres
 
 Note that seed 10007 also holds a code-63 current just below the 56.7 to 69.3 nA window of the
 ``held_full_scale_typical`` row, which the specification holds without mismatch. The design
-failures list this case.
+failures list the INL under mismatch.
