@@ -36,8 +36,11 @@ rcode5 code d5 1k
 vscan scan 0 0
 vscand scand 0 0
 
-* The step is held to 0.1 us, because at the fast_wcs and sf_hot_wide crossings
-* ngspice stopped with "timestep too small" at an enable or code edge without it.
+* The step is held to 0.1 us and the truncation error to trtol=1. Without them
+* ngspice stopped with "timestep too small" at an enable or code edge at the
+* fast_wcs and sf_hot_wide crossings, and with the step limit alone at
+* fs_cold_narrow.
+.options trtol=1
 .control
 save i(vdac) i(vdump) v(xchannel.nod1) v(xchannel.vbn) v(xchannel.vbna)
 tran 0.2u 4.305m 0 0.1u
