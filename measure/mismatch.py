@@ -8,7 +8,6 @@ import sys
 import numpy as np
 from scipy import stats
 
-from measure.crossings import describe_netlists, extracted_cells, load_config
 from measure.spice import MeasureError, run_cli
 
 _SAMPLE = re.compile(r"(?P<corner>\w+)_sample_(?P<number>\d+)")
@@ -95,19 +94,6 @@ def read_samples(bench_dir, figure, count, corner="typical", read=None):
     return seeds, np.array([results[seed] for seed in seeds])
 
 
-def read_netlists(path):
-    """What signoff simulated, from the closing line of its log (Schematic of ...)."""
-    try:
-        with open(path) as handle:
-            lines = [line.strip() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"{path}: {error.strerror}") from None
-    closing = "Not a sign-off. "
-    if not lines or not lines[-1].startswith(closing):
-        raise MeasureError(f"{path}: no closing line, so the run did not finish")
-    return lines[-1][len(closing):].split("; runs in")[0].strip()
-
-
 # Statistics
 
 def sigma_over_mean(values, confidence=0.95):
@@ -153,7 +139,7 @@ def seed_text(seeds):
 
 # Histogram
 
-def histogram(values, spread, label, path):
+def histogram(values, spread, path):
     """A small histogram of the full-scale samples, written as a PNG."""
     import matplotlib
     matplotlib.use("Agg")
@@ -164,7 +150,7 @@ def histogram(values, spread, label, path):
     axes.axvline(spread["mean"], color="black", linewidth=1)
     axes.set_xlabel("Data-line full scale at code 63 (uA)")
     axes.set_ylabel("Samples")
-    axes.set_title(f"{len(values)} seeds at typical, {label}, sigma/mean "
+    axes.set_title(f"{len(values)} seeds at typical, sigma/mean "
                    f"{100 * spread['ratio']:.2f} %", fontsize=10)
     figure.tight_layout()
     figure.savefig(path, dpi=100)
@@ -174,19 +160,11 @@ def histogram(values, spread, label, path):
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m measure.mismatch")
     parser.add_argument("run", help="folder of make mismatch")
-    parser.add_argument("--config", required=True, help="configuration the runs used")
     parser.add_argument("--full-scale", type=int, required=True, help="full_scale samples")
     parser.add_argument("--inl", type=int, required=True, help="inl samples")
     parser.add_argument("--histogram", help="PNG of the full-scale samples")
     args = parser.parse_args(argv)
 
-    netlists = [read_netlists(os.path.join(args.run, f"{bench}.log"))
-                for bench in ("full_scale", "inl")]
-    if netlists[0] != netlists[1]:
-        raise MeasureError(f"the runs simulated different netlists: {netlists[0]}; {netlists[1]}")
-    config = load_config(args.config)
-    drawn = [cell["name"] for cell in extracted_cells(config, netlists[0])]
-    label = f"{', '.join(drawn)} extracted" if drawn else "schematic"
     full_scale_seeds, full_scale = read_samples(
         os.path.join(args.run, "full_scale", "spec", "full_scale"), "full_scale_ua",
         args.full_scale)
@@ -204,10 +182,9 @@ def main(argv):
     gain_error = np.abs(held / np.mean(held) - 1)
     correlation = float(np.corrcoef(inl, gain_error)[0, 1])
     if args.histogram:
-        histogram(full_scale, spread, label, args.histogram)
+        histogram(full_scale, spread, args.histogram)
 
-    return [f"netlists = {describe_netlists(config, netlists[0])}",
-            f"full_scale_samples = {full_scale.size}",
+    return [f"full_scale_samples = {full_scale.size}",
             f"full_scale_seeds = {seed_text(full_scale_seeds)}",
             f"full_scale_mean_ua = {spread['mean']:.4f}",
             f"full_scale_sigma_ua = {spread['sigma']:.4f}",

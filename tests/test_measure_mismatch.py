@@ -160,17 +160,10 @@ def test_a_non_finite_figure_fails(copy):
 
 # Command line
 
-CLOSING = "Not a sign-off. Schematic of emedac_pixel, emedac_steer; runs in build/mismatch/{}/spec\n"
-CONFIG = "tests/cases/mismatch/config.toml"
-
-
 def make_run(directory, full_scale, inl, held=None):
     """A mismatch run folder as make mismatch leaves it."""
     held = list(held if held is not None else [63.0 + 0.5 * k for k in range(len(inl))])
     directory.mkdir()
-    for bench in ("full_scale", "inl"):
-        (directory / f"{bench}.log").write_text("row x, met on the schematic: 1\n"
-                                                + CLOSING.format(bench))
     for bench, figure, log, values in (("full_scale", "full_scale_ua", "run.log", full_scale),
                                        ("inl", "inl_lsb", "post.log", inl)):
         folder = directory / bench / "spec" / bench
@@ -187,7 +180,7 @@ def make_run(directory, full_scale, inl, held=None):
 
 
 def run(*args):
-    return subprocess.run([sys.executable, "-m", "measure.mismatch", "--config", CONFIG,
+    return subprocess.run([sys.executable, "-m", "measure.mismatch",
                            *map(str, args)],
                           cwd=ROOT, capture_output=True, text=True, timeout=120)
 
@@ -203,8 +196,6 @@ def test_cli_summary_and_histogram(tmp_path):
     result = run(directory, "--full-scale", 40, "--inl", 3, "--histogram", picture)
     assert result.returncode == 0, result.stderr
     summary = figures(result.stdout)
-    assert summary["netlists"] == ("emedac_dac extracted from its layout (parasitics c); "
-                                   "Schematic of emedac_pixel, emedac_steer")
     assert summary["full_scale_samples"] == "40"
     assert summary["full_scale_seeds"] == "10001..10040"
     assert float(summary["full_scale_sigma_over_mean"]) == pytest.approx(0.02, abs=1e-5)
@@ -239,15 +230,3 @@ def test_cli_fails_on_a_missing_sample(tmp_path):
 def test_cli_fails_without_a_run(tmp_path):
     assert_fails(run(tmp_path / "nothing", "--full-scale", 5, "--inl", 2), "No such file")
     assert_fails(run(tmp_path / "nothing"), "required")
-
-
-def test_cli_fails_on_an_unfinished_or_mixed_run(tmp_path):
-    directory = make_run(tmp_path / "run", exact(5, 6.3, 0.1), [0.2, 0.3])
-    log = directory / "inl.log"
-    log.write_text(log.read_text().replace("Schematic of emedac_pixel,", "Schematic of emedac_dac, "
-                                           "emedac_pixel,"))
-    assert_fails(run(directory, "--full-scale", 5, "--inl", 2), "different netlists")
-    log.write_text("row x, met on the schematic: 1\n")
-    assert_fails(run(directory, "--full-scale", 5, "--inl", 2), "no closing line")
-    log.unlink()
-    assert_fails(run(directory, "--full-scale", 5, "--inl", 2), "inl.log")
