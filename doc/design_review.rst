@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design by reviewers who had no part in it, working concrete cases
 by hand. A second reading of the plan found two more cases (S1 and S2), which were simulated
 once the channel existed. The table keeps each case with its fix and the run that covers it.
-Results are from ``signoff run signoff/emedac.toml`` on the schematic netlists, 2026-12-21.
+Results are from ``signoff run signoff/emedac.toml`` on 2026-12-21 at commit 52fc294, with the
+core emedac_dac extracted from its layout and the other cells on their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +26,7 @@ Results are from ``signoff run signoff/emedac.toml`` on the schematic netlists, 
        its skewed inverse, so every unit stays saturated at every code.
      - inl bench (codes 0, 63, 1, 62, ...); channel bench (code-0 line before code 63); wake
        bench cases 1 and 2
-     - INL 0.218 LSB; held full scale 61.67 nA; wake 4.73 us
+     - INL 0.119 LSB; held full scale 61.66 nA; wake 4.19 us
    * - R2
      - A power gate at Q2's source kicks NOD1 by about 0.2 V at wake, and the hold switch
        closes on a starved MN0.
@@ -34,7 +35,7 @@ Results are from ``signoff run signoff/emedac.toml`` on the schematic netlists, 
        switches open before the branch is cut and close after a delay that tracks the LSB
        current.
      - wake bench at every corner, NOD1, VBN and VBNA written with case 1
-     - wake 4.73 us (3.71 to 6.53 us over the corners)
+     - wake 4.19 us (3.18 to 6.14 us over the corners)
    * - R3
      - Powered down at code 63 with nothing cutting the cascodes, the array keeps sinking
        several microamps through the precharge.
@@ -42,7 +43,7 @@ Results are from ``signoff run signoff/emedac.toml`` on the schematic netlists, 
      - The latch clamps VCAS to VSS while powered down, which cuts data and dump current for
        any code.
      - supply bench, powered down at D = 63 and at D = 0, read 1 ms after EN falls
-     - 0.080 nA and 0.046 nA
+     - 10.02 nA and 10.01 nA, VB1 included (C1)
    * - R4
      - Read literally, the sequencer raises EN too late when a group ends less than a wake-up
        time before the next one, and after reset a group early in the period gets no rise.
@@ -52,7 +53,7 @@ Results are from ``signoff run signoff/emedac.toml`` on the schematic netlists, 
      - channel bench over two groups (the sequencer's self-checking bench comes later; until
        then only the channel bench covers it)
      - EN fell at 2.02 us and 140.90 us and rose at 61.54 us and 200.42 us, as the schedule
-       gives; held full scale 61.67 nA
+       gives (first cut); held full scale 61.66 nA
    * - R5
      - A start-up that releases with VBN near zero leaves the loop in weak inversion for
        milliseconds at slow_cold.
@@ -60,14 +61,15 @@ Results are from ``signoff run signoff/emedac.toml`` on the schematic netlists, 
      - The start-up senses the held line VBNA, releases near 0.55 V and is powered only while
        enabled.
      - startup bench at every corner, VBNA written
-     - 40.4 us (78.3 us at slow); the time constant is not fitted from the tail yet
+     - 49.1 us (94.0 us at slow) from every node at zero; the time constant is not fitted
+       from the tail yet
    * - R6
      - The sigma budget left out the loop gain on MN0 and the pair's width mismatch, so a
        30-sample estimate reads above 2% about one seed in six.
      - serious
      - MN0 is four units, two in series by two in parallel, and the pair is 2u/40u.
-     - full_scale_sigma row, 30 fixed seeds (the 200-sample make target is not written yet)
-     - 1.15%
+     - full_scale_sigma row, 30 fixed seeds; ``make mismatch`` with 200 seeds
+     - 1.07%; 1.343% over 200 seeds (1.223% to 1.489% at 95%)
    * - R7
      - After SCAND_N rises, P2 leaves saturation and takes charge from N1, so the held current
        is two thirds of the programmed one.
@@ -87,7 +89,7 @@ Results are from ``signoff run signoff/emedac.toml`` on the schematic netlists, 
        line (10 us plus 34.72 us).
      - wake bench at every corner; project row wake_first_line (error from the group start to
        the end of the first line, at most 0.5 LSB)
-     - wake 4.73 us; first line within 0.258 LSB (0.157 to 0.311 LSB over the corners)
+     - wake 4.19 us; first line within 0.234 LSB (0.165 to 0.301 LSB over the corners)
    * - S2
      - With a gap of 251 clocks the sequencer drops EN for one clock, shorter than the latch
        and the release delay can handle, and the first line is sampled 1 LSB or more low.
@@ -96,10 +98,12 @@ Results are from ``signoff run signoff/emedac.toml`` on the schematic netlists, 
        fully resets the latch and the delay at every corner.
      - wake bench case 3 (10 us off), project row wake_short_off; sequencer checked in Icarus
        for gaps of 249 to 501 clocks, outside CI, until its self-checking bench lands
-     - 4.73 us (3.68 to 6.53 us over the corners)
+     - 4.12 us (3.07 to 5.97 us over the corners)
 
 A review of the first cut on transistors found four more cases (C1 to C4). Their results are
-from ``signoff sim signoff/emedac.toml BENCH --corner typical`` on the schematic netlists.
+from the same sign-off run, and the figures in parentheses from ``signoff sim
+signoff/emedac.toml BENCH --corner typical`` on the schematic netlists before the core was
+drawn.
 
 .. list-table::
    :header-rows: 1
@@ -118,7 +122,8 @@ from ``signoff sim signoff/emedac.toml BENCH --corner typical`` on the schematic
      - The supply bench adds the current of VB1's source to those of VDD and VDDL in both
        figures. The trickle stays on while powered down, because it holds NOD1 for the wake.
      - supply bench (rows powered_down_current and active_current)
-     - powered down 10.31 nA (VB1 10.23 nA), active 7.00 uA
+     - powered down 10.02 nA, active 7.00 uA (10.31 nA and 7.00 uA on the schematic core,
+       VB1 10.23 nA of the first)
    * - C2
      - The inl bench read code 0 in its first line, straight from the operating point with N1 at
        VDD, so the endpoint at code 0 held 0.3 pA instead of a real black.
@@ -134,7 +139,7 @@ from ``signoff sim signoff/emedac.toml BENCH --corner typical`` on the schematic
      - minor
      - The failure note is narrowed, and the pixel bench programs code 1 after a black line.
      - pixel bench at every corner, project row pixel_code1_after_black (at most 0.5 LSB)
-     - 0.008 LSB (0.994 nA against 1.002 nA)
+     - 0.008 LSB (0.994 nA against 1.002 nA), 0.067 LSB at slow
    * - C4
      - The start-up bench was the one bench whose operating point converged only through
        ngspice's transient fallback, so the start-up row rested on an unstated state.
@@ -142,7 +147,8 @@ from ``signoff sim signoff/emedac.toml BENCH --corner typical`` on the schematic
      - The bench starts from every node at zero (uic), with VDD, VDDL, VB1 and the pixel supply
        ramped from zero.
      - startup bench at every corner
-     - 11.7 us (was 40.4 us from the fallback state)
+     - 49.1 us with the core extracted (11.7 us on the schematic core, 40.4 us from the
+       fallback state)
 
 The one case that stays open is a pixel held at VDD since power-up and then programmed at code 1.
 Its first line holds far below 1 nA, because Cstg keeps N1 near VDD. It is listed among the design

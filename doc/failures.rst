@@ -116,21 +116,40 @@ with and without ``--schematic``). The estimates are gone from the core's schema
 every row now runs on the extracted core. The steering leaf keeps its estimates on VCAS and
 DATA (30 fF each), since it stays a schematic.
 
-Wake bench stops at two crossings (open)
-----------------------------------------
+Wake bench stopped at three crossings
+-------------------------------------
 
-In ``make crossings`` (2026-12-21, design ce8bc74 with the core extracted) ngspice stopped the
-wake bench with "timestep too small" at two crossings: fast_wcs (ff, 3.6 V, 0 C, wcs passives)
-at 2.150 ms, as the enable falls, and sf_hot_wide (sf, 3.6 V from VDDL 1.08 V, 70 C) at 4.200
-ms, as the code steps from 0 to 63. The rows wake, wake_first_line and wake_short_off got no
-figure there and fail. The same decks rerun in ngspice finished at other settings: fast_wcs with
-reltol=1e-4 (wake 3.27 us, first line within 0.28 LSB), and sf_hot_wide with a 0.1 us maximum
-step (wake 4.86 us, first line within 0.31 LSB), while sf_hot_wide with reltol=1e-4 stopped at
-4.260 ms instead. On the schematic core the same target stopped only at fast_wcs, at 75.02 us.
-The stops move with the netlist and the options, which points at ngspice's time-step control at
-the enable and code edges rather than at the latch or the hold sequence. No fix yet, so it is
-listed. The candidates are a shorter maximum step around the edges of the wake bench, or
-reltol=1e-4 in the sign-off options, and the locked corners would then have to pass again.
+In the first ``make crossings`` on the extracted core (2026-12-21, design ce8bc74) ngspice
+stopped the wake bench with "timestep too small" at two crossings: fast_wcs (ff, 3.6 V, 0 C,
+wcs passives) at 2.150 ms, as the enable falls, and sf_hot_wide (sf, 3.6 V from VDDL 1.08 V,
+70 C) at 4.200 ms, as the code steps from 0 to 63. The rows wake, wake_first_line and
+wake_short_off got no figure there. The same decks finished with a 0.1 us maximum step, which
+the bench then took. The next run of the target stopped at fs_cold_narrow (fs, 3.0 V from VDDL
+1.32 V, 0 C) at 4.250 ms, again at an enable edge, on the OLED diode. Two further settings
+were run at fast_wcs, sf_hot_wide and fs_cold_narrow, each with the 0.1 us step. With 50 ns
+edges on the enable and the code the bench stopped at fast_wcs again, and with trtol=1 it
+finished at all three (a third try, a 0.05 us step alone, was stopped before it finished). The
+wake bench now runs with the 0.1 us step and trtol=1, and takes about 100 s a corner. The
+tighter truncation error moves the first-line error at the locked corners up by up to
+0.05 LSB (0.301 LSB at fast, against 0.252 LSB before). The stops moved with the
+netlist and the options and never pointed at one device, so we take them for ngspice's time-step
+control at the edges rather than for the latch or the hold sequence.
+
+Spike at the hold release at three hot crossings (open)
+-------------------------------------------------------
+
+With trtol=1, ``make crossings`` (2026-12-21, commit 52fc294) found the wake rows missed at
+fast_hot_low (ff, 3.0 V, 70 C, case 3: wake 15.92 us, first line 0.562 LSB), sf_hot_narrow (sf,
+3.0 V from VDDL 1.32 V, 70 C, case 1: 17.76 us, 0.654 LSB) and fs_hot_narrow (fs, 3.0 V from
+VDDL 1.32 V, 70 C, case 2: 19.24 us, 0.560 LSB). In each the data current leaves the 0.5 LSB
+band once, for 0.16 to 0.42 ns, when the hold switches close 16 to 19 us after the enable, and
+rings back within about 10 ns. At fast_hot_low the spike and its ringing carry about 0.2 fC, and
+in all three a 100 ns average of the same current is within the band 4.5 to 5.3 us after the
+enable. The earlier runs at these crossings, with the default truncation error, met the rows,
+most likely because their steps went over the spike. The likely path is the release itself, where the delay unit's current is
+steered to VDD and its cascode, whose gate is VCAS, kicks the gate line of the data cascodes. No
+fix yet, so the three cases stay in signoff/pending. A slower release edge, or a dummy on VCAS
+that takes back the kick, are the candidates.
 
 INL above 0.75 LSB under mismatch (open)
 ----------------------------------------

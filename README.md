@@ -33,34 +33,72 @@ LSB current follows the difference of their gate-source voltages (Vset = VDD - V
 and their common threshold cancels. Full scale moves by about 5% between the slow and fast
 process corners.
 
+The matched core (emedac_dac) is drawn in Magic by layout/emedac_dac.tcl: the 63 array units,
+MN0's four units, the ten trickle units and the reference pair, in a grid of 1u/20u NMOS units
+(270 by 48 um) ringed by dummies. Q1 and Q2 sit in the middle row, each in its own n-well, and
+every bit but the single bit-0 unit is point-symmetric about the centre. The switches,
+cascodes, drivers and the VCAS diode stay a schematic (emedac_steer).
+
+![Layout of the matched core](doc/emedac_dac_layout.png)
+
 ## Results
 
-Figures from `signoff run signoff/emedac.toml` on 2026-12-21, on the schematic netlists
-netlisted from xschem (no layout is drawn yet). The corners are typical (tt, 3.3 V, 27 C),
-slow (ss, 3.0 V, 70 C), fast (ff, 3.6 V, 0 C) and slow_cold (ss, 3.0 V, 0 C).
+Figures from `signoff run signoff/emedac.toml` on 2026-12-21 at commit 52fc294, with emedac_dac
+extracted from its layout (capacitance only) and the other cells netlisted from their xschem
+schematics. signoff labels these rows "met on the schematic", although its netlists hold the
+extracted core. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 70 C), fast (ff,
+3.6 V, 0 C) and slow_cold (ss, 3.0 V, 0 C).
 
-| Row | Limit | Typical | Worst corner | From |
-|---|---|---|---|---|
-| held_full_scale_typical (OLED current at code 63, sequencer in d_cosim) | 56.7 to 69.3 nA | 61.67 nA | (typical only) | schematic |
-| deamplification (data-line over held OLED current, code 63) | 90 to 110 | 102.2 | 102.6 at fast | schematic |
-| inl (endpoint, held OLED current, 64 codes) | at most 0.75 LSB | 0.218 LSB | 0.314 LSB at slow | schematic (array not extracted) |
-| full_scale_typical | 5.985 to 6.615 uA | 6.312 uA | (typical only) | schematic |
-| full_scale_slow (27 C, 3.3 V) | 5.04 to 7.56 uA | | 5.985 uA | schematic |
-| full_scale_fast (27 C, 3.3 V) | 5.04 to 7.56 uA | | 6.639 uA | schematic |
-| full_scale_sigma (30 fixed seeds) | at most 2% | 1.15% | (typical only) | schematic |
-| settle (63 to 1 into the loaded line) | at most 30 us | 1.91 us | 3.14 us at slow | schematic |
-| wake (after 2 ms and after 10 us off) | at most 10 us | 4.73 us | 6.53 us at slow | schematic |
-| powered_down_current (D = 63 and D = 0) | at most 20 nA | 0.080 nA | (typical only) | schematic |
-| active_current (code 63) | at most 15 uA | 6.99 uA | (typical only) | schematic |
-| startup (supply ramp, enable high) | at most 500 us | 40.4 us | 78.3 us at slow | schematic |
-| ground_bounce (stretch, 60 mV) | at most 0.5 LSB | 0.009 LSB | 0.016 LSB at fast | schematic |
-| hold_drift (stretch, code 1, 16.7 ms at 70 C) | at most 1 LSB | 0.037 LSB | 0.207 LSB at fast | schematic |
-| pixel_sampling (project row, codes 1, 16, 63) | at most 5% | 2.82% | 3.41% at fast | schematic |
-| wake_first_line (project row, error over the first line after a wake) | at most 0.5 LSB | 0.258 LSB | 0.311 LSB at fast | schematic |
-| wake_short_off (project row, wake after 250 clocks off) | at most 10 us | 4.73 us | 6.53 us at slow | schematic |
+| Row | Limit | Typical | Worst corner |
+|---|---|---|---|
+| held_full_scale_typical (OLED current at code 63, sequencer in d_cosim) | 56.7 to 69.3 nA | 61.66 nA | (typical only) |
+| deamplification (data-line over held OLED current, code 63) | 90 to 110 | 102.2 | 102.6 at fast |
+| inl (endpoint, held OLED current, 64 codes) | at most 0.75 LSB | 0.119 LSB | 0.204 LSB at slow |
+| full_scale_typical | 5.985 to 6.615 uA | 6.312 uA | (typical only) |
+| full_scale_slow (27 C, 3.3 V) | 5.04 to 7.56 uA | | 5.985 uA |
+| full_scale_fast (27 C, 3.3 V) | 5.04 to 7.56 uA | | 6.639 uA |
+| full_scale_sigma (30 fixed seeds) | at most 2% | 1.07% | (typical only) |
+| settle (63 to 1 into the loaded line) | at most 30 us | 1.91 us | 3.13 us at slow |
+| wake (after 2 ms and after 10 us off) | at most 10 us | 4.19 us | 6.14 us at slow |
+| powered_down_current (D = 63 and D = 0, VB1 included) | at most 20 nA | 10.02 nA | (typical only) |
+| active_current (code 63, VB1 included) | at most 15 uA | 7.00 uA | (typical only) |
+| startup (every node and supply from zero, enable high) | at most 500 us | 49.1 us | 94.0 us at slow |
+| ground_bounce (stretch, 60 mV) | at most 0.5 LSB | 0.009 LSB | 0.016 LSB at fast |
+| hold_drift (stretch, code 1, 16.7 ms at 70 C) | at most 1 LSB | 0.037 LSB | 0.207 LSB at fast |
+| pixel_sampling (project row, codes 1, 16, 63) | at most 5% | 2.82% | 3.41% at fast |
+| pixel_code1_after_black (project row) | at most 0.5 LSB | 0.008 LSB | 0.067 LSB at slow |
+| wake_first_line (project row, error over the first line after a wake) | at most 0.5 LSB | 0.234 LSB | 0.301 LSB at fast |
+| wake_short_off (project row, wake after 250 clocks off) | at most 10 us | 4.12 us | 5.97 us at slow |
 
-The model, the sequencer's own bench and flow, the layout and the planted faults are not
-built yet. signoff/pending lists them, with every row that is not met.
+Extraction moves full scale and INL very little. With `--schematic` the same benches read the
+same full scale at typical, slow and fast (6.3123, 5.9847 and 6.6387 uA at 27 C and
+3.3 V), and INL of 0.1188, 0.2040, 0.0725 and 0.1099 LSB at typical, slow, fast and slow_cold,
+against 0.1188, 0.2042, 0.0752 and 0.1099 LSB extracted.
+
+The drawn core is signed off on its own by `signoff run signoff/emedac_dac.toml`, which ends
+SIGNOFF PASS: no DRC error in the kit's KLayout deck, an LVS match of 128 devices, and row
+dac_full_scale on the extracted core of 6.314, 5.986, 6.639 and 5.986 uA at typical, slow,
+fast and slow_cold (27 C and 3.3 V, 5.04 to 7.56 uA).
+
+The model, the sequencer's own bench and flow, the datasheet and two of the planted faults are
+not built yet. signoff/pending lists them, with every figure that is not met.
+
+### Planted faults
+
+| Fault | Configuration | Caught by |
+|---|---|---|
+| Q1's n-well on VDD instead of VB1, in the schematic and the layout script | emedac.toml | full_scale_typical (15.04 uA) |
+| One bit-5 unit of the layout mapped to bit 4 | emedac_dac.toml | LVS (17 and 31 units against 16 and 32) |
+
+### Sweeps outside CI
+
+`make crossings` runs each block's shortest bench at the crossings of the supply, temperature,
+process and passive ranges that the locked corners leave out (doc/crossings.rst). `make
+mismatch` runs full_scale at 200 seeds and the inl bench at 30 seeds at typical
+(doc/mismatch.rst). They take about 21 and 15 minutes on three cores. The crossings found the
+wake rows missed at three hot crossings, by a current spike of under half a nanosecond when the
+hold switches close, and the mismatch run found INL above 0.75 LSB in 2 of 30 seeds. Both stay
+on the pending list, and doc/failures.rst gives their causes as far as they are known.
 
 ## Set-up
 
@@ -69,8 +107,9 @@ python3 -m pip install -r requirements.txt
 make
 ```
 
-`make` netlists the four leaf cells from xschem into build/xschem, builds the sequencer for
-d_cosim into build/cosim, and runs the whole-channel bench at typical.
+`make` netlists the five leaf cells from xschem into build/xschem, draws the matched core
+into build/layout, builds the sequencer for d_cosim into build/cosim, and runs the
+whole-channel bench at typical.
 
 ## Tools
 
@@ -79,6 +118,7 @@ d_cosim into build/cosim, and runs the whole-channel bench at typical.
 | `signoff` | the project's sign-off: it runs the benches at every corner and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is on the pending list. |
 | ngspice 45 with XSPICE and d_cosim | every bench |
 | xschem | the leaf cells, netlisted by `make` |
+| Magic, Netgen and KLayout | the drawn core, its extraction, LVS and DRC (through `signoff`) |
 | Icarus Verilog 13 | the sequencer inside the whole-channel bench (d_cosim) |
 | IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | devices, models and xschem symbols |
 | Python 3.11 with numpy, scipy, pytest and matplotlib | measurements and their tests (requirements.txt) |
@@ -96,14 +136,16 @@ signoff/. A whole run takes about three minutes on 8 cores.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | one schematic for each leaf cell: emedac_dac, emedac_control, emedac_precharge, emedac_pixel |
+| xschem/ | one schematic for each leaf cell: emedac_dac, emedac_steer, emedac_control, emedac_precharge, emedac_pixel |
+| layout/ | the Magic script that draws emedac_dac |
 | spice/ | the channel above the leaf cells, and the sequencer's d_cosim subcircuit |
 | rtl/ | the enable sequencer and its d_cosim wrapper |
 | benches/ | ngspice decks, one for each figure family, and the shared fixture |
 | measure/ | Python measurements run after the decks (INL, settling, wake and start-up times) |
-| tests/ | pytest tests of the measurements, with their inputs in tests/cases |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design failures |
+| tests/ | pytest tests of the measurements, with their inputs in tests/cases, and the planted faults in tests/faults |
+| sweeps/ | the configurations of the crossing and mismatch runs outside CI |
+| signoff/ | the sign-off configurations of the channel and the drawn core, the locked limits and the pending list |
+| doc/ | design review, design failures, crossings, mismatch and the layout picture |
 
 ## Ports
 
