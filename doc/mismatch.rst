@@ -18,7 +18,9 @@ Run
 ---
 
 ``python3 -m measure.mismatch`` reads the samples that signoff leaves under build/mismatch,
-writes build/mismatch/summary.txt and draws the histogram below from the same values.
+writes build/mismatch/summary.txt and draws the histogram below from the same values. The
+histogram in doc/ was drawn again from the values of the run below by the current script, whose
+title no longer names the netlists.
 
 .. list-table::
    :widths: 20 80
