@@ -27,7 +27,10 @@ DK 0.3u/2u holds the node
 after release and loses to DR} 1300 740 0 0 0.3 0.3 {}
 T {Release buffer
 D4 0.3u/10u limits crowbar
-current on the slow ramp} 1700 740 0 0 0.3 0.3 {}
+current on the slow ramp
+D6, D7 0.5u/10u slow rel and rel_b to a few ns:
+a sharp release kicks VCAS through DC
+and puts a spike on DATA} 1700 740 0 0 0.3 0.3 {}
 T {Hold logic
 hold = on and (rel or su)
 G2a, G2b 0.3u/20u into HC: hold rises over about 0.3 us,
@@ -594,7 +597,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 900 0 0 {name=D6p
-l=0.45u
+l=10u
 w=0.5u
 ng=1
 m=1
@@ -602,7 +605,7 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1040 0 0 {name=D6n
-l=0.45u
+l=10u
 w=0.5u
 ng=1
 m=1
@@ -610,7 +613,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 2700 900 0 0 {name=D7p
-l=0.45u
+l=10u
 w=0.5u
 ng=1
 m=1
@@ -618,7 +621,7 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 2700 1040 0 0 {name=D7n
-l=0.45u
+l=10u
 w=0.5u
 ng=1
 m=1
