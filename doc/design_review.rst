@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design by reviewers who had no part in it, working concrete cases
 by hand. A second reading of the plan found two more cases (S1 and S2), which were simulated
 once the channel existed. The table keeps each case with its fix and the run that covers it.
-Results are from ``signoff run signoff/emedac.toml`` on 2026-12-21 at commit 52fc294, with the
+Results are from ``signoff run signoff/emedac.toml`` on 2026-12-21 at commit 87b99b3, with the
 core emedac_dac extracted from its layout and the other cells on their schematics.
 
 .. list-table::
@@ -35,7 +35,7 @@ core emedac_dac extracted from its layout and the other cells on their schematic
        switches open before the branch is cut and close after a delay that tracks the LSB
        current.
      - wake bench at every corner, NOD1, VBN and VBNA written with case 1
-     - wake 4.19 us (3.18 to 6.14 us over the corners)
+     - wake 4.19 us (3.18 to 6.15 us over the corners)
    * - R3
      - Powered down at code 63 with nothing cutting the cascodes, the array keeps sinking
        several microamps through the precharge.
@@ -61,7 +61,7 @@ core emedac_dac extracted from its layout and the other cells on their schematic
      - The start-up senses the held line VBNA, releases near 0.55 V and is powered only while
        enabled.
      - startup bench at every corner, VBNA written
-     - 49.1 us (94.0 us at slow) from every node at zero; the time constant is not fitted
+     - 53.8 us (94.3 us at slow) from every node at zero; the time constant is not fitted
        from the tail yet
    * - R6
      - The sigma budget left out the loop gain on MN0 and the pair's width mismatch, so a
@@ -89,7 +89,7 @@ core emedac_dac extracted from its layout and the other cells on their schematic
        line (10 us plus 34.72 us).
      - wake bench at every corner; project row wake_first_line (error from the group start to
        the end of the first line, at most 0.5 LSB)
-     - wake 4.19 us; first line within 0.234 LSB (0.165 to 0.301 LSB over the corners)
+     - wake 4.19 us; first line within 0.235 LSB (0.235 to 0.301 LSB over the corners)
    * - S2
      - With a gap of 251 clocks the sequencer drops EN for one clock, shorter than the latch
        and the release delay can handle, and the first line is sampled 1 LSB or more low.
@@ -98,7 +98,7 @@ core emedac_dac extracted from its layout and the other cells on their schematic
        fully resets the latch and the delay at every corner.
      - wake bench case 3 (10 us off), project row wake_short_off; sequencer checked in Icarus
        for gaps of 249 to 501 clocks, outside CI, until its self-checking bench lands
-     - 4.12 us (3.07 to 5.97 us over the corners)
+     - 4.13 us (3.07 to 5.97 us over the corners)
 
 A review of the first cut on transistors found four more cases (C1 to C4). Their results are
 from the same sign-off run, and the figures in parentheses from ``signoff sim
@@ -147,7 +147,7 @@ drawn.
      - The bench starts from every node at zero (uic), with VDD, VDDL, VB1 and the pixel supply
        ramped from zero.
      - startup bench at every corner
-     - 49.1 us with the core extracted (11.7 us on the schematic core, 40.4 us from the
+     - 53.8 us with the core extracted (11.7 us on the schematic core, 40.4 us from the
        fallback state)
 
 The one case that stays open is a pixel held at VDD since power-up and then programmed at code 1.

@@ -135,21 +135,24 @@ tighter truncation error moves the first-line error at the locked corners up by 
 netlist and the options and never pointed at one device, so we take them for ngspice's time-step
 control at the edges rather than for the latch or the hold sequence.
 
-Spike at the hold release at three hot crossings (open)
--------------------------------------------------------
+Spike at the hold release at three hot crossings
+------------------------------------------------
 
 With trtol=1, ``make crossings`` (2026-12-21, commit 52fc294) found the wake rows missed at
 fast_hot_low (ff, 3.0 V, 70 C, case 3: wake 15.92 us, first line 0.562 LSB), sf_hot_narrow (sf,
 3.0 V from VDDL 1.32 V, 70 C, case 1: 17.76 us, 0.654 LSB) and fs_hot_narrow (fs, 3.0 V from
-VDDL 1.32 V, 70 C, case 2: 19.24 us, 0.560 LSB). In each the data current leaves the 0.5 LSB
-band once, for 0.16 to 0.42 ns, when the hold switches close 16 to 19 us after the enable, and
-rings back within about 10 ns. At fast_hot_low the spike and its ringing carry about 0.2 fC, and
-in all three a 100 ns average of the same current is within the band 4.5 to 5.3 us after the
+VDDL 1.32 V, 70 C, case 2: 19.24 us, 0.560 LSB). In each the data current left the 0.5 LSB band
+once, for 0.16 to 0.42 ns, at the release 16 to 19 us after the enable, and rang back within
+about 10 ns. A 100 ns average of the same current was within the band 4.5 to 5.3 us after the
 enable. The earlier runs at these crossings, with the default truncation error, met the rows,
-most likely because their steps went over the spike. The likely path is the release itself, where the delay unit's current is
-steered to VDD and its cascode, whose gate is VCAS, kicks the gate line of the data cascodes. No
-fix yet, so the three cases stay in signoff/pending. A slower release edge, or a dummy on VCAS
-that takes back the kick, are the candidates.
+most likely because their steps went over the spike. The release buffer drove rel and rel_b
+with sub-nanosecond edges. They steer the delay unit's current to VDD, and the edge on its
+cascode DC, whose gate is VCAS, kicked VCAS and through the gate-drain capacitance of the data
+cascodes put a current spike on DATA. D6 and D7 are now 0.5u/10u, which slows rel and rel_b to
+a few nanoseconds. At the three crossings the wake bench then reads 4.58, 5.39 and 5.24 us, with
+the first line within 0.29 LSB (``signoff sim sweeps/crossings.toml wake``, commit 9f7ba6a).
+At the locked corners the first-line error rose from 0.203 to 0.260 LSB at slow and from 0.165
+to 0.253 LSB at slow_cold, and moved by less than 0.002 LSB at typical and fast.
 
 INL above 0.75 LSB under mismatch (open)
 ----------------------------------------

@@ -43,7 +43,7 @@ cascodes, drivers and the VCAS diode stay a schematic (emedac_steer).
 
 ## Results
 
-Figures from `signoff run signoff/emedac.toml` on 2026-12-21 at commit 52fc294, with emedac_dac
+Figures from `signoff run signoff/emedac.toml` on 2026-12-21 at commit 87b99b3, with emedac_dac
 extracted from its layout (capacitance only) and the other cells netlisted from their xschem
 schematics. signoff labels these rows "met on the schematic", although its netlists hold the
 extracted core. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 70 C), fast (ff,
@@ -59,16 +59,16 @@ extracted core. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 70 C
 | full_scale_fast (27 C, 3.3 V) | 5.04 to 7.56 uA | | 6.639 uA |
 | full_scale_sigma (30 fixed seeds) | at most 2% | 1.07% | (typical only) |
 | settle (63 to 1 into the loaded line) | at most 30 us | 1.91 us | 3.13 us at slow |
-| wake (after 2 ms and after 10 us off) | at most 10 us | 4.19 us | 6.14 us at slow |
+| wake (after 2 ms and after 10 us off) | at most 10 us | 4.19 us | 6.15 us at slow |
 | powered_down_current (D = 63 and D = 0, VB1 included) | at most 20 nA | 10.02 nA | (typical only) |
 | active_current (code 63, VB1 included) | at most 15 uA | 7.00 uA | (typical only) |
-| startup (every node and supply from zero, enable high) | at most 500 us | 49.1 us | 94.0 us at slow |
+| startup (every node and supply from zero, enable high) | at most 500 us | 53.8 us | 94.3 us at slow |
 | ground_bounce (stretch, 60 mV) | at most 0.5 LSB | 0.009 LSB | 0.016 LSB at fast |
 | hold_drift (stretch, code 1, 16.7 ms at 70 C) | at most 1 LSB | 0.037 LSB | 0.207 LSB at fast |
 | pixel_sampling (project row, codes 1, 16, 63) | at most 5% | 2.82% | 3.41% at fast |
 | pixel_code1_after_black (project row) | at most 0.5 LSB | 0.008 LSB | 0.067 LSB at slow |
-| wake_first_line (project row, error over the first line after a wake) | at most 0.5 LSB | 0.234 LSB | 0.301 LSB at fast |
-| wake_short_off (project row, wake after 250 clocks off) | at most 10 us | 4.12 us | 5.97 us at slow |
+| wake_first_line (project row, error over the first line after a wake) | at most 0.5 LSB | 0.235 LSB | 0.301 LSB at fast |
+| wake_short_off (project row, wake after 250 clocks off) | at most 10 us | 4.13 us | 5.97 us at slow |
 
 Extraction moves full scale and INL very little. With `--schematic` the same benches read the
 same full scale at typical, slow and fast (6.3123, 5.9847 and 6.6387 uA at 27 C and
@@ -95,10 +95,9 @@ not built yet. signoff/pending lists them, with every figure that is not met.
 `make crossings` runs each block's shortest bench at the crossings of the supply, temperature,
 process and passive ranges that the locked corners leave out (doc/crossings.rst). `make
 mismatch` runs full_scale at 200 seeds and the inl bench at 30 seeds at typical
-(doc/mismatch.rst). They take about 21 and 15 minutes on three cores. The crossings found the
-wake rows missed at three hot crossings, by a current spike of under half a nanosecond when the
-hold switches close, and the mismatch run found INL above 0.75 LSB in 2 of 30 seeds. Both stay
-on the pending list, and doc/failures.rst gives their causes as far as they are known.
+(doc/mismatch.rst). They take about 21 and 15 minutes on three cores. Every row is met at
+every crossing. The mismatch run found INL above 0.75 LSB in 2 of 30 seeds, which stays on the
+pending list, and doc/failures.rst gives its likely cause.
 
 ## Set-up
 
