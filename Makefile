@@ -8,9 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/emedac_sequencer_channel.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists cosim layout channel test pytest signoff clean
-.PHONY: crossings
-.PHONY: mismatch
+.PHONY: all netlists cosim layout channel test pytest signoff crossings mismatch clean
 
 all: netlists cosim layout channel
 
@@ -54,8 +52,8 @@ signoff: netlists cosim layout
 	done
 
 # Sweeps outside CI
-# Each run leaves signoff's folders and log under build/, and a table or
-# summary that the records in doc/ are copied from.
+# Each run leaves signoff's folders and logs under build/ and writes its
+# record or picture into doc/.
 comma := ,
 empty :=
 space := $(empty) $(empty)
