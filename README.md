@@ -129,7 +129,7 @@ make test
 ```
 
 This runs the measurement tests with pytest and then `signoff run` on every configuration in
-signoff/. A whole run takes about five minutes on 8 cores.
+signoff/. A whole run takes about three minutes on 8 cores.
 
 ## Layout of the repository
 
