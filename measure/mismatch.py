@@ -169,14 +169,12 @@ def main(argv):
         os.path.join(args.run, "full_scale", "spec", "full_scale"), "full_scale_ua",
         args.full_scale)
     spread = sigma_over_mean(full_scale)
-    inl_seeds, inl = read_samples(
-        os.path.join(args.run, "inl", "spec", "inl"), "inl_lsb", args.inl)
+    inl_seeds, inl_and_held = read_samples(
+        os.path.join(args.run, "inl", "spec", "inl"), "inl_lsb", args.inl,
+        read=lambda directory: (read_figure(directory, "inl_lsb"),
+                                read_code_current(directory, 63)))
+    inl, held = inl_and_held[:, 0], inl_and_held[:, 1]
     linearity = worst_and_mean(inl_seeds, inl)
-    held_seeds, held = read_samples(
-        os.path.join(args.run, "inl", "spec", "inl"), "", args.inl,
-        read=lambda directory: read_code_current(directory, 63))
-    if held_seeds != inl_seeds:
-        raise MeasureError("the held code-63 currents and the INL come from different seeds")
     # INL against each seed's gain error, to tell a smooth bow of the pixel mirror
     # from steps of the array
     gain_error = np.abs(held / np.mean(held) - 1)
