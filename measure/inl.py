@@ -65,8 +65,8 @@ def endpoint_inl(codes, values, n=CODES):
     return float(np.max(np.abs(inl))), inl, float(lsb)
 
 
-def main(argv):
-    directory = run_dir(argv, "python3 -m measure.inl DIR")
+def held_by_code(directory):
+    """Held OLED current of each code, from the inl deck's run.sp and inl.dat in directory."""
     params = deck_params(os.path.join(directory, "run.sp"))
     t0, tline = param(params, "t0"), param(params, "tline")
     tread, tread_end = param(params, "tread"), param(params, "tread_end")
@@ -87,6 +87,12 @@ def main(argv):
     held = np.array(held)
     if held.mean() < 0:
         held = -held
+    return codes, held
+
+
+def main(argv):
+    directory = run_dir(argv, "python3 -m measure.inl DIR")
+    codes, held = held_by_code(directory)
     worst, inl, _ = endpoint_inl(codes, held)
 
     by_code = np.empty(CODES)
