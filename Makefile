@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/emedac_sequencer_channel.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists cosim layout channel test pytest signoff crossings mismatch clean
+.PHONY: all netlists cosim layout channel test pytest signoff crossings mismatch columns clean
 
 all: netlists cosim layout channel
 
@@ -108,6 +108,24 @@ mismatch: netlists cosim layout
 	python3 -m measure.mismatch build/mismatch --full-scale $(FULL_SCALE_SAMPLES) --inl $(INL_SAMPLES) \
 		--histogram doc/full_scale_mismatch.png > build/mismatch/summary.txt
 	@cat build/mismatch/summary.txt
+
+# Many model columns, each with its units drawn from the unit mismatch of a
+# transistor run of the weights deck
+WEIGHT_SAMPLES := 100
+MODEL_COLUMNS := 10000
+COLUMN_SEED := 1
+
+columns: netlists cosim layout
+	@rm -rf build/columns && mkdir -p build/columns
+	@git rev-parse HEAD > build/columns/commit
+	@date -u +%Y-%m-%d > build/columns/date
+	-signoff sim $(MISMATCH_CONFIG) weights --corner typical --samples $(WEIGHT_SAMPLES) \
+		--seed $(MISMATCH_SEED) -j 3 --out build/columns/weights > build/columns/weights.log 2>&1
+	python3 -m measure.columns build/columns/weights/spec/weights --samples $(WEIGHT_SAMPLES) \
+		--columns $(MODEL_COLUMNS) --seed $(COLUMN_SEED) --out build/columns/model \
+		--inl-histogram doc/column_inl.png --full-scale-histogram doc/column_full_scale.png \
+		> build/columns/summary.txt
+	@cat build/columns/summary.txt
 
 clean:
 	rm -rf build

@@ -29,9 +29,13 @@ ren enable en 1k
 vscan scan 0 pwl(0 0 {t63 + 30u} 0 {t63 + 30u + tedge} {vdd})
 vscand scand 0 pwl(0 0 {t63 + 31u} 0 {t63 + 31u + tedge} {vdd})
 
+* The step is held to 0.1 us and the truncation error to trtol=1, as in the wake
+* deck. Without them 5 of 100 mismatch samples stopped with "timestep too small"
+* at the OLED diode, 5 ns after a bit edge.
+.options trtol=1
 .control
 save i(vdac) i(vpixel_data) i(vcathode)
-tran 0.2u 177u
+tran 0.2u 177u 0 0.1u
 meas tran code0 avg i(vdac) from=17u to=22u
 meas tran bit0 avg i(vdac) from=37u to=42u
 meas tran bit1 avg i(vdac) from=57u to=62u
