@@ -65,8 +65,8 @@ def endpoint_inl(codes, values, n=CODES):
     return float(np.max(np.abs(inl))), inl, float(lsb)
 
 
-def main(argv):
-    directory = run_dir(argv, "python3 -m measure.inl DIR")
+def held_by_code(directory):
+    """Held OLED current of every code, in code order, from a run's deck and inl.dat."""
     params = deck_params(os.path.join(directory, "run.sp"))
     t0, tline = param(params, "t0"), param(params, "tline")
     tread, tread_end = param(params, "tread"), param(params, "tread_end")
@@ -87,10 +87,15 @@ def main(argv):
     held = np.array(held)
     if held.mean() < 0:
         held = -held
-    worst, inl, _ = endpoint_inl(codes, held)
-
     by_code = np.empty(CODES)
     by_code[codes] = held
+    return by_code
+
+
+def main(argv):
+    directory = run_dir(argv, "python3 -m measure.inl DIR")
+    by_code = held_by_code(directory)
+    worst, inl, _ = endpoint_inl(range(CODES), by_code)
     report = [f"inl_lsb = {worst:.4f}"]
     report += [f"code {code}: {by_code[code] * 1e9:.3f} nA, inl {inl[code]:+.4f} LSB"
                for code in range(CODES)]
