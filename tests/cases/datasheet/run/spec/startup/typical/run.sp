@@ -1,0 +1,7 @@
+* startup testbench as run
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.temp 27
+.param vdd=3.3
+.param tramp=5u tobs=600u tref=550u tref_end=600u
+.end
