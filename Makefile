@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/emedac_sequencer_channel.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists cosim layout channel test pytest signoff crossings mismatch clean
+.PHONY: all netlists cosim layout channel test pytest signoff crossings mismatch plots clean
 
 all: netlists cosim layout channel
 
@@ -108,6 +108,20 @@ mismatch: netlists cosim layout
 	python3 -m measure.mismatch build/mismatch --full-scale $(FULL_SCALE_SAMPLES) --inl $(INL_SAMPLES) \
 		--histogram doc/full_scale_mismatch.png > build/mismatch/summary.txt
 	@cat build/mismatch/summary.txt
+
+# The datasheet curves come from the last sign-off run and a sweep of full scale
+# over temperature at typical. The full-scale rows are judged at 27 C, so signoff
+# sim finds them missed at the other temperatures and exits 1. Its status is only
+# logged, and the script fails on any run folder without a value. --samples 0
+# leaves out the mismatch samples, which the curve does not use.
+PLOT_TEMPERATURES := 0,10,20,30,40,50,60,70
+
+plots: netlists cosim layout
+	@mkdir -p build/plots
+	@status=0; signoff sim signoff/emedac.toml full_scale --corner typical --at temp=$(PLOT_TEMPERATURES) \
+		--samples 0 -j 2 --out build/plots/temperature > build/plots/temperature.log 2>&1 || status=$$?; \
+		echo "signoff sim exited $$status" | tee -a build/plots/temperature.log
+	python3 doc/plot_datasheet.py build/signoff/emedac build/plots/temperature doc
 
 clean:
 	rm -rf build

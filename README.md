@@ -99,6 +99,10 @@ mismatch` runs full_scale at 200 seeds and the inl bench at 30 seeds at typical
 every crossing. The mismatch run found INL above 0.75 LSB in 2 of 30 seeds, which stays on the
 pending list, and doc/failures.rst gives its likely cause.
 
+`make plots` sweeps full scale from 0 to 70 C at typical and 3.3 V, and draws the datasheet
+curves (doc/datasheet_*.png) from that sweep and the last `make signoff` run. It takes about
+15 s on two cores once the sign-off run exists.
+
 ## Set-up
 
 ```
