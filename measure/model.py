@@ -198,9 +198,7 @@ def main(argv):
     parameters = model_parameters(bits, weights["pixel_ratio"], settle_us["settle_us"] * 1e-6,
                                   wake_us["wake_us"] * 1e-6)
 
-    codes, held = held_by_code(os.path.join(directory, "inl"))
-    transistors = np.empty(CODES)
-    transistors[codes] = held
+    transistors = held_by_code(os.path.join(directory, "inl"))
 
     # Model against the transistors
     model = run_model(root, directory, parameters)
