@@ -170,3 +170,12 @@ with mismatch in the pixel alone would confirm it and was not made. The specific
 at the corners and not under mismatch, so no locked row fails. No fix yet, so it is listed. A
 larger P1, with P2 and Cstg scaled to keep the 100:1 ratio and the sampling error, is the first
 candidate.
+
+Weights deck stopped at five mismatch seeds
+-------------------------------------------
+
+The first ``make columns`` (2026-12-21, commit df9f358) ran the weights deck at 100 seeds at
+typical, and 5 of them stopped with "timestep too small" at the OLED diode, 5 ns after a bit
+edge (at 42, 82, 102 and 122 us). The deck had neither the step limit nor the looser truncation
+error of the wake deck. With ``trtol=1`` and a largest step of 0.1 us, as in the wake deck, the
+first failed seed ran through, and so did all 100 in the next run.

@@ -65,6 +65,7 @@ def draw_columns(spread, count, seed):
 
 def run_columns(root, directory, columns):
     """Held current of every code of every column, from the model in Icarus."""
+    directory = os.path.abspath(directory)
     table = os.path.join(directory, "columns.txt")
     held = os.path.join(directory, "held.txt")
     np.savetxt(table, columns, fmt="%.9e")

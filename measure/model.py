@@ -134,6 +134,7 @@ def parse_scan(text):
 
 def run_model(root, directory, parameters):
     """Held current of each code from the model in Icarus."""
+    directory = os.path.abspath(directory)
     binary = os.path.join(directory, "model_scan.vvp")
     command = ["iverilog", "-g2012", "-Wall", "-s", "model_scan", "-o", binary]
     command += [f"-Pmodel_scan.{name}={value:.9e}" for name, value in parameters.items()]
