@@ -80,8 +80,34 @@ SIGNOFF PASS: no DRC error in the kit's KLayout deck, an LVS match of 128 device
 dac_full_scale on the extracted core of 6.314, 5.986, 6.639 and 5.986 uA at typical, slow,
 fast and slow_cold (27 C and 3.3 V, 5.04 to 7.56 uA).
 
-The model, the sequencer's own bench and flow, the datasheet and two of the planted faults are
-not built yet. signoff/pending lists them, with every figure that is not met.
+The model, the sequencer's own bench, the datasheet and two of the planted faults are not built
+yet. signoff/pending lists them, with every figure that is not met.
+
+### Sequencer
+
+flow/run.sh takes rtl/emedac_sequencer.sv through the stock ORFS flow for ihp-sg13g2: Yosys
+with its slang frontend, floorplan, placement, clock tree and detailed routing. flow/config.mk
+holds the settings and flow/constraint.sdc the 40 ns clock, with input and output delays of at
+most 20% and at least 5% of the period. The flow repairs at the kit's slow (1.08 V, 125 C) and
+fast (1.32 V, -40 C) standard-cell corners. The script then extracts the routed parasitics with
+OpenRCX and times the design with the same two Liberty views, one corner per OpenROAD session,
+with a 5% derate (early 0.95, late 1.05). It is the command of the bench `flow`.
+
+Figures from `signoff sim signoff/emedac.toml flow --corner typical` on 2026-12-21 at commit
+bdddbeb, which took 92 s on two cores:
+
+| Figure | Limit | Routed |
+|---|---|---|
+| setup slack, worst of slow and fast | at least 0 ns | 21.24 ns (slow, length[0] to off_count) |
+| hold slack, worst of slow and fast | at least 0 ns | 0.191 ns (fast, en to off_count) |
+| detailed-route violations | 0 | 0 |
+| cells, fillers left out | | 1089 (26 flip-flops) |
+| cell area | | 10669 um2 |
+
+The die is 197 um square at 42% utilization. Synthesis maps for area (ABC_AREA), because the
+longest path at the slow corner, input delay included, fills less than half of the period.
+Against the default mapping for speed, this took Yosys from 1900 cells to 1044 and shortened
+detailed routing from about three minutes to under one.
 
 ### Planted faults
 
@@ -119,6 +145,7 @@ whole-channel bench at typical.
 | xschem | the leaf cells, netlisted by `make` |
 | Magic, Netgen and KLayout | the drawn core, its extraction, LVS and DRC (through `signoff`) |
 | Icarus Verilog 13 | the sequencer inside the whole-channel bench (d_cosim) |
+| ORFS under `$FLOW_HOME`, with Yosys 0.69 and OpenROAD 26Q2 | the sequencer from RTL to routed layout, its parasitics and its timing |
 | IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | devices, models and xschem symbols |
 | Python 3.11 with numpy, scipy, pytest and matplotlib | measurements and their tests (requirements.txt) |
 
@@ -129,7 +156,8 @@ make test
 ```
 
 This runs the measurement tests with pytest and then `signoff run` on every configuration in
-signoff/. A whole run takes about three minutes on 8 cores.
+signoff/. A whole run took about three minutes on 8 cores before the flow bench was added,
+which takes about a minute and a half of its own on two cores.
 
 ## Layout of the repository
 
@@ -139,8 +167,9 @@ signoff/. A whole run takes about three minutes on 8 cores.
 | layout/ | the Magic script that draws emedac_dac |
 | spice/ | the channel above the leaf cells, and the sequencer's d_cosim subcircuit |
 | rtl/ | the enable sequencer and its d_cosim wrapper |
+| flow/ | the sequencer's ORFS configuration, constraints, flow script and timing scripts |
 | benches/ | ngspice decks, one for each figure family, and the shared fixture |
-| measure/ | Python measurements run after the decks (INL, settling, wake and start-up times) |
+| measure/ | Python measurements run after the decks (INL, settling, wake and start-up times) and the flow's slack and violations |
 | tests/ | pytest tests of the measurements, with their inputs in tests/cases, and the planted faults in tests/faults |
 | sweeps/ | the configurations of the crossing and mismatch runs outside CI |
 | signoff/ | the sign-off configurations of the channel and the drawn core, the locked limits and the pending list |
