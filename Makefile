@@ -128,17 +128,23 @@ columns: netlists cosim layout
 	@cat build/columns/summary.txt
 
 # The datasheet curves come from the last sign-off run and a sweep of full scale
-# over temperature at typical. The full-scale rows are judged at 27 C, so signoff
-# sim finds them missed at the other temperatures and exits 1. Its status is only
+# over temperature at typical. Full scale against Vset is printed for its table.
+# The full-scale rows are judged at 27 C and Vset = 0.292 V, so signoff sim
+# finds them missed elsewhere in both sweeps and exits 1. Its status is only
 # logged, and the script fails on any run folder without a value. --samples 0
-# leaves out the mismatch samples, which the curve does not use.
+# leaves out the mismatch samples, which the curves do not use.
 PLOT_TEMPERATURES := 0,10,20,30,40,50,60,70
+PLOT_VSET := 0.25,0.27,0.292,0.31,0.33
 
 plots: netlists cosim layout
 	@mkdir -p build/plots
 	@status=0; signoff sim signoff/emedac.toml full_scale --corner typical --at temp=$(PLOT_TEMPERATURES) \
 		--samples 0 -j 2 --out build/plots/temperature > build/plots/temperature.log 2>&1 || status=$$?; \
 		echo "signoff sim exited $$status" | tee -a build/plots/temperature.log
+	@status=0; signoff sim signoff/emedac.toml full_scale --corner typical --at vset=$(PLOT_VSET) \
+		--samples 0 -j 2 --out build/plots/vset > build/plots/vset.log 2>&1 || status=$$?; \
+		echo "signoff sim exited $$status" | tee -a build/plots/vset.log
+	@grep '^full_scale_typical,' build/plots/vset/spec/values.csv
 	python3 doc/plot_datasheet.py build/signoff/emedac build/plots/temperature doc
 
 clean:
