@@ -170,3 +170,17 @@ with mismatch in the pixel alone would confirm it and was not made. The specific
 at the corners and not under mismatch, so no locked row fails. No fix yet, so it is listed. A
 larger P1, with P2 and Cstg scaled to keep the 100:1 ratio and the sampling error, is the first
 candidate.
+
+Power-down longer than the hold
+-------------------------------
+
+The first run of the sequencer bench (commit a30d615) failed 78,931 checks, all in its two cases
+at the longest period of 65,535 clocks. With a group of zero or one clock the sequencer kept en
+low for 65,285 clocks (2.61 ms), longer than the 2 ms that the channel holds its bias. The model
+then woke from a cold start, and the data current at the group start was 0.58 uA against
+6.3 uA. Almost every failed check was a clock where en was low and the reference already had it
+high. The sequencer had left the 2 ms bound to whoever programs the period, but a 16-bit period
+allows more than that. Every power-down now ends after at most MAX_OFF_CYCLES (49,500 cycles,
+1.98 ms), and en rises early. The 500 cycles are kept in hand because the held line still
+carries the array until the hold switches close, about 20 us after en rises. The bench then
+reads failures = 0, with a longest power-down of 49,500 clocks.

@@ -1,11 +1,13 @@
 // Enable sequencer of the DAC channel. A cycle counter is restarted by sync and
 // wraps at period, and en is raised WAKE_CYCLES before the group at start and
 // dropped when the group of length cycles has ended. en is only dropped when it
-// can then stay low for at least MIN_OFF_CYCLES, and it is held high from reset
-// until the first sync.
+// can then stay low for at least MIN_OFF_CYCLES, it rises early rather than stay
+// low for more than MAX_OFF_CYCLES, and it is held high from reset until the
+// first sync.
 module emedac_sequencer #(
   parameter int unsigned WAKE_CYCLES    = 250,
-  parameter int unsigned MIN_OFF_CYCLES = 250
+  parameter int unsigned MIN_OFF_CYCLES = 250,
+  parameter int unsigned MAX_OFF_CYCLES = 49_500
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -16,13 +18,15 @@ module emedac_sequencer #(
   output logic        en
 );
 
-  // The channel holds its bias for at most 2 ms while en is low. The longest
-  // power-down, period - length - WAKE_CYCLES cycles, must stay under 50,000
-  // cycles at 25 MHz. Meeting that is up to the schedule, so nothing here checks it.
+  // The channel holds its bias for at most 2 ms (50,000 cycles) while en is low,
+  // and the held line still carries the array until the hold switches close,
+  // about 20 us after en rises. A 16-bit period allows 65,285 cycles off, so we
+  // end every power-down after MAX_OFF_CYCLES and wake early.
 
   localparam int OFF_WIDTH = $clog2(MIN_OFF_CYCLES + 2);
   localparam logic [17:0] WAKE = 18'(WAKE_CYCLES);
   localparam logic [17:0] MIN_OFF = 18'(MIN_OFF_CYCLES);
+  localparam logic [17:0] MAX_OFF = 18'(MAX_OFF_CYCLES);
 
   logic [15:0] count;
   logic [15:0] count_next;
@@ -32,12 +36,14 @@ module emedac_sequencer #(
 
   // Schedule, with start below period
   logic [17:0] sleep_cycles;
+  logic [17:0] off_cycles;
   logic        may_sleep;
   logic [16:0] stop_sum;
   logic [15:0] stop;
 
   assign sleep_cycles = {2'b00, period} - {2'b00, length} - WAKE;
   assign may_sleep = !sleep_cycles[17] && sleep_cycles >= MIN_OFF;
+  assign off_cycles = (sleep_cycles > MAX_OFF) ? MAX_OFF : sleep_cycles;
   assign stop_sum = {1'b0, start} + {1'b0, length};
   assign stop = (stop_sum >= {1'b0, period}) ? 16'(stop_sum - {1'b0, period}) : stop_sum[15:0];
 
@@ -56,8 +62,8 @@ module emedac_sequencer #(
   logic        rested;
 
   assign offset = (count_next >= stop) ? count_next - stop : count_next - stop + period;
-  assign asleep = may_sleep && {2'b00, offset} < sleep_cycles;
-  assign may_fall = asleep && {2'b00, offset} + MIN_OFF <= sleep_cycles;
+  assign asleep = may_sleep && {2'b00, offset} < off_cycles;
+  assign may_fall = asleep && {2'b00, offset} + MIN_OFF <= off_cycles;
   assign rested = off_count >= OFF_WIDTH'(MIN_OFF_CYCLES);
 
   // A sync that moves the counter can shorten a power-down already under way.
