@@ -49,11 +49,15 @@ core emedac_dac extracted from its layout and the other cells on their schematic
        time before the next one, and after reset a group early in the period gets no rise.
      - serious
      - EN is high from start minus 250 clocks to the group's end, modulo the period, stays
-       high across short gaps, and stays high after reset until the first SYNC.
-     - channel bench over two groups (the sequencer's self-checking bench comes later; until
-       then only the channel bench covers it)
-     - EN fell at 2.02 us and 140.90 us and rose at 61.54 us and 200.42 us, as the schedule
-       gives (first cut); held full scale 61.66 nA
+       high across short gaps, and stays high after reset until the first SYNC. A power-down
+       ends after at most 49,500 clocks, so the longest period keeps within the 2 ms hold.
+     - sequencer bench (``sequencer`` command bench, rows sequencer_bench and
+       sequencer_reset): gaps of 249 to 501 clocks, starts of 0, 100, 249 and 250, a
+       zero-length group, SYNC early and late, reset mid-group and the longest period, with
+       the channel model at the worst wake and start-up times; channel bench over two groups
+     - failures = 0 over 21 cases and 460,905 clocks, 55 group starts within 0.5 LSB;
+       reset_unknowns = 0 over 6,000 clocks (``signoff sim``, commit 77b6877); held full
+       scale 61.66 nA
    * - R5
      - A start-up that releases with VBN near zero leaves the loop in weak inversion for
        milliseconds at slow_cold.
@@ -96,9 +100,11 @@ core emedac_dac extracted from its layout and the other cells on their schematic
      - serious
      - EN falls only when it will stay low for at least 250 clocks (MIN_OFF_CYCLES), which
        fully resets the latch and the delay at every corner.
-     - wake bench case 3 (10 us off), project row wake_short_off; sequencer checked in Icarus
-       for gaps of 249 to 501 clocks, outside CI, until its self-checking bench lands
-     - 4.13 us (3.07 to 5.97 us over the corners)
+     - wake bench case 3 (10 us off), project row wake_short_off; sequencer bench
+       (``sequencer`` command bench, rows sequencer_bench and sequencer_reset) with gaps of
+       249, 250, 251, 499, 500 and 501 clocks, where every power-down must last 250 clocks
+     - 4.13 us (3.07 to 5.97 us over the corners); failures = 0 and reset_unknowns = 0 over
+       21 cases and 460,905 clocks
 
 A review of the first cut on transistors found four more cases (C1 to C4). Their results are
 from the same sign-off run, and the figures in parentheses from ``signoff sim
