@@ -179,3 +179,17 @@ typical, and 5 of them stopped with "timestep too small" at the OLED diode, 5 ns
 edge (at 42, 82, 102 and 122 us). The deck had neither the step limit nor the looser truncation
 error of the wake deck. With ``trtol=1`` and a largest step of 0.1 us, as in the wake deck, the
 first failed seed ran through, and so did all 100 in the next run.
+
+Power-down longer than the hold
+-------------------------------
+
+The first run of the sequencer bench (commit a30d615) failed 78,931 checks, all in its two cases
+at the longest period of 65,535 clocks. With a group of zero or one clock the sequencer kept en
+low for 65,285 clocks (2.61 ms), longer than the 2 ms that the channel holds its bias. The model
+then woke from a cold start, and the data current at the group start was 0.58 uA against
+6.3 uA. Almost every failed check was a clock where en was low and the reference already had it
+high. The sequencer had left the 2 ms bound to whoever programs the period, but a 16-bit period
+allows more than that. Every power-down now ends after at most MAX_OFF_CYCLES (49,500 cycles,
+1.98 ms), and en rises early. The 500 cycles are kept in hand because the held line still
+carries the array until the hold switches close, about 20 us after en rises. The bench then
+reads failures = 0, with a longest power-down of 49,500 clocks.
