@@ -171,6 +171,15 @@ at the corners and not under mismatch, so no locked row fails. No fix yet, so it
 larger P1, with P2 and Cstg scaled to keep the 100:1 ratio and the sampling error, is the first
 candidate.
 
+``make columns`` (2026-12-21, commit c70e6c5) points the same way. Over 100 seeds of the
+weights deck the pixel ratio (data current over held current at code 63) spreads by 4.86%
+(sigma), against 1.33% for one array unit and 1.38% for the reference. The model's 10,000
+columns, whose units are drawn from that run and whose pixel is a plain ratio, all stay within
+0.75 LSB (worst 0.220 LSB), so the array's own mismatch does not explain the seeds above the
+limit. The fix is costly in this pixel. P1's error falls with the square root of its area, but
+P2 is 100 copies of P1 and Cstg must stay about 16 times P2's gate capacitance (R7), so halving
+the spread takes four times the area of P2 and of Cstg (about 29 pF).
+
 Weights deck stopped at five mismatch seeds
 -------------------------------------------
 

@@ -1,0 +1,554 @@
+Emedac column channel
+=====================
+
+Emedac drives one column of an OLED-on-silicon microdisplay in IHP SG13G2. A 6-bit current DAC
+sinks 100 nA per LSB from the column data line (6.3 uA at code 63), and that current programs a
+de-amplifying current-mirror pixel, which keeps one hundredth of it in its OLED after the scan
+strobes close (63 nA at full white). Full scale is set by one bias voltage, VB1, and follows the
+difference of the gate-source voltages of two matched PMOS, so that their shared threshold
+cancels. The channel powers down between its column groups. While it is off, a hold latch keeps
+the array bias, and an enable sequencer in the 1.2 V core domain wakes it one wake-up time
+before its next group. Every device is an sg13_hv transistor, a cap_cmim or a kit wire load.
+There is no trim.
+
+Block diagram
+-------------
+
+::
+
+    VDDL  EN               VDD                  VB1 = VDD - Vset (10 kohm)
+     |    |                 |                    |
+    +-----v-----------------v--+            +-----v----------------------------+  DUMP (VDD)
+    | emedac_control           |  Q2 drain  | emedac_dac (drawn)               |------------
+    |  level-shifting latch    |<-----------|  Q1 (at VB1) and Q2 (at VDD)     |
+    |  power gate, VCAS clamp  |----------->|  MN0, trickle sink               |
+    |  hold switches, release  |<---------->|  63 units in binary groups       |
+    |  delay, start-up         | NOD1 VBN   |                                  |
+    +--------------------------+ VBNA VCAS  +------------------+---------------+
+                                                               | TAIL0 to TAIL5
+                  emedac_steer: cascoded switches per bit, driven by D0 to D5
+                  (VDD levels), steering each group to DATA or to DUMP
+                                                               |
+             emedac_precharge (VDD to DATA while SCAND_N is high) ---------------+ DATA
+                                                                                 | 2.7 pF line
+             emedac_pixel  P2 : P1 = 100 : 1, P3 on SCAN_N, P4 on SCAND_N, Cstg -+
+                                  |
+                                ANODE --> OLED --> cathode
+
+    CLK SYNC RST_N PERIOD START LENGTH --> emedac_sequencer (1.2 V core cells) --> EN
+
+The awake channel always draws full scale, from the data line or from DUMP, so every unit stays
+saturated at every code and the array gate line sees no charge that depends on the code.
+
+Ports
+-----
+
+Channel (emedac_channel):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 12 20 53
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - VDD
+     - supply
+     - 3.0 to 3.6 V
+     - analog supply
+   * - VDDL
+     - supply
+     - 1.08 to 1.32 V
+     - input side of the hold latch, the supply of EN
+   * - VSS
+     - supply
+     - 0 V
+     - local ground of the reference and the array
+   * - VB1
+     - input
+     - VDD - Vset
+     - full-scale bias, driven through 10 kohm; the trickle draws 10 nA from it
+   * - EN
+     - input
+     - VDDL
+     - 1 = powered up
+   * - D0 to D5
+     - input
+     - VDD
+     - grey level in binary, D5 is the MSB
+   * - DATA
+     - inout
+     - 1.7 to 2.9 V
+     - column data line, the DAC sinks from it
+   * - DUMP
+     - inout
+     - VDD
+     - return of the steered-off current, tied to VDD at the macro edge
+   * - SCAND_N
+     - input
+     - VDD
+     - delayed scan strobe, active low; the precharge holds DATA while it is high
+
+Pixel (emedac_pixel), one per row on the column: VDD, DATA, SCAN_N and SCAND_N (active low,
+VDD levels) and ANODE, which drives the OLED. The benches model the OLED as six diodes in
+series, 3.0 V at 63 nA, with the cathode at -1.5 V.
+
+Sequencer (emedac_sequencer), in the 1.2 V core domain on the kit's standard cells:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 12 73
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 25 MHz line clock (40 ns)
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - sync
+     - input
+     - restarts the cycle counter (frame or period start)
+   * - period[15:0]
+     - input
+     - length of the period in clocks
+   * - start[15:0]
+     - input
+     - first clock of the column group, below period
+   * - length[15:0]
+     - input
+     - length of the group in clocks (0 allowed)
+   * - en
+     - output
+     - enable of the channel, through a level input at VDDL
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Range
+     - Note
+   * - VDD
+     - 3.0 to 3.6 V
+     - 3.3 V typical
+   * - VDDL
+     - 1.08 to 1.32 V
+     - 1.2 V typical
+   * - Junction temperature
+     - 0 to 70 C
+     -
+   * - Vset = VDD - VB1
+     - 0.292 V for 6.3 uA
+     - from a 10 kohm source
+   * - Data line
+     - 2.7 pF
+     - lumped, one pixel selected
+   * - Line time
+     - 868 clocks of 40 ns (34.72 us)
+     - 480 rows at 60 Hz
+   * - Longest power-down
+     - 2 ms
+     - the sequencer ends every power-down after 49,500 clocks (1.98 ms)
+
+Setting full scale
+------------------
+
+Q1 is diode-connected with its source and n-well at VB1 and carries the trickle, one tenth of
+the LSB current. Q2 sits at VDD and shares Q1's gate, and carries the LSB current into the
+diode MN0, whose gate line VBNA feeds the 63 units. In square law the LSB current is
+K Vset^2 / (1 - sqrt(0.1))^2, with the threshold gone. The pair runs in moderate inversion, so
+in simulation full scale rises a little faster than Vset squared (about Vset to the power 2.4),
+and 1 mV of Vset moves full scale by about 0.8% near the nominal setting.
+
+.. list-table:: Data-line full scale against Vset at typical (tt, 3.3 V, 27 C), extracted core
+   :header-rows: 1
+
+   * - Vset (V)
+     - 0.250
+     - 0.270
+     - 0.292
+     - 0.310
+     - 0.330
+   * - Full scale (uA)
+     - 4.311
+     - 5.221
+     - 6.312
+     - 7.276
+     - 8.419
+
+The values come from ``signoff sim signoff/emedac.toml full_scale --corner typical --at
+vset=0.25,0.27,0.292,0.31,0.33 --samples 0``, which ``make plots`` runs (2026-12-21, design of
+commit c70e6c5).
+
+The compensation cancels the threshold of the pair but not its mobility, so full scale falls
+with temperature by about 0.5% per kelvin at a fixed Vset. A system that needs the same full
+scale over temperature has to move Vset with it. Note that the specification holds full scale
+at 27 C only.
+
+.. figure:: datasheet_temperature.png
+
+   Data-line full scale at code 63 from 0 C to 70 C, typical process, 3.3 V, extracted core
+   (``make plots``): 7.28 uA at 0 C, 6.21 uA at 30 C and 5.02 uA at 70 C.
+
+Line and strobe timing
+----------------------
+
+Each line is programmed in one line time. The code changes, and SCAN_N and SCAND_N of the
+selected row fall, at the start of the line. P3 diode-connects P2 and P4 connects it to DATA,
+so the pixel sources the DAC current. SCAN_N rises first and samples the gate node on Cstg
+while P4 still conducts, then SCAND_N rises and the precharge takes the data line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Event
+     - Time in the line
+     - Clocks
+   * - D0 to D5 change, SCAN_N and SCAND_N fall
+     - 0
+     - 0
+   * - SCAN_N rises (the pixel samples)
+     - 30 us
+     - 750
+   * - SCAND_N rises (P4 opens, the precharge closes)
+     - 31 us
+     - 775
+   * - next line
+     - 34.72 us
+     - 868
+
+The held current is valid from the rise of SCAND_N until the row is selected again. Every
+bench that programs the pixel uses exactly this timing, with 5 ns edges through 1 kohm, and no
+other strobe timing has been simulated.
+
+Enable schedule
+---------------
+
+The sequencer counts clocks from SYNC, modulo the period. EN is high from 250 clocks (one
+wake-up time of 10 us) before start until start + length, modulo the period. EN falls only
+when it can then stay low for at least 250 clocks, because a shorter drop does not fully reset
+the latch and the release delay, so across a gap of fewer than 500 clocks it stays high. A
+power-down ends after at most 49,500 clocks (1.98 ms), within the 2 ms that the channel holds
+its bias, and EN then rises early. After reset EN stays high until the first SYNC.
+
+For example, with a period of 3,472 clocks (four lines) and a group of 1,736 clocks (two lines)
+that starts at clock 1,736, EN rises at clock 1,486 and falls when the group ends with the
+period, so the channel is off for 1,486 clocks (59 us) of every period. The whole-channel bench
+(channel) runs this schedule with the sequencer in d_cosim.
+
+An early SYNC that arrives less than 250 clocks after EN fell keeps EN low for the full 250
+clocks, even when that eats into the wake-up of the next group. A SYNC that arrives during a
+wake-up can give a short EN pulse (51 clocks in the bench), whose effect on the latch has not
+been simulated on transistors.
+
+Results
+-------
+
+Figures are from ``signoff run signoff/emedac.toml`` on 2026-12-21 at commit c70e6c5, with
+emedac_dac extracted from its layout (capacitance only) and emedac_steer, emedac_control,
+emedac_precharge and emedac_pixel netlisted from their schematics with estimated wire loads.
+signoff labels the transistor rows "met on the schematic", although its netlists hold the
+extracted core. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 70 C), fast (ff,
+3.6 V, 0 C) and slow_cold (ss, 3.0 V, 0 C). The Source column says what made each figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 12 18 24
+
+   * - Row
+     - Limit
+     - Typical
+     - Worst
+     - Source
+   * - held_full_scale_typical (OLED current at code 63, woken by the sequencer)
+     - 56.7 to 69.3 nA
+     - 61.66 nA
+     - typical only
+     - extracted core; sequencer RTL in d_cosim
+   * - deamplification (data-line over held current, code 63)
+     - 90 to 110
+     - 102.2
+     - 102.6 at fast
+     - extracted core
+   * - inl (endpoint, held current, 64 codes)
+     - at most 0.75 LSB
+     - 0.119 LSB
+     - 0.204 LSB at slow
+     - extracted core
+   * - full_scale_typical
+     - 5.985 to 6.615 uA
+     - 6.312 uA
+     - typical only
+     - extracted core
+   * - full_scale_slow (27 C, 3.3 V)
+     - 5.04 to 7.56 uA
+     -
+     - 5.985 uA
+     - extracted core
+   * - full_scale_fast (27 C, 3.3 V)
+     - 5.04 to 7.56 uA
+     -
+     - 6.639 uA
+     - extracted core
+   * - full_scale_sigma (30 fixed seeds)
+     - at most 2%
+     - 1.07%
+     - typical only
+     - extracted core
+   * - settle (63 to 1 into the loaded line)
+     - at most 30 us
+     - 1.91 us
+     - 3.13 us at slow
+     - extracted core
+   * - wake (after 2 ms and after 10 us off)
+     - at most 10 us
+     - 4.19 us
+     - 6.15 us at slow
+     - extracted core
+   * - powered_down_current (D = 63 and D = 0, VB1 included)
+     - at most 20 nA
+     - 10.02 nA
+     - typical only
+     - extracted core
+   * - active_current (code 63, VB1 included)
+     - at most 15 uA
+     - 7.00 uA
+     - typical only
+     - extracted core
+   * - startup (every node and supply from zero)
+     - at most 500 us
+     - 53.8 us
+     - 94.3 us at slow
+     - extracted core
+   * - ground_bounce (stretch, local ground up 60 mV)
+     - at most 0.5 LSB
+     - 0.009 LSB
+     - 0.016 LSB at fast
+     - extracted core
+   * - hold_drift (stretch, code 1, 16.7 ms at 70 C)
+     - at most 1 LSB
+     - 0.037 LSB
+     - 0.207 LSB at fast
+     - extracted core
+   * - model_agreement (model against transistors, 64 codes)
+     - at most 0.2 LSB
+     - 0.166 LSB
+     - typical only
+     - model against extracted core
+   * - sequencer_bench (failed checks)
+     - 0
+     - 0
+     - no corners
+     - RTL and model in Icarus
+   * - sequencer_reset (unknown outputs after reset)
+     - 0
+     - 0
+     - no corners
+     - RTL in Icarus
+   * - sequencer_setup_slack (5% derate)
+     - at least 0 ns
+     -
+     - 22.24 ns
+     - routed layout, slow and fast Liberty
+   * - sequencer_hold_slack (5% derate)
+     - at least 0 ns
+     -
+     - 0.182 ns
+     - routed layout, slow and fast Liberty
+   * - sequencer_route (detailed-route violations)
+     - 0
+     - 0
+     - no corners
+     - routed layout
+   * - pixel_sampling (project row, codes 1, 16, 63)
+     - at most 5%
+     - 2.82%
+     - 3.41% at fast
+     - extracted core
+   * - pixel_code1_after_black (project row)
+     - at most 0.5 LSB
+     - 0.008 LSB
+     - 0.067 LSB at slow
+     - extracted core
+   * - wake_first_line (project row, first line after a wake)
+     - at most 0.5 LSB
+     - 0.235 LSB
+     - 0.301 LSB at fast
+     - extracted core
+   * - wake_short_off (project row, wake after 250 clocks off)
+     - at most 10 us
+     - 4.13 us
+     - 5.97 us at slow
+     - extracted core
+
+All 22 rows are met and the run ends SIGNOFF PASS, with the three planted faults of this
+configuration caught. The drawn core is signed off on its own by ``signoff run
+signoff/emedac_dac.toml`` (SIGNOFF PASS on 2026-12-21 at commit 87b99b3, whose core is the
+same), with dac_full_scale of 6.314, 5.986, 6.639 and
+5.986 uA at typical, slow, fast and slow_cold (27 C, 3.3 V). The flow bench routed 1,142 cells
+(10,825 um2) of the sequencer.
+
+Curves
+------
+
+.. figure:: datasheet_inl.png
+
+   Held OLED current and endpoint INL against code at every corner, extracted core (inl bench
+   of the run above).
+
+.. figure:: datasheet_settle.png
+
+   Step from code 63 to code 1 into the loaded data line at every corner, with the 0.5 LSB
+   band, extracted core (settle bench of the run above). The spikes are the scan edges.
+
+.. figure:: datasheet_wake.png
+
+   Data current from the rise of EN after 2 ms off (woken at code 63, and at code 0 with full
+   scale in DUMP) and after 10 us off, extracted core (wake bench of the run above).
+
+.. figure:: datasheet_startup.png
+
+   Data current at code 63 from a supply ramp with EN high, every node starting at zero,
+   extracted core (startup bench of the run above).
+
+Model
+-----
+
+rtl/emedac_channel_model.sv is a real-number model of the channel and its pixel for the logic's
+benches and for runs too long for transistors. It reads like its equations:
+
+- the programmed data current is I = LSB (w0 D0 + w1 D1 + ... + w5 D5), with each bit's own
+  measured weight
+- after a code step it moves from its old value to I with one time constant, tau
+- after EN rises it starts from zero and enters the 0.5 LSB band of full scale exactly one
+  wake-up time later (time constant T_wake / ln 126); a power-down longer than the 2 ms hold
+  makes this a cold start, with the start-up time in place of T_wake
+- the pixel holds the data current at the rise of SCAN_N, divided by its ratio
+
+The bench ``model`` sets these numbers from transistor runs at the corner it runs at. It runs
+the weights deck (each bit alone, then a code-63 line through the pixel for the ratio), the
+settle, wake and inl decks, takes tau as the 63-to-1 settling time over ln 124 (62 LSB down to
+0.5 LSB) and the wake-up time as the wake row's figure, runs the model over the inl deck's 64
+codes in Icarus, and prints the largest difference of the held currents in LSB.
+
+.. list-table:: Model parameters at typical (``model`` bench of the run above)
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Parameter
+     - Value
+     - From
+   * - LSB
+     - 100.05 nA
+     - sum of the bit currents over 63
+   * - w0 to w5
+     - 0.9935, 1.9873, 3.9983, 8.0038, 16.009, 32.008
+     - each bit alone, over the LSB
+   * - tau
+     - 0.397 us
+     - 63-to-1 settling of 1.913 us
+   * - T_wake
+     - 4.194 us
+     - wake bench
+   * - pixel ratio
+     - 102.24
+     - data current over held current at code 63
+
+The model matches the transistors within 0.166 LSB, worst at code 31. It is low by about
+0.14 LSB over most of the codes, because it leaves out the 0.14 nA that the pixel holds at
+code 0.
+
+Mismatch
+--------
+
+Full scale under mismatch at typical has a sigma of 1.07% of its mean over the 30 seeds of the
+sign-off run, and 1.34% (1.22% to 1.49% at 95% confidence) over 200 seeds in ``make
+mismatch`` (doc/mismatch.rst).
+
+.. figure:: full_scale_mismatch.png
+
+   Data-line full scale over 200 mismatch seeds at typical, extracted core (``make mismatch``).
+
+The model carries the many-column figures. ``make columns`` runs the weights deck at 100
+mismatch seeds at typical (seeds 10001 to 10100), which gives the spread of one array unit,
+of the reference and of the pixel ratio, and then runs the model for 10,000 columns in Icarus
+(seed 1), each with its 63 units drawn from that spread.
+
+.. list-table:: Many-column run (``make columns``, 2026-12-21, commit c70e6c5)
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - Value
+   * - Transistor samples of the weights deck (extracted core)
+     - 100 (seeds 10001 to 10100)
+   * - Sigma of one array unit
+     - 1.33%
+   * - Sigma of the reference (LSB of the whole column)
+     - 1.38%
+   * - Sigma of the pixel ratio
+     - 4.86%
+   * - Sigma of the data-line full scale over the samples
+     - 1.39%
+   * - Model columns
+     - 10,000 (seed 1)
+   * - Columns with INL within 0.75 LSB
+     - 100.00%
+   * - INL median, 99th percentile, worst
+     - 0.076, 0.162 and 0.220 LSB
+   * - Held full scale, mean and sigma
+     - 61.86 nA, 5.09%
+
+.. figure:: column_inl.png
+
+   Endpoint INL of 10,000 model columns, with units drawn from the transistor run (model).
+
+.. figure:: column_full_scale.png
+
+   Held OLED current at code 63 of the same columns (model).
+
+The model's columns carry the array's mismatch into INL, but the pixel's mismatch only as a
+gain, through its ratio. On transistors the pixel's own mismatch bends the held current as well:
+the inl bench under mismatch (``make mismatch``, 30 seeds) reads above 0.75 LSB in 2 of 30 seeds,
+the worst 0.995 LSB, most likely from the threshold mismatch of P1 against P2. The column
+histogram therefore describes the DAC, and the pixel's share is listed below as open.
+
+Layout
+------
+
+.. figure:: emedac_dac_layout.png
+
+   The drawn core emedac_dac, 270 by 48 um (Magic, layout/emedac_dac.tcl).
+
+The core holds the 63 array units, MN0's four units, the ten trickle units and the pair, as a
+grid of 1u/20u units ringed by dummies. Q1 and Q2 sit in the middle row, each in its own n-well,
+and every bit but the single bit-0 unit is point-symmetric about the centre. It passes the kit's
+KLayout DRC deck with no error and matches its schematic in LVS (``signoff run
+signoff/emedac_dac.toml``). The other cells are schematics, and the sequencer's routed layout
+from the ORFS flow is 197 um square.
+
+Known limits and open items
+---------------------------
+
+- The pixel's threshold mismatch bends the held current. Under mismatch at typical, 2 of 30
+  seeds read INL above 0.75 LSB on transistors (worst 0.995 LSB), and the held full scale of the
+  model's columns spreads by about 5% (sigma), against 1.4% for the data-line full scale. This
+  stays on the pending list (mismatch:spec:inl_mismatch) with its best figure. A larger P1,
+  with P2 and Cstg scaled to keep the ratio and the sampling error, is the first candidate fix.
+- Full scale falls by about 0.5% per kelvin at a fixed Vset, 7.28 uA at 0 C against 5.02 uA at
+  70 C at typical, because the compensation leaves the mobility in. Vset has to follow the
+  temperature where this matters.
+- A pixel whose gate node has sat at VDD since power-up does not reach code 1 in one line. Any
+  programmed earlier line, black included, avoids it (row pixel_code1_after_black).
+- The model holds the pixel at one ratio, measured at code 63, and leaves out the held current
+  at code 0 (0.14 nA at typical), which is most of its difference from the transistors.
+- Only emedac_dac is drawn. The steering, control, precharge and pixel cells are judged as
+  schematics with estimated wire loads.

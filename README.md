@@ -43,9 +43,11 @@ cascodes, drivers and the VCAS diode stay a schematic (emedac_steer).
 
 ## Results
 
-Figures from `signoff run signoff/emedac.toml` on 2026-12-21 at commit 87b99b3, with emedac_dac
-extracted from its layout (capacitance only) and the other cells netlisted from their xschem
-schematics. signoff labels these rows "met on the schematic", although its netlists hold the
+The datasheet, doc/datasheet.rst, describes the channel as an integrator uses it, with its
+curves. Figures here are from `signoff run signoff/emedac.toml` on 2026-12-21 at commit
+c70e6c5, which ended SIGNOFF PASS in 6 min 22 s on 8 cores. emedac_dac is extracted from its
+layout (capacitance only) and the other cells are netlisted from their xschem schematics.
+signoff labels the transistor rows "met on the schematic", although its netlists hold the
 extracted core. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 70 C), fast (ff,
 3.6 V, 0 C) and slow_cold (ss, 3.0 V, 0 C).
 
@@ -65,6 +67,12 @@ extracted core. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 70 C
 | startup (every node and supply from zero, enable high) | at most 500 us | 53.8 us | 94.3 us at slow |
 | ground_bounce (stretch, 60 mV) | at most 0.5 LSB | 0.009 LSB | 0.016 LSB at fast |
 | hold_drift (stretch, code 1, 16.7 ms at 70 C) | at most 1 LSB | 0.037 LSB | 0.207 LSB at fast |
+| model_agreement (model against transistors, held current, 64 codes) | at most 0.2 LSB | 0.166 LSB | (typical only) |
+| sequencer_bench (failed checks, RTL and model in Icarus) | 0 | 0 | (no corners) |
+| sequencer_reset (unknown outputs after reset) | 0 | 0 | (no corners) |
+| sequencer_setup_slack (routed, 5% derate) | at least 0 ns | | 22.24 ns |
+| sequencer_hold_slack (routed, 5% derate) | at least 0 ns | | 0.182 ns |
+| sequencer_route (detailed-route violations) | 0 | 0 | (no corners) |
 | pixel_sampling (project row, codes 1, 16, 63) | at most 5% | 2.82% | 3.41% at fast |
 | pixel_code1_after_black (project row) | at most 0.5 LSB | 0.008 LSB | 0.067 LSB at slow |
 | wake_first_line (project row, error over the first line after a wake) | at most 0.5 LSB | 0.235 LSB | 0.301 LSB at fast |
@@ -73,47 +81,68 @@ extracted core. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 70 C
 Extraction moves full scale and INL very little. With `--schematic` the same benches read the
 same full scale at typical, slow and fast (6.3123, 5.9847 and 6.6387 uA at 27 C and
 3.3 V), and INL of 0.1188, 0.2040, 0.0725 and 0.1099 LSB at typical, slow, fast and slow_cold,
-against 0.1188, 0.2042, 0.0752 and 0.1099 LSB extracted.
+against 0.1188, 0.2042, 0.0752 and 0.1099 LSB extracted (commit 87b99b3).
 
-The drawn core is signed off on its own by `signoff run signoff/emedac_dac.toml`, which ends
-SIGNOFF PASS: no DRC error in the kit's KLayout deck, an LVS match of 128 devices, and row
-dac_full_scale on the extracted core of 6.314, 5.986, 6.639 and 5.986 uA at typical, slow,
-fast and slow_cold (27 C and 3.3 V, 5.04 to 7.56 uA).
+The drawn core is signed off on its own by `signoff run signoff/emedac_dac.toml`, which ended
+SIGNOFF PASS at commit 87b99b3 (the core has not changed since): no DRC error in the kit's
+KLayout deck, an LVS match of 128 devices, and row dac_full_scale on the extracted core of
+6.314, 5.986, 6.639 and 5.986 uA at typical, slow, fast and slow_cold (27 C and 3.3 V, 5.04 to
+7.56 uA).
 
-The model, the sequencer's own bench, the datasheet and two of the planted faults are not built
-yet. signoff/pending lists them, with every figure that is not met.
+signoff/pending holds the one figure that is not met, INL under mismatch, which only `make
+mismatch` measures.
+
+### Model
+
+rtl/emedac_channel_model.sv is a real-number model of the channel and its pixel: the LSB times
+the weighted sum of the bits, one settling time constant, a wake-up time after EN, and the
+held current as the data current over the pixel's ratio. The bench `model` (measure/model.py)
+runs the weights, settle, wake and inl decks on transistors at its corner, sets the model's
+parameters from them, runs the model over the same 64 codes in Icarus and prints the largest
+difference of the held currents. At typical the model reads LSB 100.05 nA, weights 0.9935 to
+32.008, a time constant of 0.397 us, a wake-up time of 4.19 us and a pixel ratio of 102.24,
+and agrees within 0.166 LSB.
 
 ### Sequencer
 
-flow/run.sh takes rtl/emedac_sequencer.sv through the stock ORFS flow for ihp-sg13g2: Yosys
-with its slang frontend, floorplan, placement, clock tree and detailed routing. flow/config.mk
-holds the settings and flow/constraint.sdc the 40 ns clock, with input and output delays of at
-most 20% and at least 5% of the period. The flow repairs at the kit's slow (1.08 V, 125 C) and
-fast (1.32 V, -40 C) standard-cell corners. The script then extracts the routed parasitics with
-OpenRCX and times the design with the same two Liberty views, one corner per OpenROAD session,
-with a 5% derate (early 0.95, late 1.05). It is the command of the bench `flow`.
+rtl/emedac_sequencer.sv raises EN 250 clocks before each column group and drops it after the
+group, keeps it high across gaps that leave less than 250 clocks off, ends every power-down
+after 49,500 clocks (inside the channel's 2 ms hold), and keeps EN high after reset until the
+first SYNC. benches/sequencer_tb.sv drives it together with the channel model and compares EN
+at every clock with a schedule that it computes on its own, over 21 cases and 460,905 clocks,
+and checks the model's data current at 55 group starts. benches/sequencer_reset.sv drives every
+input unknown until reset and counts unknown outputs over 6,000 clocks after it. Both run in
+the bench `sequencer`.
 
-Figures from `signoff sim signoff/emedac.toml flow --corner typical` on 2026-12-21 at commit
-bdddbeb, which took 92 s on two cores:
+flow/run.sh takes the sequencer through the stock ORFS flow for ihp-sg13g2: Yosys with its slang
+frontend, floorplan, placement, clock tree and detailed routing. flow/config.mk holds the
+settings and flow/constraint.sdc the 40 ns clock, with input and output delays of at most 20%
+and at least 5% of the period. The flow repairs at the kit's slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) standard-cell corners. The script then extracts the routed parasitics with
+OpenRCX and times the design with the same two Liberty views, one corner per OpenROAD session,
+with a 5% derate (early 0.95, late 1.05). It is the command of the bench `flow`, and took
+127 s in the sign-off run above.
 
 | Figure | Limit | Routed |
 |---|---|---|
-| setup slack, worst of slow and fast | at least 0 ns | 21.24 ns (slow, length[0] to off_count) |
-| hold slack, worst of slow and fast | at least 0 ns | 0.191 ns (fast, en to off_count) |
+| setup slack, worst of slow and fast | at least 0 ns | 22.24 ns (slow, length[0] to off_count[0]) |
+| hold slack, worst of slow and fast | at least 0 ns | 0.182 ns (fast, off_count[7] to itself) |
 | detailed-route violations | 0 | 0 |
-| cells, fillers left out | | 1089 (26 flip-flops) |
-| cell area | | 10669 um2 |
+| cells, fillers left out | | 1142 |
+| cell area | | 10825 um2 |
 
-The die is 197 um square at 42% utilization. Synthesis maps for area (ABC_AREA), because the
-longest path at the slow corner, input delay included, fills less than half of the period.
-Against the default mapping for speed, this took Yosys from 1900 cells to 1044 and shortened
-detailed routing from about three minutes to under one.
+The die is 197 um square. Synthesis maps for area (ABC_AREA), because the longest path at the
+slow corner, input delay included, fills less than half of the period. Against the default
+mapping for speed, this took Yosys from 1900 cells to 1044 on an earlier version of the
+sequencer and shortened detailed routing from about three minutes to under one.
 
 ### Planted faults
 
 | Fault | Configuration | Caught by |
 |---|---|---|
 | Q1's n-well on VDD instead of VB1, in the schematic and the layout script | emedac.toml | full_scale_typical (15.04 uA) |
+| D3 and D4 swapped into the steering cell, so the model's weights of bits 3 and 4 trade places | emedac.toml | inl (8.05 to 8.11 LSB) |
+| The sequencer's wake window one clock short (`<=` for `<`) | emedac.toml | sequencer_bench (88 failed checks) |
 | One bit-5 unit of the layout mapped to bit 4 | emedac_dac.toml | LVS (17 and 31 units against 16 and 32) |
 
 ### Sweeps outside CI
@@ -125,9 +154,15 @@ mismatch` runs full_scale at 200 seeds and the inl bench at 30 seeds at typical
 every crossing. The mismatch run found INL above 0.75 LSB in 2 of 30 seeds, which stays on the
 pending list, and doc/failures.rst gives its likely cause.
 
-`make plots` sweeps full scale from 0 to 70 C at typical and 3.3 V, and draws the datasheet
-curves (doc/datasheet_*.png) from that sweep and the last `make signoff` run. It takes about
-15 s on two cores once the sign-off run exists.
+`make columns` runs the weights deck at 100 mismatch seeds at typical, takes the spread of one
+array unit, of the reference and of the pixel ratio from it, and runs the model for 10,000
+columns. It writes the histograms doc/column_inl.png and doc/column_full_scale.png, and the
+datasheet gives its figures. It takes 10 to 15 minutes on three cores, nearly all of it in the
+transistor samples.
+
+`make plots` sweeps full scale from 0 to 70 C and against Vset at typical and 3.3 V, and draws
+the datasheet curves (doc/datasheet_*.png) from the temperature sweep and the last `make
+signoff` run. It takes about a minute on two cores once the sign-off run exists.
 
 ## Set-up
 
@@ -148,7 +183,7 @@ whole-channel bench at typical.
 | ngspice 45 with XSPICE and d_cosim | every bench |
 | xschem | the leaf cells, netlisted by `make` |
 | Magic, Netgen and KLayout | the drawn core, its extraction, LVS and DRC (through `signoff`) |
-| Icarus Verilog 13 | the sequencer inside the whole-channel bench (d_cosim) |
+| Icarus Verilog 13 | the sequencer inside the whole-channel bench (d_cosim), the channel model, the sequencer's testbench and reset test |
 | ORFS under `$FLOW_HOME`, with Yosys 0.69 and OpenROAD 26Q2 | the sequencer from RTL to routed layout, its parasitics and its timing |
 | IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | devices, models and xschem symbols |
 | Python 3.11 with numpy, scipy, pytest and matplotlib | measurements and their tests (requirements.txt) |
@@ -160,8 +195,9 @@ make test
 ```
 
 This runs the measurement tests with pytest and then `signoff run` on every configuration in
-signoff/. A whole run took about three minutes on 8 cores before the flow bench was added,
-which takes about a minute and a half of its own on two cores.
+signoff/. The sign-off run of emedac.toml took 6 min 22 s on 8 cores at commit c70e6c5, of
+which the planted faults took 2.5 minutes. Its longest single runs are the flow bench (127 s)
+and the wake bench at slow_cold (121 s).
 
 ## Layout of the repository
 
@@ -170,14 +206,14 @@ which takes about a minute and a half of its own on two cores.
 | xschem/ | one schematic for each leaf cell: emedac_dac, emedac_steer, emedac_control, emedac_precharge, emedac_pixel |
 | layout/ | the Magic script that draws emedac_dac |
 | spice/ | the channel above the leaf cells, and the sequencer's d_cosim subcircuit |
-| rtl/ | the enable sequencer and its d_cosim wrapper |
+| rtl/ | the enable sequencer, its d_cosim wrapper and the real-number channel model |
 | flow/ | the sequencer's ORFS configuration, constraints, flow script and timing scripts |
-| benches/ | ngspice decks, one for each figure family, and the shared fixture |
-| measure/ | Python measurements run after the decks (INL, settling, wake and start-up times) and the flow's slack and violations |
+| benches/ | ngspice decks, one for each figure family, and the shared fixture; the SystemVerilog benches of the model and the sequencer |
+| measure/ | Python measurements run after the decks (INL, settling, wake and start-up times), the model bench and its many-column run, and the flow's slack and violations |
 | tests/ | pytest tests of the measurements, with their inputs in tests/cases, and the planted faults in tests/faults |
 | sweeps/ | the configurations of the crossing and mismatch runs outside CI |
 | signoff/ | the sign-off configurations of the channel and the drawn core, the locked limits and the pending list |
-| doc/ | design review, design failures, crossings, mismatch and the layout picture |
+| doc/ | datasheet and its curves with their script, design review, design failures, crossings, mismatch and the layout picture |
 
 ## Ports
 
