@@ -2,13 +2,13 @@
 
 import argparse
 import os
-import subprocess
 import sys
 
 import numpy as np
 
 from measure.inl import CODES, endpoint_inl
 from measure.mismatch import read_figure, read_samples, seed_text
+from measure.model import icarus
 from measure.spice import MeasureError, run_cli
 
 BITS = 6
@@ -69,15 +69,9 @@ def run_columns(root, directory, columns):
     table = os.path.join(directory, "columns.txt")
     held = os.path.join(directory, "held.txt")
     np.savetxt(table, columns, fmt="%.9e")
-    binary = os.path.join(directory, "model_columns.vvp")
-    steps = [["iverilog", "-g2012", "-Wall", "-s", "model_columns", "-o", binary,
-              os.path.join(root, "rtl", "emedac_channel_model.sv"),
-              os.path.join(root, "benches", "model_columns.sv")],
-             ["vvp", "-n", binary, f"+columns={table}", f"+held={held}", f"+count={len(columns)}"]]
-    for step in steps:
-        done = subprocess.run(step, cwd=directory, capture_output=True, text=True)
-        if done.returncode or "ERROR" in done.stdout:
-            raise MeasureError(f"{step[0]} failed: {(done.stderr or done.stdout).strip()[:300]}")
+    icarus(root, directory, "model_columns",
+           ["rtl/emedac_channel_model.sv", "benches/model_columns.sv"],
+           plusargs=[f"+columns={table}", f"+held={held}", f"+count={len(columns)}"])
     return read_held(held, len(columns))
 
 

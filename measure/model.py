@@ -132,21 +132,29 @@ def parse_scan(text):
     return np.array([held[code] for code in range(CODES)])
 
 
+def icarus(root, directory, top, sources, parameters=None, plusargs=()):
+    """Build top from the project's sources and run it in Icarus; returns what it printed.
+
+    Both steps are written to TOP.log in directory. A failed step or a line with ERROR fails.
+    """
+    directory = os.path.abspath(directory)
+    binary = os.path.join(directory, f"{top}.vvp")
+    build = ["iverilog", "-g2012", "-Wall", "-s", top, "-o", binary]
+    build += [f"-P{top}.{name}={value:.9e}" for name, value in (parameters or {}).items()]
+    build += [os.path.join(root, source) for source in sources]
+    for step in (build, ["vvp", "-n", binary, *plusargs]):
+        done = subprocess.run(step, cwd=directory, capture_output=True, text=True)
+        with open(os.path.join(directory, f"{top}.log"), "a") as log:
+            log.write(" ".join(step) + "\n" + done.stdout + done.stderr)
+        if done.returncode or "ERROR" in done.stdout:
+            raise MeasureError(f"{step[0]} failed: {(done.stderr or done.stdout).strip()[:300]}")
+    return done.stdout
+
+
 def run_model(root, directory, parameters):
     """Held current of each code from the model in Icarus."""
-    directory = os.path.abspath(directory)
-    binary = os.path.join(directory, "model_scan.vvp")
-    command = ["iverilog", "-g2012", "-Wall", "-s", "model_scan", "-o", binary]
-    command += [f"-Pmodel_scan.{name}={value:.9e}" for name, value in parameters.items()]
-    command += [os.path.join(root, "rtl", "emedac_channel_model.sv"),
-                os.path.join(root, "benches", "model_scan.sv")]
-    for step in (command, ["vvp", "-n", binary]):
-        done = subprocess.run(step, cwd=directory, capture_output=True, text=True)
-        with open(os.path.join(directory, "model.log"), "a") as log:
-            log.write(" ".join(step) + "\n" + done.stdout + done.stderr)
-        if done.returncode:
-            raise MeasureError(f"{step[0]} failed: {(done.stderr or done.stdout).strip()[:200]}")
-    return parse_scan(done.stdout)
+    return parse_scan(icarus(root, directory, "model_scan",
+                             ["rtl/emedac_channel_model.sv", "benches/model_scan.sv"], parameters))
 
 
 def model_error(model, transistors):
@@ -192,12 +200,9 @@ def main(argv):
     bits = [weights[f"bit{k}_na"] * 1e-9 for k in range(BITS)]
 
     settle_dir, wake_dir = os.path.join(directory, "settle"), os.path.join(directory, "wake")
-    settle_us = printed_figures("\n".join(
-        timing.settle(settle_dir, deck_params(os.path.join(settle_dir, "run.sp")))), ["settle_us"])
-    wake_us = printed_figures("\n".join(
-        timing.wake(wake_dir, deck_params(os.path.join(wake_dir, "run.sp")))), ["wake_us"])
-    parameters = model_parameters(bits, weights["pixel_ratio"], settle_us["settle_us"] * 1e-6,
-                                  wake_us["wake_us"] * 1e-6)
+    settle = timing.settle_time(settle_dir, deck_params(os.path.join(settle_dir, "run.sp")))
+    wake_times, _ = timing.wake_cases(wake_dir, deck_params(os.path.join(wake_dir, "run.sp")))
+    parameters = model_parameters(bits, weights["pixel_ratio"], settle, max(wake_times))
 
     transistors = held_by_code(os.path.join(directory, "inl"))
 

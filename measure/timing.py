@@ -37,15 +37,19 @@ def _reference_lsb(time, current, start, stop):
     return reference, abs(reference) / (CODES - 1)
 
 
-def settle(directory, params):
-    """Step 63 -> 1 settled to 0.5 LSB of its own final value."""
+def settle_time(directory, params):
+    """Seconds for the step 63 -> 1 to settle to 0.5 LSB of its own final value."""
     wave = read_wrdata(os.path.join(directory, "settle.dat"), ["i_line"])
     time, current = wave["time"], wave["i_line"]
     _, lsb = _reference_lsb(time, current, param(params, "tfs"), param(params, "tfs_end"))
     final = window_mean(time, current, param(params, "tfinal"), param(params, "tfinal_end"))
-    seconds = last_entry(time, current, param(params, "tstep"), param(params, "tobs"),
-                         final, 0.5 * lsb)
-    return [f"settle_us = {seconds * 1e6:.4f}"]
+    return last_entry(time, current, param(params, "tstep"), param(params, "tobs"),
+                      final, 0.5 * lsb)
+
+
+def settle(directory, params):
+    """Step 63 -> 1 settled to 0.5 LSB of its own final value."""
+    return [f"settle_us = {settle_time(directory, params) * 1e6:.4f}"]
 
 
 def largest_deviation(t, y, start, stop, target):
@@ -68,18 +72,14 @@ def _to_full_scale(directory, params, name, suffix, start):
                       reference, 0.5 * lsb)
 
 
-def wake(directory, params):
-    """Enable to full scale within 0.5 LSB, worst over the cases, and the first line's error.
+def wake_cases(directory, params):
+    """Enable to full scale within 0.5 LSB (s) and the first line's largest error (LSB), by case.
 
-    The first line runs from tgroup{k} to tobs{k}. Case short_case is the shortest power-down,
-    which gets a figure of its own.
+    The first line runs from tgroup{k} to tobs{k}.
     """
     cases = param(params, "ncase")
     if cases != int(cases) or cases < 1:
         raise MeasureError(f"ncase must be a positive integer, not {cases:g}")
-    short = param(params, "short_case")
-    if short != int(short) or not 1 <= short <= cases:
-        raise MeasureError(f"short_case must name one of the {int(cases)} cases, not {short:g}")
 
     times, errors = [], []
     for k in range(1, int(cases) + 1):
@@ -88,6 +88,18 @@ def wake(directory, params):
                                 reference, 0.5 * lsb))
         errors.append(largest_deviation(time, current, param(params, f"tgroup{k}"),
                                         param(params, f"tobs{k}"), reference) / lsb)
+    return times, errors
+
+
+def wake(directory, params):
+    """Enable to full scale within 0.5 LSB, worst over the cases, and the first line's error.
+
+    Case short_case is the shortest power-down, which gets a figure of its own.
+    """
+    times, errors = wake_cases(directory, params)
+    short = param(params, "short_case")
+    if short != int(short) or not 1 <= short <= len(times):
+        raise MeasureError(f"short_case must name one of the {len(times)} cases, not {short:g}")
 
     report = [f"wake_us = {max(times) * 1e6:.4f}",
               f"first_line_error_lsb = {max(errors):.4f}",
