@@ -62,6 +62,14 @@ module emedac_channel_model #(
     return target + (start_current - target) * $exp(-(now - step_time) / time_constant);
   endfunction
 
+  // Move from the present current towards the programmed one
+  task automatic retarget(input real now);
+    start_current = current_at(now);
+    target = programmed(code);
+    step_time = now;
+    data_current = start_current;
+  endtask
+
   // Own LSB, weights and ratio of one column under mismatch
   task automatic set_column(input real column_lsb, input real weight0, input real weight1,
                             input real weight2, input real weight3, input real weight4,
@@ -69,10 +77,7 @@ module emedac_channel_model #(
     lsb = column_lsb;
     weight = '{weight0, weight1, weight2, weight3, weight4, weight5};
     ratio = column_ratio;
-    start_current = current_at($realtime * NS);
-    target = programmed(code);
-    step_time = $realtime * NS;
-    data_current = start_current;
+    retarget($realtime * NS);
   endtask
 
   initial begin
@@ -104,12 +109,9 @@ module emedac_channel_model #(
   always @(code) begin
     real now;
     now = $realtime * NS;
-    start_current = current_at(now);
-    target = programmed(code);
+    retarget(now);
     if (now >= wake_end)
       time_constant = TAU;
-    step_time = now;
-    data_current = start_current;
   end
 
   // Pixel sampling when scan_n rises
