@@ -195,7 +195,7 @@ at 27 C only.
 .. figure:: datasheet_temperature.png
 
    Data-line full scale at code 63 from 0 C to 70 C, typical process, 3.3 V, extracted core
-   (``make plots``): 7.28 uA at 0 C, 6.21 uA at 30 C and 5.02 uA at 70 C.
+   (``make plots``, 2026-12-21, commit c70e6c5): 7.28 uA at 0 C, 6.21 uA at 30 C and 5.02 uA at 70 C.
 
 Line and strobe timing
 ----------------------

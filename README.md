@@ -112,7 +112,7 @@ first SYNC. benches/sequencer_tb.sv drives it together with the channel model an
 at every clock with a schedule that it computes on its own, over 21 cases and 460,905 clocks,
 and checks the model's data current at 55 group starts. benches/sequencer_reset.sv drives every
 input unknown until reset and counts unknown outputs over 6,000 clocks after it. Both run in
-the bench `sequencer`.
+the bench `sequencer`, and the counts are those of the sign-off run above.
 
 flow/run.sh takes the sequencer through the stock ORFS flow for ihp-sg13g2: Yosys with its slang
 frontend, floorplan, placement, clock tree and detailed routing. flow/config.mk holds the
@@ -133,8 +133,9 @@ with a 5% derate (early 0.95, late 1.05). It is the command of the bench `flow`,
 
 The die is 197 um square. Synthesis maps for area (ABC_AREA), because the longest path at the
 slow corner, input delay included, fills less than half of the period. Against the default
-mapping for speed, this took Yosys from 1900 cells to 1044 on an earlier version of the
-sequencer and shortened detailed routing from about three minutes to under one.
+mapping for speed, this took Yosys from 1900 cells to 1044 and shortened detailed routing
+from about three minutes to under one, in runs of flow/run.sh on 2026-12-21 while the flow was
+set up, before the sequencer got its limit on the power-down.
 
 ### Planted faults
 
