@@ -109,10 +109,34 @@ def wake(directory, params):
     return report
 
 
+def startup_cases(directory, params):
+    """Seconds to full scale within 0.5 LSB of the settled reference, by start-up case.
+
+    The supply ramp counts from tramp, the late enable from ten_late and the early
+    power-down from the second rise of the enable, ten_early.
+    """
+    wave = read_wrdata(os.path.join(directory, "startup_reference.dat"), ["i_data"])
+    reference, lsb = _reference_lsb(wave["time"], wave["i_data"],
+                                    param(params, "tref"), param(params, "tref_end"))
+    stop = param(params, "tobs")
+
+    times = {}
+    for name, file, start in [("ramp", "startup", "tramp"), ("late_enable", "startup_late", "ten_late"),
+                              ("early_wake", "startup_early", "ten_early")]:
+        wave = read_wrdata(os.path.join(directory, f"{file}.dat"), ["i_data"])
+        times[name] = last_entry(wave["time"], wave["i_data"], param(params, start), stop,
+                                 reference, 0.5 * lsb)
+    return times, reference
+
+
 def startup(directory, params):
-    """Supply ramp to full scale within 0.5 LSB."""
-    seconds = _to_full_scale(directory, params, "startup", "", "tramp")
-    return [f"startup_us = {seconds * 1e6:.4f}"]
+    """Start-up time, worst of the supply ramp and the late enable, and the early wake."""
+    times, reference = startup_cases(directory, params)
+    report = [f"startup_us = {max(times['ramp'], times['late_enable']) * 1e6:.4f}",
+              f"early_wake_us = {times['early_wake'] * 1e6:.4f}"]
+    report += [f"startup case {name}: {seconds * 1e6:.4f} us" for name, seconds in times.items()]
+    report.append(f"startup reference: {abs(reference) * 1e6:.4f} uA")
+    return report
 
 
 KINDS = {"settle": settle, "wake": wake, "startup": startup}

@@ -102,7 +102,7 @@ def run(kind, directory):
                           cwd=ROOT, capture_output=True, text=True, timeout=60)
 
 
-FIGURES = {"settle": ["settle_us"], "startup": ["startup_us"],
+FIGURES = {"settle": ["settle_us"], "startup": ["startup_us", "early_wake_us"],
            "wake": ["wake_us", "first_line_error_lsb", "short_off_wake_us"]}
 
 
@@ -216,29 +216,81 @@ def test_wake_cli_fails_without_the_first_line_or_short_case(tmp_path):
     assert_fails(run("wake", wake_bench(tmp_path / "other", (1e-6, 3e-6), short_case=3)), "short_case")
 
 
-def startup_bench(directory):
-    directory = write_deck(directory, ".param tramp=10u tobs=400u tref=350u tref_end=400u")
-    time = np.linspace(0, 400e-6, 8001)
-    write_wave(directory / "startup.dat", "i_data", time, decay(time, 10e-6, 0.0, FULL_SCALE, 20e-6))
+STARTUP_CASES = ROOT / "tests" / "cases" / "startup"
+
+
+def startup_bench(directory, taus=(20e-6, 10e-6, 3e-6), final=FULL_SCALE, reference=FULL_SCALE):
+    """Supply ramp, late enable and early wake settling with the given time constants."""
+    directory.mkdir()
+    (directory / "run.sp").write_text((STARTUP_CASES / "run.sp").read_text())
+    time = np.linspace(0, 600e-6, 60001)
+    ramp = decay(time, 5e-6, 0.0, final, taus[0])
+    late = decay(time, 65e-6, 0.0, final, taus[1])
+
+    # Settled before the power-down, off from 105 us and woken at 255 us
+    early = decay(time, 65e-6, 0.0, final, 5e-6)
+    early[(time >= 105e-6) & (time < 255e-6)] = 0.0
+    after = time >= 255e-6
+    early[after] = decay(time[after], 255e-6, 0.0, final, taus[2])
+    for name, wave in [("startup", ramp), ("startup_late", late), ("startup_early", early)]:
+        write_wave(directory / f"{name}.dat", "i_data", time, -wave)
+
+    short = np.linspace(0, 100e-6, 1001)
+    write_wave(directory / "startup_reference.dat", "i_data", short, -np.full_like(short, reference))
     return directory
 
 
-def test_startup_cli(tmp_path):
-    expected = 20e-6 * math.log(FULL_SCALE / (0.5 * LSB)) * 1e6
-    assert figure(run("startup", startup_bench(tmp_path / "run")), "startup_us") == \
-        pytest.approx(expected, rel=0.01)
+def to_band_us(tau, final=FULL_SCALE):
+    return tau * math.log(final / (0.5 * LSB)) * 1e6
+
+
+@pytest.mark.parametrize("taus", [(20e-6, 10e-6, 3e-6), (10e-6, 20e-6, 3e-6)])
+def test_startup_cli_reports_the_slower_start(tmp_path, taus):
+    result = run("startup", startup_bench(tmp_path / "run", taus))
+    assert figure(result, "startup_us") == pytest.approx(to_band_us(20e-6), rel=0.01)
+    assert figure(result, "early_wake_us") == pytest.approx(to_band_us(3e-6), rel=0.01)
+
+
+def test_early_wake_counts_from_the_second_enable(tmp_path):
+    result = run("startup", startup_bench(tmp_path / "run", (10e-6, 10e-6, 2e-6)))
+    assert figure(result, "early_wake_us") == pytest.approx(to_band_us(2e-6), rel=0.01)
+    assert figure(result, "startup_us") == pytest.approx(to_band_us(10e-6), rel=0.01)
+
+
+def test_startup_is_judged_against_the_settled_run(tmp_path):
+    # Settling 0.3 LSB above the reference enters its band 0.8 LSB below the final value
+    final = FULL_SCALE + 0.3 * LSB
+    result = run("startup", startup_bench(tmp_path / "run", final=final))
+    expected = 20e-6 * math.log(final / (0.8 * LSB)) * 1e6
+    assert figure(result, "startup_us") == pytest.approx(expected, rel=0.01)
+
+    # A tail 1 LSB off the settled run never counts as settled
+    result = run("startup", startup_bench(tmp_path / "off", final=FULL_SCALE + LSB))
+    assert_fails(result, "not settled")
 
 
 def test_startup_cli_fails_on_a_missing_file(tmp_path):
+    for name in ["startup", "startup_late", "startup_early", "startup_reference"]:
+        directory = startup_bench(tmp_path / name)
+        (directory / f"{name}.dat").unlink()
+        assert_fails(run("startup", directory), f"{name}.dat")
+
+
+def test_startup_cli_fails_on_a_missing_time(tmp_path):
     directory = startup_bench(tmp_path / "run")
-    (directory / "startup.dat").unlink()
-    assert_fails(run("startup", directory), "startup.dat")
+    deck = (directory / "run.sp").read_text().replace(" ten_early=255u", "")
+    (directory / "run.sp").write_text(deck)
+    assert_fails(run("startup", directory), "ten_early")
+
+
+def test_startup_cli_fails_on_a_garbled_wave(tmp_path):
+    directory = startup_bench(tmp_path / "run")
+    (directory / "startup_late.dat").write_text((STARTUP_CASES / "startup_garbled.dat").read_text())
+    assert_fails(run("startup", directory), "not a number")
 
 
 def test_startup_cli_fails_on_a_zero_reference(tmp_path):
-    directory = startup_bench(tmp_path / "run")
-    time = np.linspace(0, 400e-6, 101)
-    write_wave(directory / "startup.dat", "i_data", time, np.zeros_like(time))
+    directory = startup_bench(tmp_path / "run", reference=0.0)
     assert_fails(run("startup", directory), "zero")
 
 
