@@ -48,3 +48,4 @@ vcathode cathode 0 -1.5
 .nodeset v(xchannel.vbn)=0.79 v(xchannel.vbna)=0.79 v(xchannel.vbnt)=0.79 v(xchannel.nod1)=2.26 v(xchannel.vcas)=1.61
 .nodeset v(xchannel.xcontrol.on)={vdd} v(xchannel.xcontrol.on_b)=0 v(xchannel.xcontrol.latch_b)=0 v(xchannel.xcontrol.off)=0
 .nodeset v(xchannel.xcontrol.delay)=0 v(xchannel.xcontrol.rel)={vdd} v(xchannel.xcontrol.rel_b)=0 v(xchannel.xcontrol.hold)={vdd} v(xchannel.xcontrol.su)=0
+.nodeset v(xchannel.xcontrol.started)=0 v(xchannel.xcontrol.timer)={vdd}

@@ -12,6 +12,7 @@ T {Level-shifting latch
 NMOS 2u/0.45u wins over PMOS 0.3u/1u
 with only VDDL on its gate} 700 -130 0 0 0.3 0.3 {}
 T {Off path
+on_b = not (on or started)
 slow chain 0.3u/20u with 37 fF delays the power gate and clamp
 to about 20 ns after the hold switches open} 1400 -130 0 0 0.3 0.3 {}
 T {Power gate and clamp
@@ -19,9 +20,11 @@ PG 1u/0.45u in the Q2 drain branch
 CL holds VCAS at VSS while off and cuts
 data and dump current for any code} 2600 -130 0 0 0.3 0.3 {}
 T {Release delay
-one array unit with its cascode discharges CD (22u x 22u, 0.73 pF)
-and is then steered to VDD, tracking the LSB current without
-leaving saturation, about 16 us at typical} 300 570 0 0 0.3 0.3 {}
+a copy of the array unit with its gate on VBN, the live MN0 line,
+and its own cascode discharges CD (22u x 22u, 0.73 pF) and is then
+steered to VDD without leaving saturation, about 16 us at typical.
+On VBNA it ran off the held line, five times slow when that line
+was held low} 300 570 0 0 0.3 0.3 {}
 T {Keeper
 DK 0.3u/2u holds the node
 after release and loses to DR} 1300 740 0 0 0.3 0.3 {}
@@ -32,7 +35,7 @@ D6, D7 0.5u/10u slow rel and rel_b to a few ns:
 a sharp release kicks VCAS through DC
 and puts a spike on DATA} 1700 740 0 0 0.3 0.3 {}
 T {Hold logic
-hold = on and (rel or su)
+hold = on and (rel or started)
 G2a, G2b 0.3u/20u into HC: hold rises over about 0.3 us,
 so MN0 supplies the switch charge without a spike,
 and falls at once through G2c, G2d} 300 1460 0 0 0.3 0.3 {}
@@ -266,7 +269,7 @@ C {lab_pin.sym} 1120 250 0 1 {name=l17 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1060 200 0 0 {name=l18 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 1190 200 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 130 0 1 {name=l20 sig_type=std_logic lab=on}
-C {lab_pin.sym} 1520 10 0 1 {name=l21 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 10 0 1 {name=l21 sig_type=std_logic lab=on_p}
 C {lab_pin.sym} 1590 60 0 1 {name=l22 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1520 250 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1590 200 0 1 {name=l24 sig_type=std_logic lab=VSS}
@@ -309,7 +312,7 @@ C {lab_pin.sym} 810 1140 0 0 {name=l60 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 940 1140 0 1 {name=l61 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 870 1190 0 0 {name=l62 sig_type=std_logic lab=delay_unit}
 C {lab_pin.sym} 870 1290 0 1 {name=l63 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 810 1240 0 0 {name=l64 sig_type=std_logic lab=VBNA}
+C {lab_pin.sym} 810 1240 0 0 {name=l64 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 940 1240 0 1 {name=l65 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1420 910 0 1 {name=l66 sig_type=std_logic lab=delay}
 C {lab_pin.sym} 1420 1010 0 1 {name=l67 sig_type=std_logic lab=VSS}
@@ -343,13 +346,13 @@ C {lab_pin.sym} 420 1570 0 1 {name=l94 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 360 1620 0 0 {name=l95 sig_type=std_logic lab=rel}
 C {lab_pin.sym} 490 1620 0 1 {name=l96 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 1670 0 0 {name=l97 sig_type=std_logic lab=wake_p}
-C {lab_pin.sym} 360 1720 0 0 {name=l98 sig_type=std_logic lab=su}
+C {lab_pin.sym} 360 1720 0 0 {name=l98 sig_type=std_logic lab=started}
 C {lab_pin.sym} 490 1720 0 1 {name=l99 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 1910 0 1 {name=l100 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 360 1860 0 0 {name=l101 sig_type=std_logic lab=rel}
 C {lab_pin.sym} 490 1860 0 1 {name=l102 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 1910 0 1 {name=l103 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 660 1860 0 0 {name=l104 sig_type=std_logic lab=su}
+C {lab_pin.sym} 660 1860 0 0 {name=l104 sig_type=std_logic lab=started}
 C {lab_pin.sym} 790 1860 0 1 {name=l105 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 1790 0 0 {name=l106 sig_type=std_logic lab=wake_b}
 C {lab_pin.sym} 1120 1570 0 1 {name=l107 sig_type=std_logic lab=VDD}
@@ -826,3 +829,489 @@ C {lab_pin.sym} 2220 2090 0 1 {name=l_new11 sig_type=std_logic lab=VBNA}
 C {lab_pin.sym} 2220 2190 0 1 {name=l_new12 sig_type=std_logic lab=VBNA}
 C {lab_pin.sym} 2160 2140 0 0 {name=l_new13 sig_type=std_logic lab=hold_b}
 C {lab_pin.sym} 2290 2140 0 1 {name=l_new14 sig_type=std_logic lab=VSS}
+T {Start-up latch
+started is set by the first pulse of su while on is high, never
+during the supply ramp with EN low, and cleared by done.
+It keeps the hold closed while VBNA settles past the start-up's
+trip point, and through B1s, B1m the channel stays on if EN falls
+before then. NOR gates 1u/0.45u PMOS, 0.5u/0.45u NMOS} 300 2330 0 0 0.3 0.3 {}
+N 420 2450 420 2470 {}
+N 420 2500 490 2500 {}
+N 360 2500 380 2500 {}
+N 420 2530 420 2570 {}
+N 420 2600 490 2600 {}
+N 360 2600 380 2600 {}
+N 420 2630 420 2670 {}
+N 420 2670 420 2710 {}
+N 420 2670 720 2670 {}
+N 720 2670 720 2710 {}
+N 420 2770 420 2790 {}
+N 360 2740 380 2740 {}
+N 420 2740 490 2740 {}
+N 720 2770 720 2790 {}
+N 660 2740 680 2740 {}
+N 720 2740 790 2740 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 2500 0 0 {name=F1a
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 2600 0 0 {name=F1b
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 2740 0 0 {name=F1c
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 2740 0 0 {name=F1d
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 2450 0 1 {name=l_st1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 490 2500 0 1 {name=l_st2 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 360 2500 0 0 {name=l_st3 sig_type=std_logic lab=su}
+C {lab_pin.sym} 420 2550 0 0 {name=l_st4 sig_type=std_logic lab=started_p1}
+C {lab_pin.sym} 360 2600 0 0 {name=l_st5 sig_type=std_logic lab=started}
+C {lab_pin.sym} 490 2600 0 1 {name=l_st6 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 2670 0 0 {name=l_st7 sig_type=std_logic lab=started_b}
+C {lab_pin.sym} 420 2790 0 1 {name=l_st8 sig_type=std_logic lab=started_n}
+C {lab_pin.sym} 360 2740 0 0 {name=l_st9 sig_type=std_logic lab=su}
+C {lab_pin.sym} 490 2740 0 1 {name=l_st10 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 2790 0 1 {name=l_st11 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 660 2740 0 0 {name=l_st12 sig_type=std_logic lab=started}
+C {lab_pin.sym} 790 2740 0 1 {name=l_st13 sig_type=std_logic lab=VSS}
+N 1120 2450 1120 2470 {}
+N 1120 2500 1190 2500 {}
+N 1060 2500 1080 2500 {}
+N 1120 2530 1120 2570 {}
+N 1120 2600 1190 2600 {}
+N 1060 2600 1080 2600 {}
+N 1120 2630 1120 2670 {}
+N 1120 2670 1120 2710 {}
+N 1120 2670 1420 2670 {}
+N 1420 2670 1420 2710 {}
+N 1120 2770 1120 2790 {}
+N 1060 2740 1080 2740 {}
+N 1120 2740 1190 2740 {}
+N 1420 2770 1420 2790 {}
+N 1360 2740 1380 2740 {}
+N 1420 2740 1490 2740 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 2500 0 0 {name=F2a
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 2600 0 0 {name=F2b
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 2740 0 0 {name=F2c
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 2740 0 0 {name=F2d
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1120 2450 0 1 {name=l_st14 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1190 2500 0 1 {name=l_st15 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1060 2500 0 0 {name=l_st16 sig_type=std_logic lab=done}
+C {lab_pin.sym} 1120 2550 0 0 {name=l_st17 sig_type=std_logic lab=started_p2}
+C {lab_pin.sym} 1060 2600 0 0 {name=l_st18 sig_type=std_logic lab=started_b}
+C {lab_pin.sym} 1190 2600 0 1 {name=l_st19 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1120 2670 0 0 {name=l_st20 sig_type=std_logic lab=started}
+C {lab_pin.sym} 1120 2790 0 1 {name=l_st21 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1060 2740 0 0 {name=l_st22 sig_type=std_logic lab=done}
+C {lab_pin.sym} 1190 2740 0 1 {name=l_st23 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1420 2790 0 1 {name=l_st24 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1360 2740 0 0 {name=l_st25 sig_type=std_logic lab=started_b}
+C {lab_pin.sym} 1490 2740 0 1 {name=l_st26 sig_type=std_logic lab=VSS}
+N 1920 2500 1920 2520 {}
+N 1920 2580 1920 2600 {}
+N 1860 2550 1880 2550 {}
+N 1920 2550 1990 2550 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 2550 0 0 {name=F1f
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1920 2500 0 1 {name=l_tm201 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1920 2600 0 1 {name=l_tm202 sig_type=std_logic lab=started_p1}
+C {lab_pin.sym} 1860 2550 0 0 {name=l_tm203 sig_type=std_logic lab=on}
+C {lab_pin.sym} 1990 2550 0 1 {name=l_tm204 sig_type=std_logic lab=VDD}
+N 2220 2500 2220 2520 {}
+N 2220 2580 2220 2600 {}
+N 2160 2550 2180 2550 {}
+N 2220 2550 2290 2550 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 2550 0 0 {name=F1e
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2220 2500 0 1 {name=l_tm205 sig_type=std_logic lab=started_n}
+C {lab_pin.sym} 2220 2600 0 1 {name=l_tm206 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2160 2550 0 0 {name=l_tm207 sig_type=std_logic lab=on}
+C {lab_pin.sym} 2290 2550 0 1 {name=l_tm208 sig_type=std_logic lab=VSS}
+T {On override
+B1s in series with B1p and B1m beside B1n
+turn B1 into a NOR of on and started} 1400 2900 0 0 0.3 0.3 {}
+N 1520 3000 1520 3020 {}
+N 1520 3080 1520 3100 {}
+N 1460 3050 1480 3050 {}
+N 1520 3050 1590 3050 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 3050 0 0 {name=B1s
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 3000 0 1 {name=l_tm1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 3100 0 1 {name=l_tm2 sig_type=std_logic lab=on_p}
+C {lab_pin.sym} 1460 3050 0 0 {name=l_tm3 sig_type=std_logic lab=started}
+C {lab_pin.sym} 1590 3050 0 1 {name=l_tm4 sig_type=std_logic lab=VDD}
+N 1820 3000 1820 3020 {}
+N 1820 3080 1820 3100 {}
+N 1760 3050 1780 3050 {}
+N 1820 3050 1890 3050 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 3050 0 0 {name=B1m
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 3000 0 1 {name=l_tm5 sig_type=std_logic lab=on_b}
+C {lab_pin.sym} 1820 3100 0 1 {name=l_tm6 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1760 3050 0 0 {name=l_tm7 sig_type=std_logic lab=started}
+C {lab_pin.sym} 1890 3050 0 1 {name=l_tm8 sig_type=std_logic lab=VSS}
+T {Start-up timer
+ten array units in series on VBN sink about a tenth of the live LSB
+current, steered by TS1, TS2 into CTM (22u x 22u, 0.73 pF) while
+started is set and to VDD otherwise, so they never change state and
+kick VBN. About 130 us at typical, for the loop to settle from the
+start-up's overshoot. TR is driven from started_b through TB, because
+a partly fallen started left TR half on against the stack.
+TI 0.3u/10u limits crowbar current on the slow ramp.
+CTM low at power-up clears started} 300 3250 0 0 0.3 0.3 {}
+N 420 3500 420 3520 {}
+N 420 3580 420 3600 {}
+N 360 3550 380 3550 {}
+N 420 3550 490 3550 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 3550 0 0 {name=TBp
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 3500 0 1 {name=l_tm101 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 3600 0 1 {name=l_tm102 sig_type=std_logic lab=run_timer}
+C {lab_pin.sym} 360 3550 0 0 {name=l_tm103 sig_type=std_logic lab=started_b}
+C {lab_pin.sym} 490 3550 0 1 {name=l_tm104 sig_type=std_logic lab=VDD}
+N 720 3500 720 3520 {}
+N 720 3580 720 3600 {}
+N 660 3550 680 3550 {}
+N 720 3550 790 3550 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 3550 0 0 {name=TBn
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 720 3500 0 1 {name=l_tm105 sig_type=std_logic lab=run_timer}
+C {lab_pin.sym} 720 3600 0 1 {name=l_tm106 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 660 3550 0 0 {name=l_tm107 sig_type=std_logic lab=started_b}
+C {lab_pin.sym} 790 3550 0 1 {name=l_tm108 sig_type=std_logic lab=VSS}
+N 1020 3500 1020 3520 {}
+N 1020 3580 1020 3600 {}
+N 960 3550 980 3550 {}
+N 1020 3550 1090 3550 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 3550 0 0 {name=TR
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 3500 0 1 {name=l_tm109 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1020 3600 0 1 {name=l_tm110 sig_type=std_logic lab=timer}
+C {lab_pin.sym} 960 3550 0 0 {name=l_tm111 sig_type=std_logic lab=run_timer}
+C {lab_pin.sym} 1090 3550 0 1 {name=l_tm112 sig_type=std_logic lab=VDD}
+N 1300 3500 1300 3520 {}
+N 1300 3580 1300 3600 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 3550 0 0 {name=CTM
+model=cap_cmim
+w=22e-6
+l=22e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1300 3500 0 1 {name=l_tm113 sig_type=std_logic lab=timer}
+C {lab_pin.sym} 1300 3600 0 1 {name=l_tm114 sig_type=std_logic lab=VSS}
+N 1620 3500 1620 3520 {}
+N 1620 3580 1620 3600 {}
+N 1560 3550 1580 3550 {}
+N 1620 3550 1690 3550 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 3550 0 0 {name=TIp
+l=10u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 3500 0 1 {name=l_tm115 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1620 3600 0 1 {name=l_tm116 sig_type=std_logic lab=done}
+C {lab_pin.sym} 1560 3550 0 0 {name=l_tm117 sig_type=std_logic lab=timer}
+C {lab_pin.sym} 1690 3550 0 1 {name=l_tm118 sig_type=std_logic lab=VDD}
+N 1920 3500 1920 3520 {}
+N 1920 3580 1920 3600 {}
+N 1860 3550 1880 3550 {}
+N 1920 3550 1990 3550 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 3550 0 0 {name=TIn
+l=10u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1920 3500 0 1 {name=l_tm119 sig_type=std_logic lab=done}
+C {lab_pin.sym} 1920 3600 0 1 {name=l_tm120 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1860 3550 0 0 {name=l_tm121 sig_type=std_logic lab=timer}
+C {lab_pin.sym} 1990 3550 0 1 {name=l_tm122 sig_type=std_logic lab=VSS}
+N 2220 3500 2220 3520 {}
+N 2220 3580 2220 3600 {}
+N 2160 3550 2180 3550 {}
+N 2220 3550 2290 3550 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 3550 0 0 {name=TS1
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2220 3500 0 1 {name=l_tm123 sig_type=std_logic lab=timer}
+C {lab_pin.sym} 2220 3600 0 1 {name=l_tm124 sig_type=std_logic lab=timer_top}
+C {lab_pin.sym} 2160 3550 0 0 {name=l_tm125 sig_type=std_logic lab=run_timer}
+C {lab_pin.sym} 2290 3550 0 1 {name=l_tm126 sig_type=std_logic lab=VSS}
+N 2520 3500 2520 3520 {}
+N 2520 3580 2520 3600 {}
+N 2460 3550 2480 3550 {}
+N 2520 3550 2590 3550 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 3550 0 0 {name=TS2
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2520 3500 0 1 {name=l_tm127 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2520 3600 0 1 {name=l_tm128 sig_type=std_logic lab=timer_top}
+C {lab_pin.sym} 2460 3550 0 0 {name=l_tm129 sig_type=std_logic lab=started_b}
+C {lab_pin.sym} 2590 3550 0 1 {name=l_tm130 sig_type=std_logic lab=VSS}
+N 420 3750 420 3770 {}
+N 420 3830 420 3850 {}
+N 360 3800 380 3800 {}
+N 420 3800 490 3800 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 3800 0 0 {name=TU1
+l=20u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 420 3750 0 1 {name=l_tm131 sig_type=std_logic lab=timer_top}
+C {lab_pin.sym} 420 3850 0 1 {name=l_tm132 sig_type=std_logic lab=timer1}
+C {lab_pin.sym} 360 3800 0 0 {name=l_tm133 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 490 3800 0 1 {name=l_tm134 sig_type=std_logic lab=VSS}
+N 670 3750 670 3770 {}
+N 670 3830 670 3850 {}
+N 610 3800 630 3800 {}
+N 670 3800 740 3800 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 650 3800 0 0 {name=TU2
+l=20u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 670 3750 0 1 {name=l_tm135 sig_type=std_logic lab=timer1}
+C {lab_pin.sym} 670 3850 0 1 {name=l_tm136 sig_type=std_logic lab=timer2}
+C {lab_pin.sym} 610 3800 0 0 {name=l_tm137 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 740 3800 0 1 {name=l_tm138 sig_type=std_logic lab=VSS}
+N 920 3750 920 3770 {}
+N 920 3830 920 3850 {}
+N 860 3800 880 3800 {}
+N 920 3800 990 3800 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 3800 0 0 {name=TU3
+l=20u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 920 3750 0 1 {name=l_tm139 sig_type=std_logic lab=timer2}
+C {lab_pin.sym} 920 3850 0 1 {name=l_tm140 sig_type=std_logic lab=timer3}
+C {lab_pin.sym} 860 3800 0 0 {name=l_tm141 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 990 3800 0 1 {name=l_tm142 sig_type=std_logic lab=VSS}
+N 1170 3750 1170 3770 {}
+N 1170 3830 1170 3850 {}
+N 1110 3800 1130 3800 {}
+N 1170 3800 1240 3800 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1150 3800 0 0 {name=TU4
+l=20u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1170 3750 0 1 {name=l_tm143 sig_type=std_logic lab=timer3}
+C {lab_pin.sym} 1170 3850 0 1 {name=l_tm144 sig_type=std_logic lab=timer4}
+C {lab_pin.sym} 1110 3800 0 0 {name=l_tm145 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1240 3800 0 1 {name=l_tm146 sig_type=std_logic lab=VSS}
+N 1420 3750 1420 3770 {}
+N 1420 3830 1420 3850 {}
+N 1360 3800 1380 3800 {}
+N 1420 3800 1490 3800 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 3800 0 0 {name=TU5
+l=20u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 3750 0 1 {name=l_tm147 sig_type=std_logic lab=timer4}
+C {lab_pin.sym} 1420 3850 0 1 {name=l_tm148 sig_type=std_logic lab=timer5}
+C {lab_pin.sym} 1360 3800 0 0 {name=l_tm149 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1490 3800 0 1 {name=l_tm150 sig_type=std_logic lab=VSS}
+N 1670 3750 1670 3770 {}
+N 1670 3830 1670 3850 {}
+N 1610 3800 1630 3800 {}
+N 1670 3800 1740 3800 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1650 3800 0 0 {name=TU6
+l=20u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1670 3750 0 1 {name=l_tm151 sig_type=std_logic lab=timer5}
+C {lab_pin.sym} 1670 3850 0 1 {name=l_tm152 sig_type=std_logic lab=timer6}
+C {lab_pin.sym} 1610 3800 0 0 {name=l_tm153 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1740 3800 0 1 {name=l_tm154 sig_type=std_logic lab=VSS}
+N 1920 3750 1920 3770 {}
+N 1920 3830 1920 3850 {}
+N 1860 3800 1880 3800 {}
+N 1920 3800 1990 3800 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 3800 0 0 {name=TU7
+l=20u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1920 3750 0 1 {name=l_tm155 sig_type=std_logic lab=timer6}
+C {lab_pin.sym} 1920 3850 0 1 {name=l_tm156 sig_type=std_logic lab=timer7}
+C {lab_pin.sym} 1860 3800 0 0 {name=l_tm157 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1990 3800 0 1 {name=l_tm158 sig_type=std_logic lab=VSS}
+N 2170 3750 2170 3770 {}
+N 2170 3830 2170 3850 {}
+N 2110 3800 2130 3800 {}
+N 2170 3800 2240 3800 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2150 3800 0 0 {name=TU8
+l=20u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2170 3750 0 1 {name=l_tm159 sig_type=std_logic lab=timer7}
+C {lab_pin.sym} 2170 3850 0 1 {name=l_tm160 sig_type=std_logic lab=timer8}
+C {lab_pin.sym} 2110 3800 0 0 {name=l_tm161 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 2240 3800 0 1 {name=l_tm162 sig_type=std_logic lab=VSS}
+N 2420 3750 2420 3770 {}
+N 2420 3830 2420 3850 {}
+N 2360 3800 2380 3800 {}
+N 2420 3800 2490 3800 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 3800 0 0 {name=TU9
+l=20u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 3750 0 1 {name=l_tm163 sig_type=std_logic lab=timer8}
+C {lab_pin.sym} 2420 3850 0 1 {name=l_tm164 sig_type=std_logic lab=timer9}
+C {lab_pin.sym} 2360 3800 0 0 {name=l_tm165 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 2490 3800 0 1 {name=l_tm166 sig_type=std_logic lab=VSS}
+N 2670 3750 2670 3770 {}
+N 2670 3830 2670 3850 {}
+N 2610 3800 2630 3800 {}
+N 2670 3800 2740 3800 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2650 3800 0 0 {name=TU10
+l=20u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2670 3750 0 1 {name=l_tm167 sig_type=std_logic lab=timer9}
+C {lab_pin.sym} 2670 3850 0 1 {name=l_tm168 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2610 3800 0 0 {name=l_tm169 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 2740 3800 0 1 {name=l_tm170 sig_type=std_logic lab=VSS}
