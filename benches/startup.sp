@@ -6,13 +6,14 @@
 * point, and no fallback of ngspice's, sets the state
 *   0  VDD, VDDL and VB1 ramp over 10 us from 5 us, the enable follows them
 *   1  the same ramp, enable 50 us after the supplies are up
-*   2  as case 1, powered down 40 us after the enable and woken 150 us later
+*   2  as case 1, powered down 40 us after the enable and woken 400 us later,
+*      past the start-up timer at every corner
 *   3  supplies and enable constant from the operating point, the settled reference
 * Every case holds code 63 with the pixel selected.
 .param run_case=0
 .param tramp=5u trise=10u
-.param ten_late=65u toff_early=105u ten_early=255u
-.param tobs=600u tref=60u tref_end=100u
+.param ten_late=65u toff_early=105u ten_early=505u
+.param tobs=800u tref=60u tref_end=100u
 
 .param supply_start={run_case == 3 ? 1 : 0}
 .param en_start={run_case == 3 ? 1 : 0}
@@ -39,19 +40,19 @@ save i(vdac) v(xchannel.vbna)
 set wr_singlescale
 set wr_vecnames
 
-tran 0.5u 600u 0 0.1u uic
+tran 0.5u 800u 0 0.1u uic
 let i_data = i(vdac)
 wrdata startup.dat i_data v(xchannel.vbna)
 
 alterparam run_case=1
 reset
-tran 0.5u 600u 0 0.1u uic
+tran 0.5u 800u 0 0.1u uic
 let i_data = i(vdac)
 wrdata startup_late.dat i_data v(xchannel.vbna)
 
 alterparam run_case=2
 reset
-tran 0.5u 600u 0 0.1u uic
+tran 0.5u 800u 0 0.1u uic
 let i_data = i(vdac)
 wrdata startup_early.dat i_data v(xchannel.vbna)
 

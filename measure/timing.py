@@ -113,7 +113,8 @@ def startup_cases(directory, params):
     """Seconds to full scale within 0.5 LSB of the settled reference, by start-up case.
 
     The supply ramp counts from tramp, the late enable from ten_late and the early
-    power-down from the second rise of the enable, ten_early.
+    power-down from the second rise of the enable, ten_early. The early case must
+    reach the powered-down state before that rise.
     """
     wave = read_wrdata(os.path.join(directory, "startup_reference.dat"), ["i_data"])
     reference, lsb = _reference_lsb(wave["time"], wave["i_data"],
@@ -126,6 +127,12 @@ def startup_cases(directory, params):
         wave = read_wrdata(os.path.join(directory, f"{file}.dat"), ["i_data"])
         times[name] = last_entry(wave["time"], wave["i_data"], param(params, start), stop,
                                  reference, 0.5 * lsb)
+
+    # A channel that stayed on through the early case has not been woken at all
+    time, current = wave["time"], wave["i_data"]
+    off = (time > param(params, "toff_early")) & (time < param(params, "ten_early"))
+    if not off.any() or np.min(np.abs(current[off])) > lsb:
+        raise MeasureError("the early case never powered down between toff_early and ten_early")
     return times, reference
 
 

@@ -219,19 +219,20 @@ def test_wake_cli_fails_without_the_first_line_or_short_case(tmp_path):
 STARTUP_CASES = ROOT / "tests" / "cases" / "startup"
 
 
-def startup_bench(directory, taus=(20e-6, 10e-6, 3e-6), final=FULL_SCALE, reference=FULL_SCALE):
+def startup_bench(directory, taus=(20e-6, 10e-6, 3e-6), final=FULL_SCALE, reference=FULL_SCALE,
+                  powered_down=True):
     """Supply ramp, late enable and early wake settling with the given time constants."""
     directory.mkdir()
     (directory / "run.sp").write_text((STARTUP_CASES / "run.sp").read_text())
-    time = np.linspace(0, 600e-6, 60001)
+    time = np.linspace(0, 800e-6, 80001)
     ramp = decay(time, 5e-6, 0.0, final, taus[0])
     late = decay(time, 65e-6, 0.0, final, taus[1])
 
-    # Settled before the power-down, off from 105 us and woken at 255 us
+    # Settled before the power-down, off from 105 us and woken at 505 us
     early = decay(time, 65e-6, 0.0, final, 5e-6)
-    early[(time >= 105e-6) & (time < 255e-6)] = 0.0
-    after = time >= 255e-6
-    early[after] = decay(time[after], 255e-6, 0.0, final, taus[2])
+    early[(time >= 105e-6) & (time < 505e-6)] = 0.0 if powered_down else final
+    after = time >= 505e-6
+    early[after] = decay(time[after], 505e-6, 0.0, final, taus[2])
     for name, wave in [("startup", ramp), ("startup_late", late), ("startup_early", early)]:
         write_wave(directory / f"{name}.dat", "i_data", time, -wave)
 
@@ -278,7 +279,7 @@ def test_startup_cli_fails_on_a_missing_file(tmp_path):
 
 def test_startup_cli_fails_on_a_missing_time(tmp_path):
     directory = startup_bench(tmp_path / "run")
-    deck = (directory / "run.sp").read_text().replace(" ten_early=255u", "")
+    deck = (directory / "run.sp").read_text().replace(" ten_early=505u", "")
     (directory / "run.sp").write_text(deck)
     assert_fails(run("startup", directory), "ten_early")
 
@@ -287,6 +288,11 @@ def test_startup_cli_fails_on_a_garbled_wave(tmp_path):
     directory = startup_bench(tmp_path / "run")
     (directory / "startup_late.dat").write_text((STARTUP_CASES / "startup_garbled.dat").read_text())
     assert_fails(run("startup", directory), "not a number")
+
+
+def test_startup_cli_fails_when_the_early_case_stays_on(tmp_path):
+    directory = startup_bench(tmp_path / "run", powered_down=False)
+    assert_fails(run("startup", directory), "never powered down")
 
 
 def test_startup_cli_fails_on_a_zero_reference(tmp_path):
