@@ -10,7 +10,9 @@ E1 drives the latch
 from the 1.2 V domain} 300 -130 0 0 0.3 0.3 {}
 T {Level-shifting latch
 NMOS 2u/0.45u wins over PMOS 0.3u/1u
-with only VDDL on its gate} 700 -130 0 0 0.3 0.3 {}
+with only VDDL on its gate.
+CON and CLB (5u x 5u) set on low while the
+supplies ramp and VDDL is below threshold} 700 -130 0 0 0.3 0.3 {}
 T {Off path
 on_b = not (on or started)
 slow chain 0.3u/20u with 37 fF delays the power gate and clamp
@@ -989,6 +991,36 @@ C {lab_pin.sym} 2220 2500 0 1 {name=l_tm205 sig_type=std_logic lab=started_n}
 C {lab_pin.sym} 2220 2600 0 1 {name=l_tm206 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2160 2550 0 0 {name=l_tm207 sig_type=std_logic lab=on}
 C {lab_pin.sym} 2290 2550 0 1 {name=l_tm208 sig_type=std_logic lab=VSS}
+N 1000 320 1000 340 {}
+N 1000 400 1000 420 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 370 0 0 {name=CON
+model=cap_cmim
+w=5e-6
+l=5e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1000 320 0 1 {name=l_tm301 sig_type=std_logic lab=on}
+C {lab_pin.sym} 1000 420 0 1 {name=l_tm302 sig_type=std_logic lab=VSS}
+N 1200 320 1200 340 {}
+N 1200 400 1200 420 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 370 0 0 {name=CLB
+model=cap_cmim
+w=5e-6
+l=5e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1200 320 0 1 {name=l_tm303 sig_type=std_logic lab=latch_b}
+C {lab_pin.sym} 1200 420 0 1 {name=l_tm304 sig_type=std_logic lab=VDD}
+N 1500 2500 1500 2520 {}
+N 1500 2580 1500 2600 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 2550 0 0 {name=CS
+model=cap_cmim
+w=5e-6
+l=5e-6
+m=1
+spiceprefix=X}
+C {lab_pin.sym} 1500 2500 0 1 {name=l_tm305 sig_type=std_logic lab=started}
+C {lab_pin.sym} 1500 2600 0 1 {name=l_tm306 sig_type=std_logic lab=VSS}
 T {On override
 B1s in series with B1p and B1m beside B1n
 turn B1 into a NOR of on and started} 1400 2900 0 0 0.3 0.3 {}
@@ -1032,7 +1064,7 @@ kick VBN. About 130 us at typical, for the loop to settle from the
 start-up's overshoot. TR is driven from started_b through TB, because
 a partly fallen started left TR half on against the stack.
 TI 0.3u/10u limits crowbar current on the slow ramp.
-CTM low at power-up clears started} 300 3250 0 0 0.3 0.3 {}
+CTM low at power-up and CS (5u x 5u) keep started clear} 300 3250 0 0 0.3 0.3 {}
 N 420 3500 420 3520 {}
 N 420 3580 420 3600 {}
 N 360 3550 380 3550 {}
