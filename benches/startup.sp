@@ -35,6 +35,11 @@ ren enable en 1k
 vscan scan 0 0
 vscand scand 0 0
 
+* ngspice stopped with "timestep too small" at VB1 at fast, late in the supply
+* ramp with the enable low, and with trtol=1 alone where the start-up timer
+* powers the early case down. trtol=1 with reltol=1e-4 ran through both.
+.options trtol=1 reltol=1e-4
+
 .control
 save i(vdac) v(xchannel.vbna)
 set wr_singlescale
