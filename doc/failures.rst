@@ -189,6 +189,57 @@ edge (at 42, 82, 102 and 122 us). The deck had neither the step limit nor the lo
 error of the wake deck. With ``trtol=1`` and a largest step of 0.1 us, as in the wake deck, the
 first failed seed ran through, and so did all 100 in the next run.
 
+Hold released below the settled line after a late enable
+--------------------------------------------------------
+
+When the enable rose after the supplies, the start-up device closed the hold switches only
+while VBNA was below its trip point. At typical it let go at about 0.64 V, short of the settled
+0.795 V, and the hold then froze VBNA and VBNT there. The release delay's unit had its gate on
+the same frozen VBNA, so it ran about five times slow, and a power-down before the loop had
+settled kept the low line into the next wake. With the control of commit f48c604 the startup
+bench's late enable read 190.7 us and its early wake 192.3 us at typical, and after the second
+enable the data current stayed below 1.23 uA for about 78 us (``signoff sim
+signoff/emedac.toml startup --corner typical`` with the bench below, schematic).
+
+A latch (started) is now set by the first pulse of su while on is high and keeps the hold
+closed until the channel powers down. If the enable falls while started is set, the channel
+stays on until a start-up timer has run, about 130 us after the enable at typical and 230 us
+at slow. The timer is ten array units in series on VBN, about a tenth of the live LSB current,
+discharging 0.73 pF. It has to be that long because the start-up kick overshoots to about
+twice full scale and the loop settles with a time constant of about 20 us. The release delay's
+unit now has its gate on VBN, so it runs off the live MN0 line. Keeping the hold closed showed a
+second path at slow_cold. While the supplies ramped with the enable low, the level shifter
+could come up with on high, and su then charged VBNA to 0.78 V before the enable. That is above
+the trip point, so the start-up never fired and the line was held off its settled value as
+before. Two 37 fF MIM capacitors now set the level shifter low during the ramp, and a third
+keeps started low.
+
+The startup bench now has a late enable (50 us after the supplies) and an early power-down
+(40 us after that enable, woken 400 us later), both judged against the full scale of a settled
+run in the same deck. The schematic runs (``signoff sim signoff/emedac.toml startup``) give:
+
+========== ============ ============= ===============
+Corner     Supply ramp  Late enable   Early wake
+========== ============ ============= ===============
+typical    76.0 us      89.1 us       5.05 us
+slow       116.3 us     116.9 us      7.05 us
+fast       33.9 us      105.5 us      3.77 us
+slow_cold  69.5 us      71.7 us       5.36 us
+========== ============ ============= ===============
+
+The first two columns are the startup row (at most 500 us) and the third the early_wake row
+(at most 10 us). The early wake counts from the second enable, the others from the start of
+the ramp and from the enable. The bench holds trtol=1 and reltol=1e-4, because without them
+ngspice stopped with "timestep too small" at fast, late in the ramp and where the timer powers
+the early case down.
+
+The wake bench reads 5.47 us, 0.212 LSB over the first line and 4.56 us after the shortest
+power-down at typical, and 8.15 us, 0.311 LSB and 6.72 us at slow (``signoff sim
+signoff/emedac.toml wake``, schematic). Against the sign-off run (4.19 us at typical, 6.15 us
+at slow) the wake is about 2 us slower at slow, most likely because the timer's ten units and
+the release delay's unit now load VBN, which has to recover at every wake. The supply bench
+reads 10.02 nA powered down and 7.00 uA active at typical, as before.
+
 Power-down longer than the hold
 -------------------------------
 
