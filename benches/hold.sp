@@ -1,21 +1,24 @@
-* hold: drift of the held code-1 OLED current over one 60 Hz frame
+* hold: drift of the held OLED current over one 60 Hz frame, at code 1 and code 63
 
 .include fixture.spice
 
-* Code 1 programmed from the start to 32 us, then held for 16.7 ms
+* The code is programmed from the start to 32 us and then held for 16.7 ms.
+* Bit 0 is always set, and high_bits sets the others for the code-63 run.
+.param high_bits=0
 vcode0 code0 0 {vdd}
-vzero zero 0 0
+vhigh code_high 0 {vdd*high_bits}
 rcode0 code0 d0 1k
-rcode1 zero d1 1k
-rcode2 zero d2 1k
-rcode3 zero d3 1k
-rcode4 zero d4 1k
-rcode5 zero d5 1k
+rcode1 code_high d1 1k
+rcode2 code_high d2 1k
+rcode3 code_high d3 1k
+rcode4 code_high d4 1k
+rcode5 code_high d5 1k
 ven enable 0 {vddl}
 ren enable en 1k
 vscan scan 0 pwl(0 0 32u 0 32.005u {vdd})
 vscand scand 0 pwl(0 0 33u 0 33.005u {vdd})
 
+* Full white loses the most to leakage into N1, because gm/Id of P1 is lowest there
 .control
 save i(vcathode)
 tran 10u 16.75m
@@ -23,5 +26,13 @@ meas tran held_start find i(vcathode) at=40u
 meas tran held_end find i(vcathode) at=16.74m
 let drift_lsb = abs(held_end - held_start)/held_start
 echo "drift_lsb = $&drift_lsb"
+
+alterparam high_bits=1
+reset
+tran 10u 16.75m
+meas tran white_start find i(vcathode) at=40u
+meas tran white_end find i(vcathode) at=16.74m
+let full_white_drift_lsb = 63*abs(white_end - white_start)/white_start
+echo "full_white_drift_lsb = $&full_white_drift_lsb"
 .endc
 .end
