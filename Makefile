@@ -70,7 +70,7 @@ CROSSINGS := $(foreach corner,$(WHOLE_CROSSINGS),$(corner):$(subst $(space),$(co
 MISMATCH_CONFIG := sweeps/mismatch.toml
 MISMATCH_SEED := 1
 FULL_SCALE_SAMPLES := 200
-INL_SAMPLES := 30
+INL_SAMPLES := 100
 
 # A missed row or a failed bench is part of the record, so signoff's exit
 # status is only written down, and the record is signoff's own table of each
@@ -105,23 +105,22 @@ mismatch: netlists cosim layout
 		--seed $(MISMATCH_SEED) -j 3 --out build/mismatch/full_scale > build/mismatch/full_scale.log 2>&1
 	-signoff sim $(MISMATCH_CONFIG) inl --corner typical --samples $(INL_SAMPLES) \
 		--seed $(MISMATCH_SEED) -j 3 --out build/mismatch/inl > build/mismatch/inl.log 2>&1
+	-signoff sim $(MISMATCH_CONFIG) weights --corner typical --samples $(INL_SAMPLES) \
+		--seed $(MISMATCH_SEED) -j 3 --out build/mismatch/weights > build/mismatch/weights.log 2>&1
 	python3 -m measure.mismatch build/mismatch --full-scale $(FULL_SCALE_SAMPLES) --inl $(INL_SAMPLES) \
 		--histogram doc/full_scale_mismatch.png > build/mismatch/summary.txt
 	@cat build/mismatch/summary.txt
 
-# Many model columns, each with its units drawn from the unit mismatch of a
-# transistor run of the weights deck
-WEIGHT_SAMPLES := 100
+# Many model columns, each with its units drawn from the unit mismatch of the
+# weights samples of the last make mismatch
 MODEL_COLUMNS := 10000
 COLUMN_SEED := 1
 
-columns: netlists cosim layout
+columns: cosim
+	@test -d build/mismatch/weights/spec/weights || { echo "no weights samples in build/mismatch: run make mismatch first"; exit 1; }
 	@rm -rf build/columns && mkdir -p build/columns
-	@git rev-parse HEAD > build/columns/commit
-	@date -u +%Y-%m-%d > build/columns/date
-	-signoff sim $(MISMATCH_CONFIG) weights --corner typical --samples $(WEIGHT_SAMPLES) \
-		--seed $(MISMATCH_SEED) -j 3 --out build/columns/weights > build/columns/weights.log 2>&1
-	python3 -m measure.columns build/columns/weights/spec/weights --samples $(WEIGHT_SAMPLES) \
+	@cp build/mismatch/commit build/mismatch/date build/columns/
+	python3 -m measure.columns build/mismatch/weights/spec/weights --samples $(INL_SAMPLES) \
 		--columns $(MODEL_COLUMNS) --seed $(COLUMN_SEED) --out build/columns/model \
 		--inl-histogram doc/column_inl.png --full-scale-histogram doc/column_full_scale.png \
 		> build/columns/summary.txt
