@@ -71,6 +71,8 @@ MISMATCH_CONFIG := sweeps/mismatch.toml
 MISMATCH_SEED := 1
 FULL_SCALE_SAMPLES := 200
 INL_SAMPLES := 100
+# The specification's INL limit, which each seed is counted against
+INL_LIMIT := 0.75
 
 # A missed row or a failed bench is part of the record, so signoff's exit
 # status is only written down, and the record is signoff's own table of each
@@ -108,7 +110,7 @@ mismatch: netlists cosim layout
 	-signoff sim $(MISMATCH_CONFIG) weights --corner typical --samples $(INL_SAMPLES) \
 		--seed $(MISMATCH_SEED) -j 3 --out build/mismatch/weights > build/mismatch/weights.log 2>&1
 	python3 -m measure.mismatch build/mismatch --full-scale $(FULL_SCALE_SAMPLES) --inl $(INL_SAMPLES) \
-		--histogram doc/full_scale_mismatch.png > build/mismatch/summary.txt
+		--inl-limit $(INL_LIMIT) --histogram doc/full_scale_mismatch.png > build/mismatch/summary.txt
 	@cat build/mismatch/summary.txt
 
 # Many model columns, each with its units drawn from the unit mismatch of the

@@ -131,6 +131,14 @@ def worst_and_mean(seeds, values):
             "mean": float(np.mean(values))}
 
 
+def count_above(values, limit):
+    """How many values lie above the limit."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("need finite values to count against a limit")
+    return int(np.count_nonzero(values > limit))
+
+
 def seed_text(seeds):
     if list(seeds) == list(range(seeds[0], seeds[0] + len(seeds))):
         return f"{seeds[0]}..{seeds[-1]}"
@@ -162,6 +170,7 @@ def main(argv):
     parser.add_argument("run", help="folder of make mismatch")
     parser.add_argument("--full-scale", type=int, required=True, help="full_scale samples")
     parser.add_argument("--inl", type=int, required=True, help="inl samples")
+    parser.add_argument("--inl-limit", type=float, required=True, help="INL limit in LSB")
     parser.add_argument("--histogram", help="PNG of the full-scale samples")
     args = parser.parse_args(argv)
 
@@ -175,6 +184,15 @@ def main(argv):
                                 read_code_current(directory, 63)))
     inl, held = inl_and_held[:, 0], inl_and_held[:, 1]
     linearity = worst_and_mean(inl_seeds, inl)
+    held_spread = sigma_over_mean(held)
+
+    # The weights deck draws the same seeds, so its pixel ratio belongs to the
+    # same pixels as the INL of each seed
+    ratio_seeds, ratio = read_samples(
+        os.path.join(args.run, "weights", "spec", "weights"), "pixel_ratio", args.inl)
+    if ratio_seeds != inl_seeds:
+        raise MeasureError("the weights and inl samples drew different seeds")
+    ratio_spread = sigma_over_mean(ratio)
     # INL against each seed's gain error, to tell a smooth bow of the pixel mirror
     # from steps of the array
     gain_error = np.abs(held / np.mean(held) - 1)
@@ -196,13 +214,21 @@ def main(argv):
             f"inl_worst_lsb = {linearity['worst']:.4f}",
             f"inl_worst_seed = {linearity['worst_seed']}",
             f"inl_mean_lsb = {linearity['mean']:.4f}",
-            f"held_full_scale_mean_na = {np.mean(held):.3f}",
-            f"held_full_scale_sigma_na = {np.std(held, ddof=1):.3f}",
+            f"inl_above_limit = {count_above(inl, args.inl_limit)}",
+            f"held_full_scale_mean_na = {held_spread['mean']:.3f}",
+            f"held_full_scale_sigma_na = {held_spread['sigma']:.3f}",
+            f"held_full_scale_sigma_over_mean = {held_spread['ratio']:.5f}",
+            f"held_full_scale_sigma_over_mean_95_low = {held_spread['low']:.5f}",
+            f"held_full_scale_sigma_over_mean_95_high = {held_spread['high']:.5f}",
             f"held_full_scale_least_na = {held.min():.3f}",
             f"held_full_scale_greatest_na = {held.max():.3f}",
-            f"inl_against_gain_error_correlation = {correlation:.3f}"] + [
-            f"seed {seed}: inl {value:.4f} LSB, held full scale {current:.3f} nA"
-            for seed, value, current in zip(inl_seeds, inl, held)]
+            f"inl_against_gain_error_correlation = {correlation:.3f}",
+            f"pixel_ratio_mean = {ratio_spread['mean']:.3f}",
+            f"pixel_ratio_sigma_over_mean = {ratio_spread['ratio']:.5f}",
+            f"pixel_ratio_sigma_over_mean_95_low = {ratio_spread['low']:.5f}",
+            f"pixel_ratio_sigma_over_mean_95_high = {ratio_spread['high']:.5f}"] + [
+            f"seed {seed}: inl {value:.4f} LSB, held full scale {current:.3f} nA, pixel ratio {share:.3f}"
+            for seed, value, current, share in zip(inl_seeds, inl, held, ratio)]
 
 
 if __name__ == "__main__":

@@ -9,8 +9,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure.mismatch import (read_code_current, read_figure, read_samples,  # noqa: E402
-                              seed_text, sigma_over_mean, worst_and_mean)
+from measure.mismatch import (count_above, read_code_current, read_figure,  # noqa: E402
+                              read_samples, seed_text, sigma_over_mean, worst_and_mean)
 from measure.spice import MeasureError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "mismatch"
@@ -69,6 +69,19 @@ def test_bad_inl_sets_fail():
         worst_and_mean([1, 2], [0.1, 0.2, 0.3])
     with pytest.raises(MeasureError, match="non-finite"):
         worst_and_mean([1, 2], [0.1, float("inf")])
+
+
+@pytest.mark.parametrize("values", [[0.2, 0.76, 0.75, 1.4], [1.4, 0.75, 0.76, 0.2]])
+def test_counts_only_values_above_the_limit(values):
+    assert count_above(values, 0.75) == 2
+    assert count_above(values, 1.5) == 0
+
+
+def test_counting_bad_values_fails():
+    with pytest.raises(MeasureError, match="finite"):
+        count_above([0.2, float("nan")], 0.75)
+    with pytest.raises(MeasureError, match="finite"):
+        count_above([], 0.75)
 
 
 def test_seed_text():
@@ -160,12 +173,14 @@ def test_a_non_finite_figure_fails(copy):
 
 # Command line
 
-def make_run(directory, full_scale, inl, held=None):
+def make_run(directory, full_scale, inl, held=None, ratio=None):
     """A mismatch run folder as make mismatch leaves it."""
     held = list(held if held is not None else [63.0 + 0.5 * k for k in range(len(inl))])
+    ratio = list(ratio if ratio is not None else [100.0 + k for k in range(len(inl))])
     directory.mkdir()
     for bench, figure, log, values in (("full_scale", "full_scale_ua", "run.log", full_scale),
-                                       ("inl", "inl_lsb", "post.log", inl)):
+                                       ("inl", "inl_lsb", "post.log", inl),
+                                       ("weights", "pixel_ratio", "run.log", ratio)):
         folder = directory / bench / "spec" / bench
         for number, value in enumerate(values, 10001):
             sample = folder / f"typical_sample_{number}"
@@ -191,9 +206,10 @@ def figures(stdout):
 
 def test_cli_summary_and_histogram(tmp_path):
     directory = make_run(tmp_path / "run", exact(40, 6.3, 0.126), [0.21, 0.43, 0.30],
-                         held=[63.0, 58.0, 68.0])
+                         held=[63.0, 58.0, 68.0], ratio=[100.0, 104.0, 96.0])
     picture = tmp_path / "histogram.png"
-    result = run(directory, "--full-scale", 40, "--inl", 3, "--histogram", picture)
+    result = run(directory, "--full-scale", 40, "--inl", 3, "--inl-limit", 0.3,
+                 "--histogram", picture)
     assert result.returncode == 0, result.stderr
     summary = figures(result.stdout)
     assert summary["full_scale_samples"] == "40"
@@ -208,9 +224,17 @@ def test_cli_summary_and_histogram(tmp_path):
     assert summary["held_full_scale_sigma_na"] == "5.000"
     assert summary["held_full_scale_least_na"] == "58.000"
     assert summary["held_full_scale_greatest_na"] == "68.000"
+    assert summary["held_full_scale_sigma_over_mean"] == "0.07937"
+    assert float(summary["held_full_scale_sigma_over_mean_95_high"]) > 0.07937
+    # INL of 0.30 LSB sits on the limit and is not counted
+    assert summary["inl_above_limit"] == "1"
+    assert summary["pixel_ratio_mean"] == "100.000"
+    assert summary["pixel_ratio_sigma_over_mean"] == "0.04000"
+    assert float(summary["pixel_ratio_sigma_over_mean_95_low"]) < 0.04
     # Gain errors 0, 5/63 and 5/63 against INL 0.21, 0.43 and 0.30
     assert float(summary["inl_against_gain_error_correlation"]) == pytest.approx(0.8091, abs=1e-3)
-    assert "seed 10002: inl 0.4300 LSB, held full scale 58.000 nA" in result.stdout.splitlines()
+    assert ("seed 10002: inl 0.4300 LSB, held full scale 58.000 nA, pixel ratio 104.000"
+            in result.stdout.splitlines())
     assert picture.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     assert picture.stat().st_size < 100_000
 
@@ -224,9 +248,19 @@ def assert_fails(result, message):
 def test_cli_fails_on_a_missing_sample(tmp_path):
     directory = make_run(tmp_path / "run", exact(5, 6.3, 0.1), [0.2, 0.3])
     shutil.rmtree(directory / "inl" / "spec" / "inl" / "typical_sample_10002")
-    assert_fails(run(directory, "--full-scale", 5, "--inl", 2), "1 samples at typical, expected 2")
+    assert_fails(run(directory, "--full-scale", 5, "--inl", 2, "--inl-limit", 0.75),
+                 "1 samples at typical, expected 2")
+
+
+def test_cli_fails_on_weights_of_other_seeds(tmp_path):
+    directory = make_run(tmp_path / "run", exact(5, 6.3, 0.1), [0.2, 0.3])
+    deck = directory / "weights" / "spec" / "weights" / "typical_sample_10002" / "run.sp"
+    deck.write_text(deck.read_text().replace("seed=10002", "seed=10003"))
+    assert_fails(run(directory, "--full-scale", 5, "--inl", 2, "--inl-limit", 0.75),
+                 "different seeds")
 
 
 def test_cli_fails_without_a_run(tmp_path):
-    assert_fails(run(tmp_path / "nothing", "--full-scale", 5, "--inl", 2), "No such file")
+    assert_fails(run(tmp_path / "nothing", "--full-scale", 5, "--inl", 2, "--inl-limit", 0.75),
+                 "No such file")
     assert_fails(run(tmp_path / "nothing"), "required")
