@@ -1,13 +1,28 @@
-"""Render the drawn core to a small PNG: $PYTHON_EXE doc/render_layout.py"""
+"""Render a drawn cell to a small PNG: $PYTHON_EXE doc/render_layout.py [CELL or GDS [PNG]] [--size W H]
 
+A cell name reads build/layout/CELL.gds and writes doc/CELL_layout.png. Without
+arguments it renders the DAC core. The pixel is square:
+$PYTHON_EXE doc/render_layout.py emedac_pixel --size 600 600
+"""
+
+import argparse
 import os
-import sys
 
 import klayout.lay as lay
 
 root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-gds = sys.argv[1] if len(sys.argv) > 1 else os.path.join(root, "build/layout/emedac_dac.gds")
-png = sys.argv[2] if len(sys.argv) > 2 else os.path.join(root, "doc/emedac_dac_layout.png")
+parser = argparse.ArgumentParser()
+parser.add_argument("source", nargs="?", default="emedac_dac")
+parser.add_argument("png", nargs="?")
+parser.add_argument("--size", nargs=2, type=int, default=(1200, 240), metavar=("WIDTH", "HEIGHT"))
+args = parser.parse_args()
+
+if args.source.endswith(".gds"):
+    gds = args.source
+    png = args.png or os.path.join(root, "doc/emedac_dac_layout.png")
+else:
+    gds = os.path.join(root, f"build/layout/{args.source}.gds")
+    png = args.png or os.path.join(root, f"doc/{args.source}_layout.png")
 colours = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
 view = lay.LayoutView()
@@ -18,5 +33,5 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
-view.save_image(png, 1200, 240)
+view.save_image(png, *args.size)
 print(f"wrote {png}")
