@@ -21,13 +21,15 @@ set cols [string length [lindex $map 0]]
 # Pitches
 # A column pitch of 5.2 um keeps the middle unit within 20 um of the
 # taps at both ends of the rows (LU.a). Below each row a channel of four
-# Metal2 tracks collects its sources and drains.
+# Metal2 tracks collects its sources and drains. N2 swings by more than
+# a volt when SCAND_N rises, so its track is kept away from the inner
+# nodes of P1, which carry the kick into the OLED while it is held.
 set pitch_x 5.2
 set pitch_y 4.3
 set x0 5.2
 set y0 15.0
 set contact_x 1.825
-set track_y {link -1.2 N2 -1.8 VDD -2.4 entry -3.0}
+set track_y {link -1.2 entry -1.8 N2 -2.4 VDD -3.0}
 
 proc unit_x {col} {
     global x0 pitch_x
@@ -80,21 +82,36 @@ load emedac_pixel
 units microns
 
 # Units and their nets
-# Every unit has its source on the left. P1 runs left to right in each
-# row and climbs from the end of one row to the start of the next.
+# P1 snakes through the array, left to right in even rows and back in
+# odd ones, so that it climbs from row to row at one end and its inner
+# nodes stay short. Sources face the way P1 runs in that row, for P2
+# too, so half of each device conducts either way.
 set units {}
+set entries {}
 set chain 0
 for {set row 0} {$row < $rows} {incr row} {
+    set flipped [expr {$row % 2}]
+    set order {}
     for {set col 0} {$col < $cols} {incr col} {
+        if {$flipped} { set order [linsert $order 0 $col] } else { lappend order $col }
+    }
+    foreach col $order {
+        set source VDD
         switch [string index [lindex $map $row] $col] {
-            d { lappend units [list $row $col dummy VDD VDD] }
-            2 { lappend units [list $row $col unit VDD N2] }
+            d { set kind dummy; set drain VDD }
+            2 { set kind unit; set drain N2 }
             1 {
-                set source [expr {$chain == 0 ? "VDD" : "S$chain"}]
+                set kind unit
+                if {$chain > 0} { set source S$chain }
+                if {$chain > 0 && ![dict exists $entries $row]} { dict set entries $row $source }
                 incr chain
                 set drain [expr {$chain == 10 ? "ANODE" : "S$chain"}]
-                lappend units [list $row $col unit $source $drain]
             }
+        }
+        if {$flipped} {
+            lappend units [list $row $col $kind $drain $source]
+        } else {
+            lappend units [list $row $col $kind $source $drain]
         }
     }
 }
@@ -118,10 +135,10 @@ foreach item $units {
 # below, where Metal1 crosses the other tracks freely.
 set terminals [dict create]
 foreach item $units {
-    lassign $item row col kind source drain
+    lassign $item row col kind left right
     set x [unit_x $col]
-    dict lappend terminals $row,$source [expr {$x - $contact_x}] left
-    dict lappend terminals $row,$drain [expr {$x + $contact_x}] right
+    dict lappend terminals $row,$left [expr {$x - $contact_x}]
+    dict lappend terminals $row,$right [expr {$x + $contact_x}]
 }
 
 proc stub {x row_top track} {
@@ -134,14 +151,12 @@ dict for {key ends} $terminals {
     lassign [split $key ,] row net
     set y [row_y $row]
     set top [expr {$y - 0.435}]
-    set xs {}
-    foreach {x side} $ends { lappend xs $x }
-    set xs [lsort -real $xs]
+    set xs [lsort -real $ends]
     if {$net in {VDD N2}} {
         set track [expr {$y + [dict get $track_y $net]}]
     } elseif {[llength $xs] == 2} {
         set track [expr {$y + [dict get $track_y link]}]
-    } elseif {[lindex $ends 1] eq "left"} {
+    } elseif {[dict exists $entries $row] && [dict get $entries $row] eq $net} {
         set track [expr {$y + [dict get $track_y entry]}]
     } else {
         set track [expr {$y + [dict get $track_y link]}]
@@ -159,7 +174,7 @@ dict for {key ends} $terminals {
 set tap_left [expr {[unit_x 0] - 1.975 - 0.8 - 0.15}]
 set tap_right [expr {[unit_x [expr {$cols - 1}]] + 1.975 + 0.8 + 0.15}]
 set y4 [expr {[row_y [expr {$rows - 1}]] + 4.6}]
-set tap_bottom [expr {[row_y 0] - 2.7}]
+set tap_bottom [expr {[row_y 0] + [dict get $track_y VDD] - 0.4}]
 set tap_top [expr {$y4 + 0.9}]
 foreach x [list $tap_left $tap_right] {
     rect hvnsd [expr {$x - 0.15}] $tap_bottom [expr {$x + 0.15}] $tap_top
@@ -187,7 +202,7 @@ port_label VDD metal3 [expr {$tap_left - 0.15}] 0 [expr {$tap_left + 0.15}] 0.6
 
 # P1 from row to row
 # The drain at the end of a row rises on Metal3 to the entry track of
-# the next row, which runs back to its first source.
+# the next row, which runs to its first source.
 for {set row 1} {$row < $rows} {incr row} {
     dict for {key track} $tracks {
         lassign [split $key ,] track_row net
