@@ -202,3 +202,26 @@ allows more than that. Every power-down now ends after at most MAX_OFF_CYCLES (4
 1.98 ms), and en rises early. The 500 cycles are kept in hand because the held line still
 carries the array until the hold switches close, about 20 us after en rises. The bench then
 reads failures = 0, with a longest power-down of 49,500 clocks.
+
+Held code-1 current of the drawn pixel kicked by N2
+---------------------------------------------------
+
+The first drawn pixel (commit 216d300) passed DRC and LVS, but on the extracted pixel the pixel
+bench read a sampling error of 13.6% at slow and 4.88% at typical, all at code 1, against 3.32%
+at typical on the schematic. The held black current rose from 0.076 nA to 0.42 nA at typical.
+Runs of the same deck with parts of the extraction removed showed that the capacitance on
+P1's inner nodes did it, not the extra load on N1 or the floating substrate node. Each row's
+link track for P1 ran on Metal2 beside the N2 track, 0.3 um away, and P1 climbed from row to
+row on long tracks across the array. When SCAND_N rises, N2 goes up to VDD by more than a volt,
+and through about 1 fF on each inner node the step pushed charge down the stack into the OLED
+while its held current was read. P1 now snakes through the array, so that it climbs at the
+ends of the rows, and the track order below each row is link, entry, N2 and VDD. The pixel
+bench then read 2.62% at slow (``signoff sim signoff/emedac.toml pixel --corner slow``,
+commit 1f9b333, extracted pixel).
+
+VDD via below the pixel's tap columns
+-------------------------------------
+
+Moving the VDD track to the bottom of each channel put the lowest one 0.3 um below the end of
+the n-tap columns, and its Metal1 pad came 0.17 um from the tap's Metal1 (M1.b, two errors).
+The tap columns now start 0.4 um below the lowest VDD track.
