@@ -71,8 +71,8 @@ dropped the enable stopped ngspice with "timestep too small". The code now retur
 100 ns into the next period. The supply ramp of the start-up bench hit the same error at the
 fast corner and now runs with a 0.1 us maximum step.
 
-Pixel at VDD since power-up misses code 1 (open)
-------------------------------------------------
+Pixel at VDD since power-up misses code 1
+-----------------------------------------
 
 The first pixel bench programmed code 1 into a pixel that had held black since the operating
 point, and the held current after the line was 0.11 nA instead of 1.0 nA (typical). The case is
@@ -83,8 +83,22 @@ line. Only a pixel whose N1 still sits at VDD, as after power-up, fails, because
 hangs on the data line through P3 and P4 during programming and 100 nA needs about 45 us to pull
 it down. The pixel bench now programs code 1 after a black line and holds it to project row
 pixel_code1_after_black (at most 0.5 LSB from code 1 programmed after code 63, 0.008 LSB at
-typical). The power-up case stays open. A precharge level below the code-1 level on N1, or a
-smaller Cstg with P2's charge step handled otherwise, are the candidates.
+typical). The power-up case stayed open until the pixel was rebuilt from one unit device with
+a 2.4 pF Cstg. The pixel bench now starts with a code-1 line into a pixel whose N1 sits at VDD
+(project row pixel_code1_after_powerup, at most 0.5 LSB from code 1 after code 63). N1 reaches
+2.278 V by the end of that line at slow_cold, within 1 mV of the reference line.
+
+The first version of the row still failed on the extracted pixel at slow_cold, where the held
+current read 2 pA against 1.10 nA (``signoff sim signoff/emedac.toml pixel --corner
+slow_cold``, commit 0ae923b). N1 was right. The OLED, unlit since power-up, sits at the
+cathode voltage, and at 1 nA P1 needs some 40 us to charge its own inner nodes and then about
+130 us to lift the anode by 2.2 V. The bench's OLED current includes the current into the
+diode's capacitance, so on the schematic the reading looked right while the anode was still
+charging, and on the drawn pixel, whose inner nodes carry their drawn junctions, it was read
+before P1's current had reached the anode at all. The held current of that line is now read in
+the next line, in which another row is programmed, and the row reads 0.131 LSB at slow_cold on
+the extracted pixel (0.045 LSB at fast, 0.048 LSB at slow). The light of a code-1 pixel in the
+first frame after power-up therefore starts about 170 us late, 1% of a frame.
 
 N-well taps of the pair inside the PMOS pSD
 -------------------------------------------
