@@ -85,8 +85,9 @@ it down. The pixel bench now programs code 1 after a black line and holds it to 
 pixel_code1_after_black (at most 0.5 LSB from code 1 programmed after code 63, 0.008 LSB at
 typical). The power-up case stayed open until the pixel was rebuilt from one unit device with
 a 2.4 pF Cstg. The pixel bench now starts with a code-1 line into a pixel whose N1 sits at VDD
-(project row pixel_code1_after_powerup, at most 0.5 LSB from code 1 after code 63). N1 reaches
-2.278 V by the end of that line at slow_cold, within 1 mV of the reference line.
+(project row pixel_code1_after_powerup, at most 0.5 LSB from code 1 after code 63). N1 falls
+from VDD to 2.278 V by the end of that line at slow_cold, on the schematic and on the extracted
+pixel alike.
 
 The first version of the row still failed on the extracted pixel at slow_cold, where the held
 current read 2 pA against 1.10 nA (``signoff sim signoff/emedac.toml pixel --corner
