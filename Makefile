@@ -73,6 +73,7 @@ FULL_SCALE_SAMPLES := 200
 INL_SAMPLES := 100
 # The specification's INL limit, which each seed is counted against
 INL_LIMIT := 0.75
+MISMATCH_JOBS := 3
 
 # A missed row or a failed bench is part of the record, so signoff's exit
 # status is only written down, and the record is signoff's own table of each
@@ -104,11 +105,11 @@ mismatch: netlists cosim layout
 	@git rev-parse HEAD > build/mismatch/commit
 	@date -u +%Y-%m-%d > build/mismatch/date
 	-signoff sim $(MISMATCH_CONFIG) full_scale --corner typical --samples $(FULL_SCALE_SAMPLES) \
-		--seed $(MISMATCH_SEED) -j 3 --out build/mismatch/full_scale > build/mismatch/full_scale.log 2>&1
+		--seed $(MISMATCH_SEED) -j $(MISMATCH_JOBS) --out build/mismatch/full_scale > build/mismatch/full_scale.log 2>&1
 	-signoff sim $(MISMATCH_CONFIG) inl --corner typical --samples $(INL_SAMPLES) \
-		--seed $(MISMATCH_SEED) -j 3 --out build/mismatch/inl > build/mismatch/inl.log 2>&1
+		--seed $(MISMATCH_SEED) -j $(MISMATCH_JOBS) --out build/mismatch/inl > build/mismatch/inl.log 2>&1
 	-signoff sim $(MISMATCH_CONFIG) weights --corner typical --samples $(INL_SAMPLES) \
-		--seed $(MISMATCH_SEED) -j 3 --out build/mismatch/weights > build/mismatch/weights.log 2>&1
+		--seed $(MISMATCH_SEED) -j $(MISMATCH_JOBS) --out build/mismatch/weights > build/mismatch/weights.log 2>&1
 	python3 -m measure.mismatch build/mismatch --full-scale $(FULL_SCALE_SAMPLES) --inl $(INL_SAMPLES) \
 		--inl-limit $(INL_LIMIT) --histogram doc/full_scale_mismatch.png > build/mismatch/summary.txt
 	@cat build/mismatch/summary.txt
