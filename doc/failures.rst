@@ -71,8 +71,8 @@ dropped the enable stopped ngspice with "timestep too small". The code now retur
 100 ns into the next period. The supply ramp of the start-up bench hit the same error at the
 fast corner and now runs with a 0.1 us maximum step.
 
-Pixel at VDD since power-up misses code 1 (open)
-------------------------------------------------
+Pixel at VDD since power-up misses code 1
+-----------------------------------------
 
 The first pixel bench programmed code 1 into a pixel that had held black since the operating
 point, and the held current after the line was 0.11 nA instead of 1.0 nA (typical). The case is
@@ -83,8 +83,23 @@ line. Only a pixel whose N1 still sits at VDD, as after power-up, fails, because
 hangs on the data line through P3 and P4 during programming and 100 nA needs about 45 us to pull
 it down. The pixel bench now programs code 1 after a black line and holds it to project row
 pixel_code1_after_black (at most 0.5 LSB from code 1 programmed after code 63, 0.008 LSB at
-typical). The power-up case stays open. A precharge level below the code-1 level on N1, or a
-smaller Cstg with P2's charge step handled otherwise, are the candidates.
+typical). The power-up case stayed open until the pixel was rebuilt from one unit device with
+a 2.4 pF Cstg. The pixel bench now starts with a code-1 line into a pixel whose N1 sits at VDD
+(project row pixel_code1_after_powerup, at most 0.5 LSB from code 1 after code 63). N1 falls
+from VDD to 2.278 V by the end of that line at slow_cold, on the schematic and on the extracted
+pixel alike.
+
+The first version of the row still failed on the extracted pixel at slow_cold, where the held
+current read 2 pA against 1.10 nA (``signoff sim signoff/emedac.toml pixel --corner
+slow_cold``, commit 0ae923b). N1 was right. The OLED, unlit since power-up, sits at the
+cathode voltage, and at 1 nA P1 needs some 40 us to charge its own inner nodes and then about
+130 us to lift the anode by 2.2 V. The bench's OLED current includes the current into the
+diode's capacitance, so on the schematic the reading looked right while the anode was still
+charging, and on the drawn pixel, whose inner nodes carry their drawn junctions, it was read
+before P1's current had reached the anode at all. The held current of that line is now read in
+the next line, in which another row is programmed, and the row reads 0.131 LSB at slow_cold on
+the extracted pixel (0.045 LSB at fast, 0.048 LSB at slow). The light of a code-1 pixel in the
+first frame after power-up therefore starts about 170 us late, 1% of a frame.
 
 N-well taps of the pair inside the PMOS pSD
 -------------------------------------------
@@ -253,3 +268,26 @@ allows more than that. Every power-down now ends after at most MAX_OFF_CYCLES (4
 1.98 ms), and en rises early. The 500 cycles are kept in hand because the held line still
 carries the array until the hold switches close, about 20 us after en rises. The bench then
 reads failures = 0, with a longest power-down of 49,500 clocks.
+
+Held code-1 current of the drawn pixel kicked by N2
+---------------------------------------------------
+
+The first drawn pixel (commit 216d300) passed DRC and LVS, but on the extracted pixel the pixel
+bench read a sampling error of 13.6% at slow and 4.88% at typical, all at code 1, against 3.32%
+at typical on the schematic. The held black current rose from 0.076 nA to 0.42 nA at typical.
+Runs of the same deck with parts of the extraction removed showed that the capacitance on
+P1's inner nodes did it, not the extra load on N1 or the floating substrate node. Each row's
+link track for P1 ran on Metal2 beside the N2 track, 0.3 um away, and P1 climbed from row to
+row on long tracks across the array. When SCAND_N rises, N2 goes up to VDD by more than a volt,
+and through about 1 fF on each inner node the step pushed charge down the stack into the OLED
+while its held current was read. P1 now snakes through the array, so that it climbs at the
+ends of the rows, and the track order below each row is link, entry, N2 and VDD. The pixel
+bench then read 2.62% at slow (``signoff sim signoff/emedac.toml pixel --corner slow``,
+commit 1f9b333, extracted pixel).
+
+VDD via below the pixel's tap columns
+-------------------------------------
+
+Moving the VDD track to the bottom of each channel put the lowest one 0.3 um below the end of
+the n-tap columns, and its Metal1 pad came 0.17 um from the tap's Metal1 (M1.b, two errors).
+The tap columns now start 0.4 um below the lowest VDD track.
