@@ -61,8 +61,10 @@ tran 0.5u 800u 0 0.1u uic
 let i_data = i(vdac)
 wrdata startup_early.dat i_data v(xchannel.vbna)
 
+* The reference's operating point did not converge with reltol=1e-4 at typical
 alterparam run_case=3
 reset
+option reltol=1e-3
 tran 0.5u 100u 0 0.1u
 let i_data = i(vdac)
 wrdata startup_reference.dat i_data

@@ -218,9 +218,9 @@ signoff/emedac.toml startup --corner typical`` with the bench below, schematic).
 
 A latch (started) is now set by the first pulse of su while on is high and keeps the hold
 closed until the channel powers down. If the enable falls while started is set, the channel
-stays on until a start-up timer has run, about 130 us after the enable at typical and 230 us
-at slow. The timer is ten array units in series on VBN, about a tenth of the live LSB current,
-discharging 0.73 pF. It has to be that long because the start-up kick overshoots to about
+stays on until a start-up timer has run, about 140 us after the enable at typical and 190 us
+at slow. The timer is five 0.5u/20u NMOS in series on VBN, about a tenth of the live LSB
+current, discharging 0.73 pF. It has to be that long because the start-up kick overshoots to about
 twice full scale and the loop settles with a time constant of about 20 us. The release delay's
 unit now has its gate on VBN, so it runs off the live MN0 line. Keeping the hold closed showed a
 second path at slow_cold. While the supplies ramped with the enable low, the level shifter
@@ -231,29 +231,33 @@ keeps started low.
 
 The startup bench now has a late enable (50 us after the supplies) and an early power-down
 (40 us after that enable, woken 400 us later), both judged against the full scale of a settled
-run in the same deck. The schematic runs (``signoff sim signoff/emedac.toml startup``) give:
+run in the same deck. The runs with the control on its schematic and the core and pixel
+extracted (``signoff sim signoff/emedac.toml startup``, commit below) give:
 
 ========== ============ ============= ===============
 Corner     Supply ramp  Late enable   Early wake
 ========== ============ ============= ===============
-typical    76.0 us      89.1 us       5.05 us
-slow       116.3 us     116.9 us      7.05 us
-fast       33.9 us      105.5 us      3.77 us
-slow_cold  69.5 us      71.7 us       5.36 us
+typical    78.0 us      87.1 us       4.61 us
+slow       115.0 us     114.5 us      6.41 us
+fast       50.1 us      73.5 us       3.49 us
+slow_cold  71.8 us      71.6 us       4.85 us
 ========== ============ ============= ===============
 
 The first two columns are the startup row (at most 500 us) and the third the early_wake row
 (at most 10 us). The early wake counts from the second enable, the others from the start of
 the ramp and from the enable. The bench holds trtol=1 and reltol=1e-4, because without them
 ngspice stopped with "timestep too small" at fast, late in the ramp and where the timer powers
-the early case down.
+the early case down. The settled reference's operating point did not converge with that
+reltol, so its run sets reltol back to 1e-3.
 
-The wake bench reads 5.47 us, 0.212 LSB over the first line and 4.56 us after the shortest
-power-down at typical, and 8.15 us, 0.311 LSB and 6.72 us at slow (``signoff sim
-signoff/emedac.toml wake``, schematic). Against the sign-off run (4.19 us at typical, 6.15 us
-at slow) the wake is about 2 us slower at slow, most likely because the timer's ten units and
-the release delay's unit now load VBN, which has to recover at every wake. The supply bench
-reads 10.02 nA powered down and 7.00 uA active at typical, as before.
+The first timer was ten array units (1u/20u) in series, 200 um2 of gate on VBN. The wake bench
+then read 5.47 us at typical and 8.15 us at slow, against 4.19 and 6.15 us in the last
+sign-off run, because VBN has to recover with that load at every wake. Five 0.5u/20u devices
+keep the timer's W/L at a quarter of the gate area. A single 0.5u/100u device did the same job,
+but the supply bench's operating point no longer converged at typical. With the five devices
+the wake bench reads 4.88 us at typical, 7.28 us at slow, 3.57 us at fast and 5.14 us at
+slow_cold, with the first line within 0.321 LSB, and the supply bench reads 10.15 nA powered
+down and 7.09 uA active at typical.
 
 Power-down longer than the hold
 -------------------------------

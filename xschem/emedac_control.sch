@@ -1057,8 +1057,11 @@ C {lab_pin.sym} 1820 3100 0 1 {name=l_tm6 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1760 3050 0 0 {name=l_tm7 sig_type=std_logic lab=started}
 C {lab_pin.sym} 1890 3050 0 1 {name=l_tm8 sig_type=std_logic lab=VSS}
 T {Start-up timer
-ten array units in series on VBN sink about a tenth of the live LSB
-current, steered by TS1, TS2 into CTM (22u x 22u, 0.73 pF) while
+TU1 to TU5 0.5u/20u in series on VBN sink about a tenth of the live
+LSB current, the W/L of ten array units in series at a quarter of their
+gate load on VBN, which slowed the wake; one 0.5u/100u device left the
+operating point unsolved,
+steered by TS1, TS2 into CTM (22u x 22u, 0.73 pF) while
 started is set and to VDD otherwise, so they never change state and
 kick VBN. About 130 us at typical, for the loop to settle from the
 start-up's overshoot. TR is driven from started_b through TB, because
@@ -1193,157 +1196,77 @@ N 360 3800 380 3800 {}
 N 420 3800 490 3800 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 3800 0 0 {name=TU1
 l=20u
-w=1u
+w=0.5u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 420 3750 0 1 {name=l_tm131 sig_type=std_logic lab=timer_top}
-C {lab_pin.sym} 420 3850 0 1 {name=l_tm132 sig_type=std_logic lab=timer1}
-C {lab_pin.sym} 360 3800 0 0 {name=l_tm133 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 490 3800 0 1 {name=l_tm134 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 3750 0 1 {name=l_tu301 sig_type=std_logic lab=timer_top}
+C {lab_pin.sym} 420 3850 0 1 {name=l_tu302 sig_type=std_logic lab=timer1}
+C {lab_pin.sym} 360 3800 0 0 {name=l_tu303 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 490 3800 0 1 {name=l_tu304 sig_type=std_logic lab=VSS}
 N 670 3750 670 3770 {}
 N 670 3830 670 3850 {}
 N 610 3800 630 3800 {}
 N 670 3800 740 3800 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 650 3800 0 0 {name=TU2
 l=20u
-w=1u
+w=0.5u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 670 3750 0 1 {name=l_tm135 sig_type=std_logic lab=timer1}
-C {lab_pin.sym} 670 3850 0 1 {name=l_tm136 sig_type=std_logic lab=timer2}
-C {lab_pin.sym} 610 3800 0 0 {name=l_tm137 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 740 3800 0 1 {name=l_tm138 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 670 3750 0 1 {name=l_tu305 sig_type=std_logic lab=timer1}
+C {lab_pin.sym} 670 3850 0 1 {name=l_tu306 sig_type=std_logic lab=timer2}
+C {lab_pin.sym} 610 3800 0 0 {name=l_tu307 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 740 3800 0 1 {name=l_tu308 sig_type=std_logic lab=VSS}
 N 920 3750 920 3770 {}
 N 920 3830 920 3850 {}
 N 860 3800 880 3800 {}
 N 920 3800 990 3800 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 3800 0 0 {name=TU3
 l=20u
-w=1u
+w=0.5u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 920 3750 0 1 {name=l_tm139 sig_type=std_logic lab=timer2}
-C {lab_pin.sym} 920 3850 0 1 {name=l_tm140 sig_type=std_logic lab=timer3}
-C {lab_pin.sym} 860 3800 0 0 {name=l_tm141 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 990 3800 0 1 {name=l_tm142 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 3750 0 1 {name=l_tu309 sig_type=std_logic lab=timer2}
+C {lab_pin.sym} 920 3850 0 1 {name=l_tu310 sig_type=std_logic lab=timer3}
+C {lab_pin.sym} 860 3800 0 0 {name=l_tu311 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 990 3800 0 1 {name=l_tu312 sig_type=std_logic lab=VSS}
 N 1170 3750 1170 3770 {}
 N 1170 3830 1170 3850 {}
 N 1110 3800 1130 3800 {}
 N 1170 3800 1240 3800 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1150 3800 0 0 {name=TU4
 l=20u
-w=1u
+w=0.5u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1170 3750 0 1 {name=l_tm143 sig_type=std_logic lab=timer3}
-C {lab_pin.sym} 1170 3850 0 1 {name=l_tm144 sig_type=std_logic lab=timer4}
-C {lab_pin.sym} 1110 3800 0 0 {name=l_tm145 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1240 3800 0 1 {name=l_tm146 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1170 3750 0 1 {name=l_tu313 sig_type=std_logic lab=timer3}
+C {lab_pin.sym} 1170 3850 0 1 {name=l_tu314 sig_type=std_logic lab=timer4}
+C {lab_pin.sym} 1110 3800 0 0 {name=l_tu315 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1240 3800 0 1 {name=l_tu316 sig_type=std_logic lab=VSS}
 N 1420 3750 1420 3770 {}
 N 1420 3830 1420 3850 {}
 N 1360 3800 1380 3800 {}
 N 1420 3800 1490 3800 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 3800 0 0 {name=TU5
 l=20u
-w=1u
+w=0.5u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1420 3750 0 1 {name=l_tm147 sig_type=std_logic lab=timer4}
-C {lab_pin.sym} 1420 3850 0 1 {name=l_tm148 sig_type=std_logic lab=timer5}
-C {lab_pin.sym} 1360 3800 0 0 {name=l_tm149 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1490 3800 0 1 {name=l_tm150 sig_type=std_logic lab=VSS}
-N 1670 3750 1670 3770 {}
-N 1670 3830 1670 3850 {}
-N 1610 3800 1630 3800 {}
-N 1670 3800 1740 3800 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1650 3800 0 0 {name=TU6
-l=20u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1670 3750 0 1 {name=l_tm151 sig_type=std_logic lab=timer5}
-C {lab_pin.sym} 1670 3850 0 1 {name=l_tm152 sig_type=std_logic lab=timer6}
-C {lab_pin.sym} 1610 3800 0 0 {name=l_tm153 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1740 3800 0 1 {name=l_tm154 sig_type=std_logic lab=VSS}
-N 1920 3750 1920 3770 {}
-N 1920 3830 1920 3850 {}
-N 1860 3800 1880 3800 {}
-N 1920 3800 1990 3800 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1900 3800 0 0 {name=TU7
-l=20u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1920 3750 0 1 {name=l_tm155 sig_type=std_logic lab=timer6}
-C {lab_pin.sym} 1920 3850 0 1 {name=l_tm156 sig_type=std_logic lab=timer7}
-C {lab_pin.sym} 1860 3800 0 0 {name=l_tm157 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1990 3800 0 1 {name=l_tm158 sig_type=std_logic lab=VSS}
-N 2170 3750 2170 3770 {}
-N 2170 3830 2170 3850 {}
-N 2110 3800 2130 3800 {}
-N 2170 3800 2240 3800 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2150 3800 0 0 {name=TU8
-l=20u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2170 3750 0 1 {name=l_tm159 sig_type=std_logic lab=timer7}
-C {lab_pin.sym} 2170 3850 0 1 {name=l_tm160 sig_type=std_logic lab=timer8}
-C {lab_pin.sym} 2110 3800 0 0 {name=l_tm161 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 2240 3800 0 1 {name=l_tm162 sig_type=std_logic lab=VSS}
-N 2420 3750 2420 3770 {}
-N 2420 3830 2420 3850 {}
-N 2360 3800 2380 3800 {}
-N 2420 3800 2490 3800 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 3800 0 0 {name=TU9
-l=20u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2420 3750 0 1 {name=l_tm163 sig_type=std_logic lab=timer8}
-C {lab_pin.sym} 2420 3850 0 1 {name=l_tm164 sig_type=std_logic lab=timer9}
-C {lab_pin.sym} 2360 3800 0 0 {name=l_tm165 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 2490 3800 0 1 {name=l_tm166 sig_type=std_logic lab=VSS}
-N 2670 3750 2670 3770 {}
-N 2670 3830 2670 3850 {}
-N 2610 3800 2630 3800 {}
-N 2670 3800 2740 3800 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2650 3800 0 0 {name=TU10
-l=20u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2670 3750 0 1 {name=l_tm167 sig_type=std_logic lab=timer9}
-C {lab_pin.sym} 2670 3850 0 1 {name=l_tm168 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2610 3800 0 0 {name=l_tm169 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 2740 3800 0 1 {name=l_tm170 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1420 3750 0 1 {name=l_tu317 sig_type=std_logic lab=timer4}
+C {lab_pin.sym} 1420 3850 0 1 {name=l_tu318 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1360 3800 0 0 {name=l_tu319 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 1490 3800 0 1 {name=l_tu320 sig_type=std_logic lab=VSS}
