@@ -232,7 +232,7 @@ keeps started low.
 The startup bench now has a late enable (50 us after the supplies) and an early power-down
 (40 us after that enable, woken 400 us later), both judged against the full scale of a settled
 run in the same deck. The runs with the control on its schematic and the core and pixel
-extracted (``signoff sim signoff/emedac.toml startup``, commit below) give:
+extracted (``signoff sim signoff/emedac.toml startup``, the design of commit 832c814) give:
 
 ========== ============ ============= ===============
 Corner     Supply ramp  Late enable   Early wake
