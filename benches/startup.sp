@@ -1,6 +1,6 @@
 * startup: supply ramp, late enable and early power-down, against a settled full scale
 
-.include fixture.spice
+.include setup.spice
 
 * Cases, one transient each, from every node at zero (uic) so that no operating
 * point, and no fallback of ngspice's, sets the state

@@ -43,7 +43,7 @@ core emedac_dac extracted from its layout and the other cells on their schematic
      - The latch clamps VCAS to VSS while powered down, which cuts data and dump current for
        any code.
      - supply bench, powered down at D = 63 and at D = 0, read 1 ms after EN falls
-     - 10.02 nA and 10.01 nA, VB1 included (C1)
+     - 10.02 nA and 10.01 nA, VB1 included (T1)
    * - R4
      - Read literally, the sequencer raises EN too late when a group ends less than a wake-up
        time before the next one, and after reset a group early in the period gets no rise.
@@ -106,7 +106,7 @@ core emedac_dac extracted from its layout and the other cells on their schematic
      - 4.13 us (3.07 to 5.97 us over the corners); failures = 0 and reset_unknowns = 0 over
        21 cases and 460,905 clocks
 
-A review of the first cut on transistors found four more cases (C1 to C4). Their results are
+A review of the first cut on transistors found four more cases (T1 to T4). Their results are
 from the same sign-off run, and the figures in parentheses from ``signoff sim
 signoff/emedac.toml BENCH --corner typical`` on the schematic netlists before the core was
 drawn.
@@ -121,7 +121,7 @@ drawn.
      - Fix
      - Test or run
      - Result at typical
-   * - C1
+   * - T1
      - The supply bench left out VB1, which keeps the trickle running while the channel is
        powered down, so both supply figures read about 10 nA low.
      - moderate
@@ -130,7 +130,7 @@ drawn.
      - supply bench (rows powered_down_current and active_current)
      - powered down 10.02 nA, active 7.00 uA (10.31 nA and 7.00 uA on the schematic core,
        VB1 10.23 nA of the first)
-   * - C2
+   * - T2
      - The inl bench read code 0 in its first line, straight from the operating point with N1 at
        VDD, so the endpoint at code 0 held 0.3 pA instead of a real black.
      - moderate
@@ -138,7 +138,7 @@ drawn.
        programmed line.
      - inl bench at every corner
      - 0.119 LSB (was 0.218 LSB), code 0 holds 0.141 nA
-   * - C3
+   * - T3
      - The open case of a black pixel programmed to code 1 read as a general failure. Only a pixel
        whose N1 still sits at VDD, as after power-up, misses code 1 in one line. After a
        programmed black line it holds within 0.02 LSB.
@@ -146,7 +146,7 @@ drawn.
      - The failure note is narrowed, and the pixel bench programs code 1 after a black line.
      - pixel bench at every corner, project row pixel_code1_after_black (at most 0.5 LSB)
      - 0.008 LSB (0.994 nA against 1.002 nA), 0.067 LSB at slow
-   * - C4
+   * - T4
      - The start-up bench was the one bench whose operating point converged only through
        ngspice's transient fallback, so the start-up row rested on an unstated state.
      - moderate
