@@ -204,6 +204,61 @@ edge (at 42, 82, 102 and 122 us). The deck had neither the step limit nor the lo
 error of the wake deck. With ``trtol=1`` and a largest step of 0.1 us, as in the wake deck, the
 first failed seed ran through, and so did all 100 in the next run.
 
+Hold released below the settled line after a late enable
+--------------------------------------------------------
+
+When the enable rose after the supplies, the start-up device closed the hold switches only
+while VBNA was below its trip point. At typical it let go at about 0.64 V, short of the settled
+0.795 V, and the hold then froze VBNA and VBNT there. The release delay's unit had its gate on
+the same frozen VBNA, so it ran about five times slow, and a power-down before the loop had
+settled kept the low line into the next wake. With the control of commit f48c604 the startup
+bench's late enable read 190.7 us and its early wake 192.3 us at typical, and after the second
+enable the data current stayed below 1.23 uA for about 78 us (``signoff sim
+signoff/emedac.toml startup --corner typical`` with the bench below, schematic).
+
+A latch (started) is now set by the first pulse of su while on is high and keeps the hold
+closed until the channel powers down. If the enable falls while started is set, the channel
+stays on until a start-up timer has run, about 140 us after the enable at typical and 190 us
+at slow. The timer is five 0.5u/20u NMOS in series on VBN, about a tenth of the live LSB
+current, discharging 0.73 pF. It has to be that long because the start-up kick overshoots to about
+twice full scale and the loop settles with a time constant of about 20 us. The release delay's
+unit now has its gate on VBN, so it runs off the live MN0 line. Keeping the hold closed showed a
+second path at slow_cold. While the supplies ramped with the enable low, the level shifter
+could come up with on high, and su then charged VBNA to 0.78 V before the enable. That is above
+the trip point, so the start-up never fired and the line was held off its settled value as
+before. Two 37 fF MIM capacitors now set the level shifter low during the ramp, and a third
+keeps started low.
+
+The startup bench now has a late enable (50 us after the supplies) and an early power-down
+(40 us after that enable, woken 400 us later), both judged against the full scale of a settled
+run in the same deck. The runs with the control on its schematic and the core and pixel
+extracted (``signoff sim signoff/emedac.toml startup``, the design of commit 832c814) give:
+
+========== ============ ============= ===============
+Corner     Supply ramp  Late enable   Early wake
+========== ============ ============= ===============
+typical    78.0 us      87.1 us       4.61 us
+slow       115.0 us     114.5 us      6.41 us
+fast       50.1 us      73.5 us       3.49 us
+slow_cold  71.8 us      71.6 us       4.85 us
+========== ============ ============= ===============
+
+The first two columns are the startup row (at most 500 us) and the third the early_wake row
+(at most 10 us). The early wake counts from the second enable, the others from the start of
+the ramp and from the enable. The bench holds trtol=1 and reltol=1e-4, because without them
+ngspice stopped with "timestep too small" at fast, late in the ramp and where the timer powers
+the early case down. The settled reference's operating point did not converge with that
+reltol, so its run sets reltol back to 1e-3.
+
+The first timer was ten array units (1u/20u) in series, 200 um2 of gate on VBN. The wake bench
+then read 5.47 us at typical and 8.15 us at slow, against 4.19 and 6.15 us in the last
+sign-off run, because VBN has to recover with that load at every wake. Five 0.5u/20u devices
+keep the timer's W/L at a quarter of the gate area. A single 0.5u/100u device did the same job,
+but the supply bench's operating point no longer converged at typical. With the five devices
+the wake bench reads 4.88 us at typical, 7.28 us at slow, 3.57 us at fast and 5.14 us at
+slow_cold, with the first line within 0.321 LSB, and the supply bench reads 10.15 nA powered
+down and 7.09 uA active at typical.
+
 Power-down longer than the hold
 -------------------------------
 
