@@ -169,8 +169,8 @@ the first line within 0.29 LSB (``signoff sim sweeps/crossings.toml wake``, comm
 At the locked corners the first-line error rose from 0.203 to 0.260 LSB at slow and from 0.165
 to 0.253 LSB at slow_cold, and moved by less than 0.002 LSB at typical and fast.
 
-INL above 0.75 LSB under mismatch (open)
-----------------------------------------
+INL above 0.75 LSB under mismatch
+---------------------------------
 
 In ``make mismatch`` (2026-12-21, design a60aa35 with the core extracted, seeds 10001 to 10030
 at typical) 2 of the 30 seeds read an INL above 0.75 LSB, the worst 0.995 LSB (seed 10022), with
@@ -194,6 +194,46 @@ columns, whose units are drawn from that run and whose pixel is a plain ratio, a
 limit. The fix is costly in this pixel. P1's error falls with the square root of its area, but
 P2 is 100 copies of P1 and Cstg must stay about 16 times P2's gate capacitance (R7), so halving
 the spread takes four times the area of P2 and of Cstg (about 29 pF).
+
+The pixel is now built from one 0.82u/3.27u unit, ten in series for P1 and ten in parallel for
+P2, interleaved in one n-well. In ``make mismatch`` on the drawn pixel (2026-12-22, design
+52e8268, seeds 10001 to 10100) no seed reads above 0.75 LSB, the worst 0.427 LSB, and the pixel
+ratio spreads by 0.67% against 4.86% before (doc/mismatch.rst).
+
+Full white sagging within a frame
+---------------------------------
+
+P3 of the first pixel (0.3u/0.45u) leaked into N1 through the frame, and the loss counts most at
+code 63, where gm/Id of P1 is lowest. A copy of the hold deck at code 63 and 70 C fell from
+51.81 to 45.08 nA over 16.7 ms at the fast process corner (8.19 LSB) and by 1.42 LSB at typical,
+while the stretch row, which holds code 1 only, read 0.21 LSB. The rebuilt pixel has P3 at
+0.3u/2u and Cstg at 2.4 pF, and the hold bench now also holds code 63 (project row
+hold_drift_full_white). It reads 0.30 LSB at typical and 0.63 LSB at fast on the extracted pixel.
+With a 1.9 pF Cstg the fast corner read 0.75 LSB, and the sampling error at code 1 went to
+5.6%, over its 5% limit, because the long P3 puts more charge on N1 when SCAN_N rises. A 2.4 pF
+Cstg keeps both rows met (4.0% sampling error at fast).
+
+Pixel bench stopped at the fast corner
+--------------------------------------
+
+With the first stacked pixel, the pixel bench stopped at fast with "timestep too small" 0.5 us
+after the first code edge, at VB1 and then at the OLED. A largest step of 0.1 us and trtol=1, as
+in the wake deck, let it run, and the bench keeps both. Each alone still stopped.
+
+Latch states at the operating point
+-----------------------------------
+
+With the start-up latch and its timer in the control, the operating point of some decks no
+longer converged. In the first sign-off run of the new control (2026-12-22) three full_scale
+mismatch seeds and the pixel bench at typical ended in NaN, and the model's weights deck
+settled in a state with bit 0 reading 5% heavy, which failed model_agreement. Nodesets on every
+node of the new latch did not help, nor did tying the pixel's floating substrate node. Forcing
+the latch states with ``.ic`` at the operating point did, except for the start-up sense su,
+whose forced value left the weights deck in NaN. benches/fixture.spice now holds these ``.ic``
+lines over benches/setup.spice, and the startup bench, which starts from every node at zero,
+includes setup.spice alone. In the mismatch run of design 52e8268, made before this change, 96
+of the 100 weights samples converged only through ngspice's transient fallback and two ended in
+NaN, so doc/mismatch.rst takes its weights from a later run.
 
 Weights deck stopped at five mismatch seeds
 -------------------------------------------
