@@ -8,14 +8,17 @@
 .param tseg=20u t0=2u tedge=5n tline=34.72u
 .param t63=142u
 
-* Bit k is high in segment k + 1 alone, and every bit in the code-63 line
+* Bit k is high in segment k + 1 alone, and every bit in the code-63 line.
+* Every bit is also high until t0, because at code 0 the selected pixel leaves
+* N1, N2 and the line to leakage, and the operating point of 42 of 100 mismatch
+* seeds ended in NaN there.
 .func seg_start(k) {t0 + (k + 1)*tseg}
-vbit0 bit0 0 pwl(0 0 {seg_start(0)} 0 {seg_start(0) + tedge} {vdd} {seg_start(1)} {vdd} {seg_start(1) + tedge} 0 {t63} 0 {t63 + tedge} {vdd})
-vbit1 bit1 0 pwl(0 0 {seg_start(1)} 0 {seg_start(1) + tedge} {vdd} {seg_start(2)} {vdd} {seg_start(2) + tedge} 0 {t63} 0 {t63 + tedge} {vdd})
-vbit2 bit2 0 pwl(0 0 {seg_start(2)} 0 {seg_start(2) + tedge} {vdd} {seg_start(3)} {vdd} {seg_start(3) + tedge} 0 {t63} 0 {t63 + tedge} {vdd})
-vbit3 bit3 0 pwl(0 0 {seg_start(3)} 0 {seg_start(3) + tedge} {vdd} {seg_start(4)} {vdd} {seg_start(4) + tedge} 0 {t63} 0 {t63 + tedge} {vdd})
-vbit4 bit4 0 pwl(0 0 {seg_start(4)} 0 {seg_start(4) + tedge} {vdd} {seg_start(5)} {vdd} {seg_start(5) + tedge} 0 {t63} 0 {t63 + tedge} {vdd})
-vbit5 bit5 0 pwl(0 0 {seg_start(5)} 0 {seg_start(5) + tedge} {vdd} {t63} {vdd} {t63 + tedge} {vdd})
+vbit0 bit0 0 pwl(0 {vdd} {t0} {vdd} {t0 + tedge} 0 {seg_start(0)} 0 {seg_start(0) + tedge} {vdd} {seg_start(1)} {vdd} {seg_start(1) + tedge} 0 {t63} 0 {t63 + tedge} {vdd})
+vbit1 bit1 0 pwl(0 {vdd} {t0} {vdd} {t0 + tedge} 0 {seg_start(1)} 0 {seg_start(1) + tedge} {vdd} {seg_start(2)} {vdd} {seg_start(2) + tedge} 0 {t63} 0 {t63 + tedge} {vdd})
+vbit2 bit2 0 pwl(0 {vdd} {t0} {vdd} {t0 + tedge} 0 {seg_start(2)} 0 {seg_start(2) + tedge} {vdd} {seg_start(3)} {vdd} {seg_start(3) + tedge} 0 {t63} 0 {t63 + tedge} {vdd})
+vbit3 bit3 0 pwl(0 {vdd} {t0} {vdd} {t0 + tedge} 0 {seg_start(3)} 0 {seg_start(3) + tedge} {vdd} {seg_start(4)} {vdd} {seg_start(4) + tedge} 0 {t63} 0 {t63 + tedge} {vdd})
+vbit4 bit4 0 pwl(0 {vdd} {t0} {vdd} {t0 + tedge} 0 {seg_start(4)} 0 {seg_start(4) + tedge} {vdd} {seg_start(5)} {vdd} {seg_start(5) + tedge} 0 {t63} 0 {t63 + tedge} {vdd})
+vbit5 bit5 0 pwl(0 {vdd} {t0} {vdd} {t0 + tedge} 0 {seg_start(5)} 0 {seg_start(5) + tedge} {vdd} {t63} {vdd} {t63 + tedge} {vdd})
 rcode0 bit0 d0 1k
 rcode1 bit1 d1 1k
 rcode2 bit2 d2 1k
