@@ -20,16 +20,22 @@ set cols [string length [lindex $map 0]]
 
 # Pitches
 # A column pitch of 5.2 um keeps the middle unit within 20 um of the
-# taps at both ends of the rows (LU.a). Below each row a channel of four
-# Metal2 tracks collects its sources and drains. N2 swings by more than
-# a volt when SCAND_N rises, so its track is kept away from the inner
-# nodes of P1, which carry the kick into the OLED while it is held.
+# taps at both ends of the rows (LU.a). Below each row a channel collects
+# its sources and drains.
 set pitch_x 5.2
 set pitch_y 4.3
 set x0 5.2
 set y0 15.0
 set contact_x 1.825
-set track_y {link -1.2 entry -1.8 N2 -2.4 VDD -3.0}
+
+# Channel tracks
+# N2 swings by more than a volt when SCAND_N rises, and any capacitance
+# from it to the inner nodes of P1 pushes charge into the OLED while its
+# current is held. So P1 runs on Metal3 over the two VDD tracks on
+# Metal2, which shield it from the N2 stubs on Metal1 below, and N2 runs
+# on Metal2 between the VDD tracks, away from P1 and from the gate strap
+# of the next row. P1 drops to its tracks from pads just below the row.
+set track_y {pad -1.1 upper -1.8 N2 -2.5 lower -3.1}
 
 proc unit_x {col} {
     global x0 pitch_x
@@ -130,9 +136,9 @@ foreach item $units {
     rect metal1 [expr {$x - 1.955}] [expr {$y - 0.435}] [expr {$x + 1.955}] [expr {$y + 0.64}]
 }
 
-# Stubs to the tracks
-# Each source and drain drops on Metal1 to its track in the channel
-# below, where Metal1 crosses the other tracks freely.
+# Stubs to the channel
+# Each source and drain drops on Metal1 into the channel below, where
+# Metal1 crosses the other tracks freely.
 set terminals [dict create]
 foreach item $units {
     lassign $item row col kind left right
@@ -146,25 +152,54 @@ proc stub {x row_top track} {
     via via1 $x $track 0.15
 }
 
-set exits [dict create]
+proc channel_y {row name} {
+    global track_y
+    return [expr {[row_y $row] + [dict get $track_y $name]}]
+}
+
+# VDD and N2 on Metal2
+# The N2 tracks reach out to a riser over the second column, clear of
+# every P1 link and climb.
+set n2_x [unit_x 1]
 dict for {key ends} $terminals {
     lassign [split $key ,] row net
-    set y [row_y $row]
-    set top [expr {$y - 0.435}]
+    if {$net ni {VDD N2}} { continue }
+    if {$net eq "N2"} { lappend ends $n2_x }
     set xs [lsort -real $ends]
-    if {$net in {VDD N2}} {
-        set track [expr {$y + [dict get $track_y $net]}]
-    } elseif {[llength $xs] == 2} {
-        set track [expr {$y + [dict get $track_y link]}]
-    } elseif {[dict exists $entries $row] && [dict get $entries $row] eq $net} {
-        set track [expr {$y + [dict get $track_y entry]}]
-    } else {
-        set track [expr {$y + [dict get $track_y link]}]
-        dict set exits $net [list [lindex $xs 0] $track]
+    set track [channel_y $row [expr {$net eq "VDD" ? "upper" : "N2"}]]
+    foreach x $xs { stub $x [expr {[row_y $row] - 0.435}] $track }
+    hline metal2 [lindex $xs 0] [lindex $xs end] $track
+}
+
+# P1 pads
+dict for {key ends} $terminals {
+    lassign [split $key ,] row net
+    if {$net in {VDD N2}} { continue }
+    set pad [channel_y $row pad]
+    foreach x $ends {
+        stub $x [expr {[row_y $row] - 0.435}] $pad
+        via via2 $x $pad
     }
-    foreach x $xs { stub $x $top $track }
-    if {[llength $xs] > 1} { hline metal2 [lindex $xs 0] [lindex $xs end] $track }
-    dict set tracks $key [list [lindex $xs 0] [lindex $xs end] $track]
+}
+
+# P1 links on Metal3
+# A link joins the drain of one unit to the source of the next in the
+# same row. The end of a row has a single pad, the exit, which climbs to
+# the entry of the next row.
+set exits [dict create]
+set links [dict create]
+dict for {key ends} $terminals {
+    lassign [split $key ,] row net
+    if {$net in {VDD N2}} { continue }
+    if {[llength $ends] == 2} {
+        set xs [lsort -real $ends]
+        set track [channel_y $row upper]
+        foreach x $xs { vline metal3 $x [channel_y $row pad] $track }
+        hline metal3 [lindex $xs 0] [lindex $xs end] $track
+        dict lappend links $row $xs
+    } elseif {![dict exists $entries $row] || [dict get $entries $row] ne $net} {
+        dict set exits $net [list [lindex $ends 0] [channel_y $row pad]]
+    }
 }
 
 # Taps
@@ -174,7 +209,7 @@ dict for {key ends} $terminals {
 set tap_left [expr {[unit_x 0] - 1.975 - 0.8 - 0.15}]
 set tap_right [expr {[unit_x [expr {$cols - 1}]] + 1.975 + 0.8 + 0.15}]
 set y4 [expr {[row_y [expr {$rows - 1}]] + 4.6}]
-set tap_bottom [expr {[row_y 0] + [dict get $track_y VDD] - 0.4}]
+set tap_bottom [expr {[channel_y 0 lower] - 0.4}]
 set tap_top [expr {$y4 + 0.9}]
 foreach x [list $tap_left $tap_right] {
     rect hvnsd [expr {$x - 0.15}] $tap_bottom [expr {$x + 0.15}] $tap_top
@@ -184,37 +219,46 @@ foreach x [list $tap_left $tap_right] {
 rect nwell [expr {$tap_left - 0.77}] [expr {$tap_bottom - 0.7}] [expr {$tap_right + 0.77}] [expr {$tap_top + 0.7}]
 
 # VDD
-# The VDD tracks run from tap to tap and go up to the bottom plate of
-# Cstg at both ends.
+# Both VDD tracks run from tap to tap and go up to the bottom plate of
+# Cstg at both ends. The upper one is drawn wider than the P1 links over
+# it, so that the N2 stubs below do not reach their edges.
 for {set row 0} {$row < $rows} {incr row} {
-    set y [expr {[row_y $row] + [dict get $track_y VDD]}]
-    hline metal2 $tap_left $tap_right $y
-    foreach x [list $tap_left $tap_right] {
-        via via1 $x $y 0.15
-        via via2 $x $y
-        via via3 $x $y
-        via via4 $x $y
+    foreach name {upper lower} {
+        set y [channel_y $row $name]
+        hline metal2 $tap_left $tap_right $y
+        foreach x [list $tap_left $tap_right] {
+            via via1 $x $y 0.15
+            via via2 $x $y
+            via via3 $x $y
+            via via4 $x $y
+        }
     }
+    set y [channel_y $row upper]
+    rect metal2 $tap_left [expr {$y - 0.22}] $tap_right [expr {$y + 0.22}]
 }
-set vdd_y [expr {[row_y 0] + [dict get $track_y VDD]}]
+set vdd_y [channel_y 0 lower]
 vline metal3 $tap_left 0.15 $vdd_y
 port_label VDD metal3 [expr {$tap_left - 0.15}] 0 [expr {$tap_left + 0.15}] 0.6
 
 # P1 from row to row
-# The drain at the end of a row rises on Metal3 to the entry track of
-# the next row, which runs to its first source.
-for {set row 1} {$row < $rows} {incr row} {
-    dict for {key track} $tracks {
-        lassign [split $key ,] track_row net
-        if {$track_row != $row || ![dict exists $exits $net]} { continue }
-        lassign [dict get $exits $net] x low
-        lassign $track first last high
-        hline metal2 $first $x $high
-        via via2 $x $low
-        rect metal2 [expr {$x - 0.2}] [expr {$low - 0.2}] [expr {$x + 0.2}] [expr {$low + 0.2}]
-        vline metal3 $x $low $high
-        via via2 $x $high
+# The exit rises on Metal3 to the entry track of the next row, which
+# runs to its first source. The entry shares the upper track with the
+# links where they leave it room and takes the lower one otherwise.
+dict for {row net} $entries {
+    if {![dict exists $exits $net]} { continue }
+    lassign [dict get $exits $net] x low
+    set first [lindex [dict get $terminals $row,$net] 0]
+    set name upper
+    if {[dict exists $links $row]} {
+        foreach span [dict get $links $row] {
+            lassign $span left right
+            if {max($first, $x) + 0.8 > $left && min($first, $x) - 0.8 < $right} { set name lower }
+        }
     }
+    set high [channel_y $row $name]
+    vline metal3 $first [channel_y $row pad] $high
+    hline metal3 $first $x $high
+    vline metal3 $x $low $high
 }
 
 # Switches
@@ -233,15 +277,21 @@ stub [expr {$p4_x - 0.415}] [expr {$y4 - 1.025}] $n2_y
 stub [expr {$p4_x + 0.415}] [expr {$y4 - 1.025}] $data_y
 
 # N2
-# The drains of P2 and the switches meet on Metal3 over the middle column.
-set n2_x [unit_x 3]
-hline metal2 [expr {$p3_x + 1.19}] [expr {$p4_x - 0.415}] $n2_y
-via via2 $n2_x $n2_y
+# The rows of P2 drains meet on Metal4, and the switches come down to
+# the top row over the middle column, where no link runs below.
+set top_n2 [channel_y [expr {$rows - 1}] N2]
 for {set row 0} {$row < $rows} {incr row} {
-    set y [expr {[row_y $row] + [dict get $track_y N2]}]
-    via via2 $n2_x $y
+    via via2 $n2_x [channel_y $row N2]
+    via via3 $n2_x [channel_y $row N2]
 }
-vline metal3 $n2_x [expr {[row_y 0] + [dict get $track_y N2]}] $n2_y
+vline metal4 $n2_x [channel_y 0 N2] $top_n2
+set switch_x [unit_x 3]
+hline metal2 [expr {$p3_x + 1.19}] [expr {$p4_x - 0.415}] $n2_y
+foreach y [list $top_n2 $n2_y] {
+    via via2 $switch_x $y
+    via via3 $switch_x $y
+}
+vline metal4 $switch_x $top_n2 $n2_y
 
 # N1
 # The gates of each row share a Metal2 strap, which runs out to a Metal3
@@ -284,7 +334,6 @@ rect metal3 [expr {$data_x - 0.15}] [expr {$data_y - 0.15}] [expr {$data_x + 0.1
 port_label DATA metal3 [expr {$data_x - 0.15}] [expr {$edge - 0.6}] [expr {$data_x + 0.15}] $edge
 
 lassign [dict get $exits ANODE] anode_x anode_y
-via via2 $anode_x $anode_y
 rect metal3 [expr {$anode_x - 0.15}] [expr {$anode_y - 0.15}] [expr {$anode_x + 0.15}] $edge
 port_label ANODE metal3 [expr {$anode_x - 0.15}] [expr {$edge - 0.6}] [expr {$anode_x + 0.15}] $edge
 
