@@ -289,6 +289,32 @@ ends of the rows, and the track order below each row is link, entry, N2 and VDD.
 bench then read 2.62% at slow (``signoff sim signoff/emedac.toml pixel --corner slow``,
 commit 1f9b333, extracted pixel).
 
+The snaked pixel still held 0.256 nA at code 0 at typical, and the INL bench read 0.27 LSB. In
+its extraction N2 still had 2.62 fF to S1 to S9 together, because every N2 stub on Metal1
+crossed the link track of its row and the N2 riser on Metal3 crossed the links in the middle
+rows. Each channel now has P1's links on Metal3 over a wide VDD track on Metal2, N2 on Metal2
+between that track and a second VDD track, and the rows of N2 meet on Metal4 over the second
+column, where no link or climb runs. A first attempt that only swapped the N2 and VDD tracks
+cut the coupling to 0.88 fF but put N2 beside the gate strap of the next row. N1 to N2 rose to
+7.7 fF and the sampling error to 5.25%, so N2 must keep a VDD track on both sides. The table
+gives the extracted pixel at typical before and after commit c06513c
+(``signoff sim signoff/emedac.toml pixel --corner typical`` and the same with ``inl``).
+
+==============================  =========  =========
+Figure                          Before     After
+==============================  =========  =========
+N2 to S1 ... S9 and ANODE       2.62 fF    0.94 fF
+N1 to N2                        3.40 fF    2.85 fF
+Held current at code 0 (held0)  0.256 nA   0.136 nA
+Sampling error                  3.24%      3.11%
+Code 1 after powerup            0.019 LSB  0.068 LSB
+INL                             0.27 LSB   0.15 LSB
+==============================  =========  =========
+
+The held black current is still above the 0.1 nA we aim for. Most of what is left, about
+0.07 fF on every node with a link, comes from the P2 drain next to the link's source and its
+stub under the link, which the chessboard placement sets.
+
 VDD via below the pixel's tap columns
 -------------------------------------
 
