@@ -31,7 +31,7 @@ Block diagram
                                                                |
              emedac_precharge (VDD to DATA while SCAND_N is high) ---------------+ DATA
                                                                                  | 2.7 pF line
-             emedac_pixel  P2 : P1 = 100 : 1, P3 on SCAN_N, P4 on SCAND_N, Cstg -+
+             emedac_pixel (drawn)  P2 : P1 = 10 units : 10 in series, P3, P4, Cstg -+
                                   |
                                 ANODE --> OLED --> cathode
 
@@ -92,7 +92,8 @@ Channel (emedac_channel):
 
 Pixel (emedac_pixel), one per row on the column: VDD, DATA, SCAN_N and SCAND_N (active low,
 VDD levels) and ANODE, which drives the OLED. The benches model the OLED as six diodes in
-series, 3.0 V at 63 nA, with the cathode at -1.5 V.
+series, 3.0 V at 63 nA, with the cathode at -1.5 V. The pixel has no substrate tap of its own,
+so the array must tie the substrate around it.
 
 Sequencer (emedac_sequencer), in the 1.2 V core domain on the kit's standard cells:
 
@@ -229,6 +230,54 @@ The held current is valid from the rise of SCAND_N until the row is selected aga
 bench that programs the pixel uses exactly this timing, with 5 ns edges through 1 kohm, and no
 other strobe timing has been simulated.
 
+Pixel
+-----
+
+The pixel is a current mirror built from one unit device, a 0.82u/3.27u HV PMOS. P2 is ten
+units in parallel and P1 ten units in series, so P1 carries one hundredth of P2's current. A
+stack of units that share a gate behaves as one device of the summed length in every region,
+so the ratio holds from weak inversion at code 1 to moderate inversion at code 63, and it is
+set by a count and not by a drawn width. During programming P3 ties P2's gate to its drain and
+P4 joins the drain to DATA. Cstg holds the gate node N1 once SCAN_N rises.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 55
+
+   * - Device
+     - Size
+     - Reason
+   * - P1
+     - 10 units in series
+     - mirror output into the OLED
+   * - P2
+     - 10 units in parallel
+     - mirror input from DATA; 27 um2 of gate
+   * - dummies
+     - 8 units
+     - at the ends of the four unit rows
+   * - P3
+     - 0.3u/2u
+     - leaks about 0.2 pA into N1 at ff and 70 C, so full white holds over a frame
+   * - P4
+     - 2u/0.45u
+     - drops about 60 mV at full scale
+   * - Cstg
+     - cap_cmim 40u x 40u, 2.4 pF
+     - about 18 times P2's gate, against the charge P2 takes from N1 when SCAND_N rises
+
+.. figure:: emedac_pixel_layout.png
+
+   The drawn pixel, 45 by 45 um (Magic, layout/emedac_pixel.tcl). Cstg covers the cell.
+
+The 28 units sit in four rows of seven in one n-well. P1 and P2 alternate like a chessboard,
+so both centroids sit at the centre of the array, and P1 snakes from row to row. P3 and P4 sit
+above the array in the same well, and Cstg is drawn in MIM over everything. The cell passes the
+kit's KLayout DRC deck with no error and matches its schematic in LVS (``signoff run
+signoff/emedac_pixel.toml``).
+
+PIXEL_BUDGET_TABLE
+
 Enable schedule
 ---------------
 
@@ -238,6 +287,12 @@ when it can then stay low for at least 250 clocks, because a shorter drop does n
 the latch and the release delay, so across a gap of fewer than 500 clocks it stays high. A
 power-down ends after at most 49,500 clocks (1.98 ms), within the 2 ms that the channel holds
 its bias, and EN then rises early. After reset EN stays high until the first SYNC.
+
+After a cold start the channel ignores a falling EN until its start-up timer has run, about
+140 us after the first enable at typical (190 us at slow), because the start-up kick leaves the
+reference loop about twice full scale and the held lines must not freeze it there. This happens
+once after power-up. The sequencer keeps EN high after reset until the first SYNC, so a
+schedule does not normally meet it.
 
 For example, with a period of 3,472 clocks (four lines) and a group of 1,736 clocks (two lines)
 that starts at clock 1,736, EN rises at clock 1,486 and falls when the group ends with the

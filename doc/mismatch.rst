@@ -4,15 +4,17 @@ Mismatch
 Full scale is set by the reference pair Q1 and Q2, the LSB diode MN0 and the trickle sink, so
 local mismatch in these few devices moves the whole transfer. The plan budgeted a full-scale
 sigma of 1.0%, against the specification's limit of 2%. Every array unit is a separate instance
-and draws its own mismatch, and so do the pixel devices, so the INL bench under mismatch shows
-the steps of the array and any bend of the pixel mirror together.
+and draws its own mismatch, and so do the pixel's units, so the inl bench under mismatch shows
+the steps of the array and any bend of the pixel mirror together. The pixel has budgets of its
+own: a pixel-ratio sigma of at most 0.7% and a held full-scale sigma of at most 1.6%, the
+root-sum-square of the ratio and the data line's 1.34%.
 
-CI holds the full-scale sigma over 30 seeds (1 to 30). We run two longer sweeps outside CI with
-``make mismatch``: full_scale at 200 seeds of another draw, and the inl bench at 30 seeds. The
-inl bench takes about 100 s a run, which is too long for CI. The inl bench is run through
-sweeps/mismatch.toml, which adds one row (``inl_mismatch``) so that signoff draws the seeds. It
-holds each sample to the specification's 0.75 LSB, although the specification holds INL at the
-corners and not under mismatch.
+CI holds the full-scale sigma over 30 seeds (1 to 30). ``make mismatch`` runs three longer
+sweeps outside CI at typical: full_scale at 200 seeds, and the inl bench and the weights deck at
+the same 100 seeds. The inl bench takes about 100 s a run, which is too long for CI. It is run
+through sweeps/mismatch.toml, which adds one row (``inl_mismatch``) so that signoff draws the
+seeds and holds each sample to 0.75 LSB. The weights deck gives the pixel ratio of each seed,
+the data-line current over the held OLED current at code 63.
 
 Run
 ---

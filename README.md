@@ -22,7 +22,7 @@ cap_cmim or a kit wire load, and the channel runs from 3.0 to 3.6 V at 0 to 70 C
                                                    | D0 to D5 (VDD levels)      |
             emedac_precharge (VDD to DATA while SCAND_N is high) ---------------+ DATA
                                                                                 | 2.7 pF line
-            emedac_pixel  P2 : P1 = 100 : 1, P3 on SCAN_N, P4 on SCAND_N, Cstg -+
+            emedac_pixel  P2 : P1 = 10 units : 10 in series, P3, P4, Cstg ------+
                                  |
                                ANODE --> OLED --> cathode
 ```
@@ -40,6 +40,14 @@ every bit but the single bit-0 unit is point-symmetric about the centre. The swi
 cascodes, drivers and the VCAS diode stay a schematic (emedac_steer).
 
 ![Layout of the matched core](doc/emedac_dac_layout.png)
+
+The pixel (emedac_pixel) is drawn by layout/emedac_pixel.tcl in a cell of 45 by 45 um. It is
+built from one 0.82u/3.27u PMOS unit: P2 is ten units in parallel and P1 ten in series, so the
+100:1 ratio is a count of units, and both interleave like a chessboard in one n-well with eight
+dummies. Cstg (2.4 pF) is MIM over the whole cell. The channel configuration runs every row with
+the core and the pixel extracted.
+
+<img src="doc/emedac_pixel_layout.png" alt="Layout of the pixel" width="300">
 
 ## Results
 
@@ -89,8 +97,9 @@ KLayout deck, an LVS match of 128 devices, and row dac_full_scale on the extract
 6.314, 5.986, 6.639 and 5.986 uA at typical, slow, fast and slow_cold (27 C and 3.3 V, 5.04 to
 7.56 uA).
 
-signoff/pending holds the one figure that is not met, INL under mismatch, which only `make
-mismatch` measures.
+signoff/pending holds no unmet figure. It lists the configurations that are locked but not
+built yet: the drawn steering, control and precharge, the assembled macro and the shared
+reference.
 
 ### Model
 
@@ -149,17 +158,19 @@ set up, before the sequencer got its limit on the power-down.
 ### Sweeps outside CI
 
 `make crossings` runs each block's shortest bench at the crossings of the supply, temperature,
-process and passive ranges that the locked corners leave out (doc/crossings.rst). `make
-mismatch` runs full_scale at 200 seeds and the inl bench at 30 seeds at typical
-(doc/mismatch.rst). They take about 21 and 15 minutes on three cores. Every row is met at
-every crossing. The mismatch run found INL above 0.75 LSB in 2 of 30 seeds, which stays on the
-pending list, and doc/failures.rst gives its likely cause.
+process and passive ranges that the locked corners leave out (doc/crossings.rst). It took about
+21 minutes on three cores, and every row was met at every crossing, in its last run before the
+pixel was rebuilt. It has not been run on the rebuilt pixel and control.
 
-`make columns` runs the weights deck at 100 mismatch seeds at typical, takes the spread of one
-array unit, of the reference and of the pixel ratio from it, and runs the model for 10,000
-columns. It writes the histograms doc/column_inl.png and doc/column_full_scale.png, and the
-datasheet gives its figures. It takes 10 to 15 minutes on three cores, nearly all of it in the
-transistor samples.
+`make mismatch` runs full_scale at 200 seeds, and the inl bench and the weights deck at the same
+100 seeds at typical (doc/mismatch.rst). It counts the seeds whose INL is above 0.75 LSB, and
+gives the sigmas of the held full scale and of the pixel ratio with their 95% intervals. On the
+rebuilt pixel no seed is above 0.75 LSB. It takes about 90 minutes with four runs at a time.
+
+`make columns` takes the spread of one array unit, of the reference and of the pixel ratio
+from the weights samples of the last `make mismatch`, and runs the model for 10,000 columns.
+It writes the histograms doc/column_inl.png and doc/column_full_scale.png, and the datasheet
+gives its figures. It takes under a minute.
 
 `make plots` sweeps full scale from 0 to 70 C and against Vset at typical and 3.3 V, and draws
 the datasheet curves (doc/datasheet_*.png) from the temperature sweep and the last `make
@@ -205,7 +216,7 @@ and the wake bench at slow_cold (121 s).
 | Folder | Contents |
 |---|---|
 | xschem/ | one schematic for each leaf cell: emedac_dac, emedac_steer, emedac_control, emedac_precharge, emedac_pixel |
-| layout/ | the Magic script that draws emedac_dac |
+| layout/ | the Magic scripts that draw emedac_dac and emedac_pixel |
 | spice/ | the channel above the leaf cells, and the sequencer's d_cosim subcircuit |
 | rtl/ | the enable sequencer, its d_cosim wrapper and the real-number channel model |
 | flow/ | the sequencer's ORFS configuration, constraints, flow script and timing scripts |
@@ -213,7 +224,7 @@ and the wake bench at slow_cold (121 s).
 | measure/ | Python measurements run after the decks (INL, settling, wake and start-up times), the model bench and its many-column run, and the flow's slack and violations |
 | tests/ | pytest tests of the measurements, with their inputs in tests/cases, and the planted faults in tests/faults |
 | sweeps/ | the configurations of the crossing and mismatch runs outside CI |
-| signoff/ | the sign-off configurations of the channel and the drawn core, the locked limits and the pending list |
+| signoff/ | the sign-off configurations of the channel, the drawn core and the drawn pixel, the locked limits of every planned configuration and the pending list |
 | doc/ | datasheet and its curves with their script, design review, design failures, crossings, mismatch and the layout picture |
 
 ## Ports
