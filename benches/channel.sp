@@ -14,7 +14,7 @@ xsequencer reset sync en vddl 0 emedac_sequencer_cosim
 * clock of sync latency included): code 0, then code 63. Other lines are black.
 * The code returns to black 100 ns after the group ends, because a code edge
 * on the enable's falling edge stops ngspice's time step.
-vcode code 0 pwl(0 0 106.2u 0 106.205u {vdd} 141.02u {vdd} 141.025u 0
+vcode code 0 pwl(0 {vdd} 1u {vdd} 1.005u 0 106.2u 0 106.205u {vdd} 141.02u {vdd} 141.025u 0
 + 245.08u 0 245.085u {vdd} 279.9u {vdd} 279.905u 0)
 rcode0 code d0 1k
 rcode1 code d1 1k
@@ -24,7 +24,9 @@ rcode4 code d4 1k
 rcode5 code d5 1k
 
 * Strobes in the group's lines, and for the first microsecond so that N1 is
-* not left floating at the operating point
+* not left floating at the operating point. The code is 63 in that microsecond,
+* because at code 0 the selected pixel is held by leakage alone and the
+* operating point ended in NaN.
 vscan scan 0 pwl(0 0 1u 0 1.005u {vdd} 71.48u {vdd} 71.485u 0 101.48u 0 101.485u {vdd}
 + 106.2u {vdd} 106.205u 0 136.2u 0 136.205u {vdd}
 + 210.36u {vdd} 210.365u 0 240.36u 0 240.365u {vdd}
@@ -34,10 +36,13 @@ vscand scand 0 pwl(0 0 1.5u 0 1.505u {vdd} 71.48u {vdd} 71.485u 0 102.48u 0 102.
 + 210.36u {vdd} 210.365u 0 241.36u 0 241.365u {vdd}
 + 245.08u {vdd} 245.085u 0 276.08u 0 276.085u {vdd})
 
+* The step is held to 0.1 us and the truncation error to trtol=1, as in the
+* wake deck, because ngspice stopped at the code edge after the first microsecond.
+.options trtol=1
 .control
 set xtrtol=7
 save i(vdac) i(vcathode) v(en)
-tran 0.2u 282u
+tran 0.2u 282u 0 0.1u
 meas tran programmed avg i(vdac) from=273u to=275u
 meas tran held avg i(vcathode) from=277u to=279.5u
 let held_full_scale_na = held*1e9

@@ -3,12 +3,13 @@
 .include fixture.spice
 
 * Sequence
-*   0 to 34.72 us     code 0 line programs the pixel black
+*   0 to 34.72 us     code 0 line programs the pixel black, after 1 us of code 63
+*                     that keeps the operating point off a pixel held by leakage
 *   35 to 75 us       code 63, pixel not selected, active current read at 65 to 74 us
 *   75 us             enable falls at code 63, read 1 ms later
 *   1.1 ms            enable rises, code 0
 *   1.15 ms          enable falls at code 0, read 1 ms later
-vcode code 0 pwl(0 0 35u 0 35.005u {vdd} 1.1m {vdd} 1.100005m 0)
+vcode code 0 pwl(0 {vdd} 1u {vdd} 1.005u 0 35u 0 35.005u {vdd} 1.1m {vdd} 1.100005m 0)
 rcode0 code d0 1k
 rcode1 code d1 1k
 rcode2 code d2 1k
@@ -24,9 +25,12 @@ vscand scand 0 pwl(0 0 31u 0 31.005u {vdd})
 
 * The supply current is that of every supply of the macro: VDD (dump
 * included), VDDL and VB1, which keeps the trickle running while powered down
+* The step is held to 0.1 us and the truncation error to trtol=1, as in the
+* wake deck, because ngspice stopped at the code edge after the first microsecond.
+.options trtol=1
 .control
 save i(vdd) i(vddl) i(vbias)
-tran 0.5u 2.16m
+tran 0.5u 2.16m 0 0.1u
 meas tran active_vdd avg i(vdd) from=65u to=74u
 meas tran active_vddl avg i(vddl) from=65u to=74u
 meas tran active_vb1 avg i(vbias) from=65u to=74u
