@@ -185,8 +185,8 @@ and 1 mV of Vset moves full scale by about 0.8% near the nominal setting.
      - 8.419
 
 The values come from ``signoff sim signoff/emedac.toml full_scale --corner typical --at
-vset=0.25,0.27,0.292,0.31,0.33 --samples 0``, which ``make plots`` runs (2026-12-21, design of
-commit c70e6c5).
+vset=0.25,0.27,0.292,0.31,0.33 --samples 0``, which ``make plots`` runs (2026-12-22, design of
+commit c56fae7).
 
 The compensation cancels the threshold of the pair but not its mobility, so full scale falls
 with temperature by about 0.5% per kelvin at a fixed Vset. A system that needs the same full
@@ -196,7 +196,7 @@ at 27 C only.
 .. figure:: datasheet_temperature.png
 
    Data-line full scale at code 63 from 0 C to 70 C, typical process, 3.3 V, extracted core
-   (``make plots``, 2026-12-21, commit c70e6c5): 7.28 uA at 0 C, 6.21 uA at 30 C and 5.02 uA at 70 C.
+   (``make plots``, 2026-12-22, design of commit c56fae7): 7.28 uA at 0 C, 6.21 uA at 30 C and 5.02 uA at 70 C.
 
 Line and strobe timing
 ----------------------
@@ -276,7 +276,47 @@ above the array in the same well, and Cstg is drawn in MIM over everything. The 
 kit's KLayout DRC deck with no error and matches its schematic in LVS (``signoff run
 signoff/emedac_pixel.toml``).
 
-PIXEL_BUDGET_TABLE
+.. list-table:: Pixel budgets and results
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Item
+     - Budget
+     - Result
+   * - Pixel-ratio sigma, typical
+     - at most 0.7%
+     - 0.58% (weights deck, 100 seeds, doc/mismatch.rst)
+   * - Held full-scale sigma, typical
+     - at most 1.6%
+     - 1.49% (``make mismatch``, inl bench, 100 seeds)
+   * - Seeds with INL above 0.75 LSB
+     - none
+     - none of 100, worst 0.427 LSB
+   * - Cstg
+     - at most 2.5 pF, at least 15 times P2's gate
+     - 2.41 pF
+   * - DATA at code 63, slow_cold (row pixel_headroom)
+     - at least 1.7 V
+     - 1.80 V
+   * - Hold drift over 16.7 ms at 70 C, code 1 (stretch row hold_drift)
+     - at most 1 LSB
+     - 0.033 LSB at fast
+   * - Hold drift over 16.7 ms at 70 C, code 63 (row hold_drift_full_white)
+     - at most 1 LSB
+     - 0.62 LSB at fast, 0.29 LSB at typical
+   * - Sampling error, codes 1, 16 and 63 (row pixel_sampling)
+     - at most 5%
+     - 4.81% at fast, at code 1
+   * - Code 1 after power-up (row pixel_code1_after_powerup)
+     - at most 0.5 LSB
+     - 0.27 LSB at slow
+   * - Cell
+     - within 45 by 45 um
+     - 45 by 45 um
+
+The rows are from the sign-off run named under Results, with the pixel extracted. A code-1
+pixel that has been dark since power-up lights about 170 us late in its first frame, because
+its OLED starts at the cathode voltage and 1 nA takes that long to charge the anode.
 
 Enable schedule
 ---------------
@@ -307,172 +347,165 @@ been simulated on transistors.
 Results
 -------
 
-Figures are from ``signoff run signoff/emedac.toml`` on 2026-12-21 at commit c70e6c5, with
-emedac_dac extracted from its layout (capacitance only) and emedac_steer, emedac_control,
-emedac_precharge and emedac_pixel netlisted from their schematics with estimated wire loads.
-signoff labels the transistor rows "met on the schematic", although its netlists hold the
-extracted core. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 70 C), fast (ff,
-3.6 V, 0 C) and slow_cold (ss, 3.0 V, 0 C). The Source column says what made each figure.
+Figures are from ``signoff run signoff/emedac.toml`` in CI on a clean clone at commit 9cdda21
+(2026-12-22), with emedac_dac and emedac_pixel extracted from their layouts (capacitance only)
+and emedac_steer, emedac_control and emedac_precharge netlisted from their schematics with
+estimated wire loads. In that run the channel bench at typical and the supply bench stopped at
+their operating point. Their rows come from ``signoff sim signoff/emedac.toml channel`` and
+``supply --corner typical`` at commit c56fae7, which starts both benches at code 63, and the
+final CI run of that design passed them. signoff labels the transistor rows "met on the
+schematic", although its netlists hold the extracted core and pixel. The corners are typical
+(tt, 3.3 V, 27 C), slow (ss, 3.0 V, 70 C), fast (ff, 3.6 V, 0 C) and slow_cold (ss, 3.0 V,
+0 C). The hold rows run every corner at 70 C.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 16 12 18 24
+   :widths: 40 18 14 28
 
    * - Row
      - Limit
      - Typical
      - Worst
-     - Source
    * - held_full_scale_typical (OLED current at code 63, woken by the sequencer)
      - 56.7 to 69.3 nA
-     - 61.66 nA
+     - 62.00 nA
      - typical only
-     - extracted core; sequencer RTL in d_cosim
    * - deamplification (data-line over held current, code 63)
      - 90 to 110
-     - 102.2
-     - 102.6 at fast
-     - extracted core
+     - 101.6
+     - 102.1 at fast
    * - inl (endpoint, held current, 64 codes)
      - at most 0.75 LSB
-     - 0.119 LSB
-     - 0.204 LSB at slow
-     - extracted core
+     - 0.149 LSB
+     - 0.201 LSB at slow
    * - full_scale_typical
      - 5.985 to 6.615 uA
      - 6.312 uA
      - typical only
-     - extracted core
    * - full_scale_slow (27 C, 3.3 V)
      - 5.04 to 7.56 uA
      -
      - 5.985 uA
-     - extracted core
    * - full_scale_fast (27 C, 3.3 V)
      - 5.04 to 7.56 uA
      -
-     - 6.639 uA
-     - extracted core
+     - 6.638 uA
    * - full_scale_sigma (30 fixed seeds)
      - at most 2%
      - 1.07%
      - typical only
-     - extracted core
    * - settle (63 to 1 into the loaded line)
      - at most 30 us
-     - 1.91 us
-     - 3.13 us at slow
-     - extracted core
+     - 1.93 us
+     - 2.89 us at slow
    * - wake (after 2 ms and after 10 us off)
      - at most 10 us
-     - 4.19 us
-     - 6.15 us at slow
-     - extracted core
+     - 4.88 us
+     - 7.28 us at slow
    * - powered_down_current (D = 63 and D = 0, VB1 included)
      - at most 20 nA
-     - 10.02 nA
+     - 10.04 nA
      - typical only
-     - extracted core
    * - active_current (code 63, VB1 included)
      - at most 15 uA
-     - 7.00 uA
+     - 7.02 uA
      - typical only
-     - extracted core
-   * - startup (every node and supply from zero)
+   * - startup (supply ramp, and enable 50 us after the supplies)
      - at most 500 us
-     - 53.8 us
-     - 94.3 us at slow
-     - extracted core
+     - 87.1 us
+     - 115.0 us at slow
    * - ground_bounce (stretch, local ground up 60 mV)
      - at most 0.5 LSB
-     - 0.009 LSB
-     - 0.016 LSB at fast
-     - extracted core
+     - 0.006 LSB
+     - 0.012 LSB at fast
    * - hold_drift (stretch, code 1, 16.7 ms at 70 C)
      - at most 1 LSB
-     - 0.037 LSB
-     - 0.207 LSB at fast
-     - extracted core
+     - 0.012 LSB
+     - 0.033 LSB at fast
    * - model_agreement (model against transistors, 64 codes)
      - at most 0.2 LSB
-     - 0.166 LSB
+     - 0.138 LSB
      - typical only
-     - model against extracted core
    * - sequencer_bench (failed checks)
      - 0
      - 0
      - no corners
-     - RTL and model in Icarus
    * - sequencer_reset (unknown outputs after reset)
      - 0
      - 0
      - no corners
-     - RTL in Icarus
    * - sequencer_setup_slack (5% derate)
      - at least 0 ns
      -
      - 22.24 ns
-     - routed layout, slow and fast Liberty
    * - sequencer_hold_slack (5% derate)
      - at least 0 ns
      -
      - 0.182 ns
-     - routed layout, slow and fast Liberty
    * - sequencer_route (detailed-route violations)
      - 0
      - 0
      - no corners
-     - routed layout
    * - pixel_sampling (project row, codes 1, 16, 63)
      - at most 5%
-     - 2.82%
-     - 3.41% at fast
-     - extracted core
+     - 3.11%
+     - 4.81% at fast
    * - pixel_code1_after_black (project row)
      - at most 0.5 LSB
-     - 0.008 LSB
-     - 0.067 LSB at slow
-     - extracted core
+     - 0.012 LSB
+     - 0.024 LSB at slow
+   * - pixel_code1_after_powerup (project row, N1 at VDD)
+     - at most 0.5 LSB
+     - 0.068 LSB
+     - 0.273 LSB at slow
+   * - pixel_headroom (project row, DATA at code 63)
+     - at least 1.7 V
+     - 2.21 V
+     - 1.80 V at slow_cold
+   * - hold_drift_full_white (project row, code 63, 16.7 ms at 70 C)
+     - at most 1 LSB
+     - 0.29 LSB
+     - 0.62 LSB at fast
    * - wake_first_line (project row, first line after a wake)
      - at most 0.5 LSB
-     - 0.235 LSB
-     - 0.301 LSB at fast
-     - extracted core
+     - 0.268 LSB
+     - 0.321 LSB at slow
    * - wake_short_off (project row, wake after 250 clocks off)
      - at most 10 us
-     - 4.13 us
-     - 5.97 us at slow
-     - extracted core
+     - 4.51 us
+     - 6.62 us at slow
+   * - early_wake (project row, wake after a power-down 40 us after the first enable)
+     - at most 10 us
+     - 4.61 us
+     - 6.41 us at slow
 
-All 22 rows are met and the run ends SIGNOFF PASS, with the three planted faults of this
-configuration caught. The drawn core is signed off on its own by ``signoff run
-signoff/emedac_dac.toml`` (SIGNOFF PASS on 2026-12-21 at commit 87b99b3, whose core is the
-same), with dac_full_scale of 6.314, 5.986, 6.639 and
-5.986 uA at typical, slow, fast and slow_cold (27 C, 3.3 V). The flow bench routed 1,142 cells
-(10,825 um2) of the sequencer.
+Every row is met. The drawn core is signed off on its own by ``signoff run
+signoff/emedac_dac.toml`` and the drawn pixel by ``signoff run signoff/emedac_pixel.toml``,
+whose row pixel_deamplification (90 to 110) is met at every corner on the extracted pixel with
+the rest of the channel as schematics. The flow bench routed 1,142 cells (10,825 um2) of the sequencer.
 
 Curves
 ------
 
 .. figure:: datasheet_inl.png
 
-   Held OLED current and endpoint INL against code at every corner, extracted core (inl bench
+   Held OLED current and endpoint INL against code at every corner, extracted core and pixel (inl bench
    of the run above).
 
 .. figure:: datasheet_settle.png
 
    Step from code 63 to code 1 into the loaded data line at every corner, with the 0.5 LSB
-   band, extracted core (settle bench of the run above). The spikes are the scan edges.
+   band, extracted core and pixel (settle bench of the run above). The spikes are the scan edges.
 
 .. figure:: datasheet_wake.png
 
    Data current from the rise of EN after 2 ms off (woken at code 63, and at code 0 with full
-   scale in DUMP) and after 10 us off, extracted core (wake bench of the run above).
+   scale in DUMP) and after 10 us off, extracted core and pixel (wake bench of the run above).
 
 .. figure:: datasheet_startup.png
 
    Data current at code 63 from a supply ramp with EN high, every node starting at zero,
-   extracted core (startup bench of the run above).
+   extracted core and pixel (first case of the startup bench of the run above).
 
 Model
 -----
@@ -494,7 +527,7 @@ settle, wake and inl decks, takes tau as the 63-to-1 settling time over ln 124 (
 0.5 LSB) and the wake-up time as the wake row's figure, runs the model over the inl deck's 64
 codes in Icarus, and prints the largest difference of the held currents in LSB.
 
-.. list-table:: Model parameters at typical (``model`` bench of the run above)
+.. list-table:: Model parameters at typical (``model`` bench of the run above, core and pixel extracted)
    :header-rows: 1
    :widths: 40 30 30
 
@@ -502,55 +535,56 @@ codes in Icarus, and prints the largest difference of the held currents in LSB.
      - Value
      - From
    * - LSB
-     - 100.05 nA
+     - 100.13 nA
      - sum of the bit currents over 63
    * - w0 to w5
-     - 0.9935, 1.9873, 3.9983, 8.0038, 16.009, 32.008
+     - 1.0015, 2.0017, 4.0021, 8.0024, 16.001, 31.992
      - each bit alone, over the LSB
    * - tau
-     - 0.397 us
-     - 63-to-1 settling of 1.913 us
+     - 0.401 us
+     - 63-to-1 settling of 1.930 us
    * - T_wake
-     - 4.194 us
+     - 4.882 us
      - wake bench
    * - pixel ratio
-     - 102.24
+     - 101.61
      - data current over held current at code 63
 
-The model matches the transistors within 0.166 LSB, worst at code 31. It is low by about
-0.14 LSB over most of the codes, because it leaves out the 0.14 nA that the pixel holds at
-code 0.
+The model matches the transistors within 0.138 LSB, worst at code 0, because it leaves out the
+0.14 nA that the drawn pixel holds at code 0 in the read window. Elsewhere it is within 0.06 LSB.
 
 Mismatch
 --------
 
 Full scale under mismatch at typical has a sigma of 1.07% of its mean over the 30 seeds of the
 sign-off run, and 1.34% (1.22% to 1.49% at 95% confidence) over 200 seeds in ``make
-mismatch`` (doc/mismatch.rst).
+mismatch`` (doc/mismatch.rst). Over 100 seeds of the inl bench no seed reads INL above
+0.75 LSB (worst 0.427 LSB), and the held full scale spreads by 1.49%. The pixel ratio spreads by
+0.58% over 100 seeds of the weights deck.
 
 .. figure:: full_scale_mismatch.png
 
    Data-line full scale over 200 mismatch seeds at typical, extracted core (``make mismatch``).
 
-The model carries the many-column figures. ``make columns`` runs the weights deck at 100
-mismatch seeds at typical (seeds 10001 to 10100), which gives the spread of one array unit,
-of the reference and of the pixel ratio, and then runs the model for 10,000 columns in Icarus
-(seed 1), each with its 63 units drawn from that spread.
+The model carries the many-column figures. ``make columns`` takes the spread of one array unit,
+of the reference and of the pixel ratio from the 100 weights samples (seeds 10001 to 10100),
+and then runs the model for 10,000 columns in Icarus (seed 1), each with its 63 units drawn
+from that spread.
 
-.. list-table:: Many-column run (``make columns``, 2026-12-21, commit c70e6c5)
+.. list-table:: Many-column run (``make columns``, 2026-12-22, weights samples of design daeb567)
    :header-rows: 1
    :widths: 60 40
 
    * - Figure
      - Value
-   * - Transistor samples of the weights deck (extracted core)
+   * - Transistor samples of the weights deck (extracted core and pixel)
      - 100 (seeds 10001 to 10100)
    * - Sigma of one array unit
      - 1.33%
    * - Sigma of the reference (LSB of the whole column)
      - 1.38%
    * - Sigma of the pixel ratio
-     - 4.86%
+     - 0.58%
    * - Sigma of the data-line full scale over the samples
      - 1.39%
    * - Model columns
@@ -558,9 +592,9 @@ of the reference and of the pixel ratio, and then runs the model for 10,000 colu
    * - Columns with INL within 0.75 LSB
      - 100.00%
    * - INL median, 99th percentile, worst
-     - 0.076, 0.162 and 0.220 LSB
+     - 0.073, 0.160 and 0.229 LSB
    * - Held full scale, mean and sigma
-     - 61.86 nA, 5.09%
+     - 62.02 nA, 1.50%
 
 .. figure:: column_inl.png
 
@@ -570,11 +604,9 @@ of the reference and of the pixel ratio, and then runs the model for 10,000 colu
 
    Held OLED current at code 63 of the same columns (model).
 
-The model's columns carry the array's mismatch into INL, but the pixel's mismatch only as a
-gain, through its ratio. On transistors the pixel's own mismatch bends the held current as well:
-the inl bench under mismatch (``make mismatch``, 30 seeds) reads above 0.75 LSB in 2 of 30 seeds,
-the worst 0.995 LSB, most likely from the threshold mismatch of P1 against P2. The column
-histogram therefore describes the DAC, and the pixel's share is listed below as open.
+The model's columns carry the pixel's mismatch as a gain, through its ratio. On transistors
+the inl bench under mismatch agrees: the INL of a seed no longer follows its held full-scale
+error, so the pixel adds no bow of its own.
 
 Layout
 ------
@@ -587,23 +619,21 @@ The core holds the 63 array units, MN0's four units, the ten trickle units and t
 grid of 1u/20u units ringed by dummies. Q1 and Q2 sit in the middle row, each in its own n-well,
 and every bit but the single bit-0 unit is point-symmetric about the centre. It passes the kit's
 KLayout DRC deck with no error and matches its schematic in LVS (``signoff run
-signoff/emedac_dac.toml``). The other cells are schematics, and the sequencer's routed layout
-from the ORFS flow is 197 um square.
+signoff/emedac_dac.toml``). The pixel, 45 by 45 um, is shown under Pixel above. The steering,
+control and precharge are schematics, and the sequencer's routed layout from the ORFS flow is
+197 um square.
 
 Known limits and open items
 ---------------------------
 
-- The pixel's threshold mismatch bends the held current. Under mismatch at typical, 2 of 30
-  seeds read INL above 0.75 LSB on transistors (worst 0.995 LSB), and the held full scale of the
-  model's columns spreads by about 5% (sigma), against 1.4% for the data-line full scale. This
-  stays on the pending list (mismatch:spec:inl_mismatch) with its best figure. A larger P1,
-  with P2 and Cstg scaled to keep the ratio and the sampling error, is the first candidate fix.
 - Full scale falls by about 0.5% per kelvin at a fixed Vset, 7.28 uA at 0 C against 5.02 uA at
   70 C at typical, because the compensation leaves the mobility in. Vset has to follow the
-  temperature where this matters.
-- A pixel whose gate node has sat at VDD since power-up does not reach code 1 in one line. Any
-  programmed earlier line, black included, avoids it (row pixel_code1_after_black).
-- The model holds the pixel at one ratio, measured at code 63, and leaves out the held current
-  at code 0 (0.14 nA at typical), which is most of its difference from the transistors.
-- Only emedac_dac is drawn. The steering, control, precharge and pixel cells are judged as
-  schematics with estimated wire loads.
+  temperature where this matters, until the shared reference exists.
+- The drawn pixel holds 0.14 nA at code 0 for the first microseconds after SCAND_N rises,
+  against 0.08 nA on its schematic, from the charge that N2's edge couples into P1's inner
+  nodes. It sets the INL endpoint and most of the model's difference from the transistors.
+- After a cold start the channel ignores a falling EN for about 140 us (190 us at slow).
+- The pixel has no substrate tap of its own.
+- The steering, control and precharge cells are judged as schematics with estimated wire
+  loads.
+- ``make crossings`` has not been run on the rebuilt pixel and control.

@@ -165,8 +165,10 @@ Second plan
 A reading of the signed-off channel found F1 to F3, and a review of the second plan found C1 to
 C5. F2, C1, C2 and C4 belong to the shared reference with its white-level setting, which is not
 built yet, and stay open with it. The other results are from ``signoff run
-signoff/emedac.toml`` at commit RUNCOMMIT, with the core and the pixel extracted and the other
-cells on their schematics, and from ``make mismatch`` (doc/mismatch.rst).
+signoff/emedac.toml`` at commit 9cdda21, with the core and the pixel extracted and the other
+cells on their schematics, and from ``make mismatch`` and the weights run of doc/mismatch.rst.
+The channel and supply benches at typical stopped at their operating point in that run and
+come from ``signoff sim`` at commit c56fae7, which starts them at code 63.
 
 .. list-table::
    :header-rows: 1
@@ -189,7 +191,7 @@ cells on their schematics, and from ``make mismatch`` (doc/mismatch.rst).
        defers a power-down that comes before the loop has settled.
      - startup bench with a late enable and an early power-down, both against a settled run,
        every corner (rows startup and early_wake)
-     - STARTUP_RESULT
+     - startup 87.1 us, early wake 4.61 us (worst 115.0 us and 6.41 us at slow)
    * - F2
      - A drop on VDD that VB1 does not share moves full scale by 0.54 LSB per mV.
      - serious
@@ -203,7 +205,7 @@ cells on their schematics, and from ``make mismatch`` (doc/mismatch.rst).
      - P1 and P2 are built from one 0.82u/3.27u unit, ten in series and ten in parallel,
        interleaved in one n-well with dummies.
      - ``make mismatch``: inl bench and weights deck over 100 seeds at typical
-     - MISMATCH_RESULT
+     - no seed of 100 above 0.75 LSB, worst 0.427 LSB; pixel-ratio sigma 0.58%
    * - C1
      - A per-channel Vset cell gated with the enable lets NOD1 rise while powered down, so the
        current is back in band only about 37 us after EN.
@@ -227,7 +229,7 @@ cells on their schematics, and from ``make mismatch`` (doc/mismatch.rst).
      - The pixel ratio gets its own budget of 0.7%, and the held full scale 1.6% as a
        root-sum-square. The pixel is split 10 by 10.
      - ``make mismatch``: pixel ratio from the weights deck, held full scale from the inl bench
-     - RATIO_RESULT
+     - pixel ratio 0.58% (0.51% to 0.68%); held full scale 1.49% (1.31% to 1.73%)
    * - C4
      - Mismatch on the way from I0 to Vset reaches full scale about 2.4 times, so a reference of
        channel-sized devices passes the 2% sigma.
@@ -243,4 +245,4 @@ cells on their schematics, and from ``make mismatch`` (doc/mismatch.rst).
      - P3 is 0.3u/2u and Cstg 2.4 pF, and the hold bench also holds code 63.
      - hold bench at codes 1 and 63 over 16.7 ms at 70 C, every process corner (stretch row
        hold_drift, project row hold_drift_full_white)
-     - HOLD_RESULT
+     - code 63: 0.29 LSB (0.62 LSB at fast); code 1: 0.012 LSB (0.033 LSB at fast)

@@ -20,29 +20,28 @@ Run
 ---
 
 ``python3 -m measure.mismatch`` reads the samples that signoff leaves under build/mismatch,
-writes build/mismatch/summary.txt and draws the histogram below from the same values. The
-histogram in doc/ was drawn again from the values of the run below by the current script, whose
-title no longer names the netlists.
+writes build/mismatch/summary.txt and draws the histogram below from the same values.
 
 .. list-table::
    :widths: 20 80
 
    * - Command
-     - ``make mismatch``, which runs
-       ``signoff sim sweeps/mismatch.toml full_scale --corner typical --samples 200 --seed 1 -j 3``
-       and ``signoff sim sweeps/mismatch.toml inl --corner typical --samples 30 --seed 1 -j 3``
+     - ``make mismatch MISMATCH_JOBS=4``, which runs
+       ``signoff sim sweeps/mismatch.toml full_scale --corner typical --samples 200 --seed 1 -j 4``,
+       and the same for ``inl`` and ``weights`` with ``--samples 100``
    * - Date
-     - 2026-12-21
+     - 2026-12-22
    * - Design
-     - commit ``a60aa35656288efccf3a8400fc5ad34fd16e154d``, whose circuits, benches and sign-off
-       configuration are those of c5d0583 on main
+     - commit 52e8268 for full_scale and inl: the rebuilt pixel drawn as in commit 0ae923b and
+       the control before the start-up latch. The weights samples of that run are not used (see
+       Pixel ratio below).
    * - Netlists
-     - emedac_dac extracted from its layout (capacitance only), schematics of emedac_pixel,
-       emedac_steer, emedac_control and emedac_precharge
+     - emedac_dac and emedac_pixel extracted from their layouts (capacitance only), schematics
+       of emedac_steer, emedac_control and emedac_precharge
    * - Seeds
-     - 10001 to 10200 for full_scale, 10001 to 10030 for inl
+     - 10001 to 10200 for full_scale, 10001 to 10100 for inl and weights
    * - Wall time
-     - 14 min 50 s with three runs at a time
+     - about 100 minutes for full_scale and inl, with four runs at a time beside other work
 
 Full scale
 ----------
@@ -84,59 +83,66 @@ INL
    * - Figure
      - Value
    * - Samples
-     - 30
-   * - Worst INL
-     - 0.995 LSB (seed 10022)
-   * - Mean INL
-     - 0.363 LSB
+     - 100
    * - Samples above 0.75 LSB
-     - 2
+     - 0
+   * - Worst INL
+     - 0.427 LSB (seed 10062)
+   * - Mean INL
+     - 0.300 LSB
    * - INL without mismatch, same run
-     - 0.119 LSB
+     - 0.269 LSB
    * - Held code-63 OLED current, mean and sigma
-     - 62.12 nA and 2.90 nA
+     - 61.93 nA and 0.924 nA
+   * - Held full-scale sigma over mean
+     - 1.49% (1.31% to 1.73% at 95%)
    * - Held code-63 OLED current, least and greatest
-     - 56.10 nA and 67.47 nA
+     - 59.19 nA and 63.89 nA
    * - Correlation of INL with the size of the held full-scale error
-     - 0.773
+     - 0.06
 
-Two of the 30 seeds miss 0.75 LSB, and a third comes close:
+Every seed is within 0.75 LSB. In the same run the first pixel (design a60aa35, 30 seeds)
+read 2 seeds above, the worst 0.995 LSB, with a held full-scale sigma of 4.7%. The INL of a
+seed no longer follows its held full-scale error, so the bow that the pixel's mismatch used to
+add is gone. Most of what is left is the held current at code 0, which was 0.255 nA in this
+layout and sets the endpoint: without mismatch the bench reads 0.269 LSB. The later layout,
+which shields N2 from P1's inner nodes, holds 0.136 nA at code 0 and reads 0.149 LSB at
+typical without mismatch (doc/failures.rst). The 100 seeds were not run again on it.
+
+The held full-scale sigma of 1.49% meets the 1.6% budget, although the top of its interval
+does not.
+
+Pixel ratio
+-----------
+
+In the run above, 96 of the 100 weights samples converged their operating point only through
+ngspice's transient fallback, because the deck started at code 0 with the pixel selected, where
+N1, N2 and the line are held by leakage alone, and two samples ended in NaN. The deck now holds
+code 63 until its first segment, and the weights were run again on the final design (commit
+daeb567), with ``signoff sim sweeps/mismatch.toml weights --corner typical --samples 100
+--seed 1 -j 3``, at the same seed numbers. A seed draws other devices once the netlist changes,
+so these are another draw of the same pixel, and the per-seed lines of the summary pair them with
+the inl samples by number only.
+
+All 100 samples converged at their operating point.
 
 .. list-table::
    :header-rows: 1
 
-   * - Seed
-     - INL
-     - Held code-63 current
-   * - 10022
-     - 0.995 LSB
-     - 67.47 nA
-   * - 10019
-     - 0.946 LSB
-     - 67.16 nA
-   * - 10007
-     - 0.747 LSB
-     - 56.10 nA
+   * - Figure
+     - Value
+   * - Samples
+     - 100
+   * - Pixel ratio, mean
+     - 101.62
+   * - Pixel-ratio sigma over mean
+     - 0.582% (0.511% to 0.676% at 95%)
 
-In the worst seeds the error is a smooth bow across the lower half of the range (+0.98 LSB at
-code 24 in seed 10022, +0.95 LSB at code 28 in seed 10019). The steps at the bit carries from
-15 to 16, 31 to 32 and 47 to 48 are 0.15 LSB at most in these two seeds, as the inl bench
-prints them code by code. The array adds a tenth of an LSB or so at its carries, but the bow of
-nearly 1 LSB comes from elsewhere.
+The ratio is the data-line current over the held OLED current at code 63, so it holds the
+mismatch of the pixel alone, apart from the small change of the ratio with the current that
+the DAC's own spread brings. The sigma meets the 0.7% budget with its whole interval, against
+4.86% for the first pixel (``make columns``, 2026-12-21).
 
-The held code-63 current spreads 4.7% (sigma over mean) while the data-line full scale spreads
-1.3%, and the INL of a seed follows the size of its held full-scale error. This points at the
-pixel mirror. P1 is a single 0.5u/2u device (1 um2) against P2's 50u/2u in 100 fingers, and a
-threshold offset between them gives a gain that changes as the pixel moves from weak inversion
-at code 1 (1 nA a finger) towards moderate inversion at code 63. We have not yet confirmed this
-with a run that draws mismatch in the pixel alone. The plan's INL budget has no item for pixel
-mismatch.
-
-An earlier run of the same target on the schematic core (design 591e303) gave a full-scale
-sigma over mean of 1.418% (1.291% to 1.572%), and an INL of 1.294 LSB at worst and 0.456 LSB on
-average, with 4 of 30 seeds above 0.75 LSB and the same bow. A seed draws other devices once
-the netlist changes, so the two runs are two draws and their seeds do not correspond.
-
-Note that seed 10007 also holds a code-63 current just below the 56.7 to 69.3 nA window of the
-``held_full_scale_typical`` row, which the specification holds without mismatch. The design
-failures list the INL under mismatch.
+The same samples feed ``make columns``. Its 10,000 model columns, with units and ratio drawn
+from these spreads, all keep INL within 0.75 LSB (median 0.073, 99th percentile 0.160, worst
+0.229 LSB), and their held full scale spreads by 1.50%.

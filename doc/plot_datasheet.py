@@ -120,10 +120,11 @@ def settle_curve(directory):
             "full_scale": full_scale, "final": final, "lsb": lsb, "settle": seconds}
 
 
-def _from_edge(directory, name, edge, stop, reference_window, lead):
+def _from_edge(directory, name, edge, stop, reference_window, lead, reference_name=None):
     wave = read_wrdata(os.path.join(directory, name), ["i_data"])
     time, current = wave["time"], wave["i_data"]
-    reference = window_mean(time, current, *reference_window)
+    settled = read_wrdata(os.path.join(directory, reference_name), ["i_data"]) if reference_name else wave
+    reference = window_mean(settled["time"], settled["i_data"], *reference_window)
     lsb = abs(reference) / (CODES - 1)
     if not lsb > 0:
         raise MeasureError(f"{directory}: the full-scale reference of {name} is zero")
@@ -146,10 +147,11 @@ def wake_curves(directory, lead=1e-6):
 
 
 def startup_curve(directory):
-    """Data current from the start of the supply ramp."""
+    """Data current from the start of the supply ramp, against the deck's settled run."""
     params = deck_params(os.path.join(directory, "run.sp"))
     return _from_edge(directory, "startup.dat", param(params, "tramp"), param(params, "tobs"),
-                      (param(params, "tref"), param(params, "tref_end")), 0.0)
+                      (param(params, "tref"), param(params, "tref_end")), 0.0,
+                      "startup_reference.dat")
 
 
 def full_scale_by_temperature(sweep):

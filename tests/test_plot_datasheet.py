@@ -75,11 +75,20 @@ def test_wake_known_answers():
 
 
 def test_startup_known_answer():
-    # 10 LSB above full scale 10 us into the ramp, back down over 100 us
+    # 10 LSB above full scale 10 us into the ramp, back down over 100 us. The ramp is still
+    # 4 LSB high in the reference window, so only the settled run gives 105 us.
     curve = startup_curve(RUN / "startup" / "typical")
+    assert curve["reference"] == pytest.approx(6.3e-6, rel=1e-9)
     assert curve["settle"] == pytest.approx(105e-6, rel=1e-6)
     assert curve["time"][0] == 0
     assert curve["time"][-1] == pytest.approx(595e-6, rel=1e-9)
+
+
+def test_startup_without_its_settled_run_fails(tmp_path):
+    run = copy(RUN / "startup" / "typical", tmp_path / "run")
+    (run / "startup_reference.dat").unlink()
+    with pytest.raises(MeasureError, match="startup_reference.dat"):
+        startup_curve(run)
 
 
 def test_garbled_waveform_fails(tmp_path):

@@ -3,5 +3,5 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .temp 27
 .param vdd=3.3
-.param tramp=5u tobs=600u tref=550u tref_end=600u
+.param tramp=5u tobs=600u tref=60u tref_end=100u
 .end

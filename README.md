@@ -52,47 +52,54 @@ the core and the pixel extracted.
 ## Results
 
 The datasheet, doc/datasheet.rst, describes the channel as an integrator uses it, with its
-curves. Figures here are from `signoff run signoff/emedac.toml` on 2026-12-21 at commit
-c70e6c5, which ended SIGNOFF PASS in 6 min 22 s on 8 cores. emedac_dac is extracted from its
-layout (capacitance only) and the other cells are netlisted from their xschem schematics.
-signoff labels the transistor rows "met on the schematic", although its netlists hold the
-extracted core. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 70 C), fast (ff,
-3.6 V, 0 C) and slow_cold (ss, 3.0 V, 0 C).
+curves. Figures here are from `signoff run signoff/emedac.toml` in CI on a clean clone at
+commit 9cdda21 (2026-12-22), with emedac_dac and emedac_pixel extracted from their layouts
+(capacitance only) and the other cells netlisted from their xschem schematics. The channel
+bench at typical and the supply bench stopped at their operating point in that run, and their
+rows come from `signoff sim` at commit c56fae7, which starts both at code 63. signoff labels the
+transistor rows "met on the schematic", although its netlists hold the extracted core and
+pixel. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 70 C), fast (ff, 3.6 V, 0 C)
+and slow_cold (ss, 3.0 V, 0 C).
 
 | Row | Limit | Typical | Worst corner |
 |---|---|---|---|
-| held_full_scale_typical (OLED current at code 63, sequencer in d_cosim) | 56.7 to 69.3 nA | 61.66 nA | (typical only) |
-| deamplification (data-line over held OLED current, code 63) | 90 to 110 | 102.2 | 102.6 at fast |
-| inl (endpoint, held OLED current, 64 codes) | at most 0.75 LSB | 0.119 LSB | 0.204 LSB at slow |
-| full_scale_typical | 5.985 to 6.615 uA | 6.312 uA | (typical only) |
-| full_scale_slow (27 C, 3.3 V) | 5.04 to 7.56 uA | | 5.985 uA |
-| full_scale_fast (27 C, 3.3 V) | 5.04 to 7.56 uA | | 6.639 uA |
-| full_scale_sigma (30 fixed seeds) | at most 2% | 1.07% | (typical only) |
-| settle (63 to 1 into the loaded line) | at most 30 us | 1.91 us | 3.13 us at slow |
-| wake (after 2 ms and after 10 us off) | at most 10 us | 4.19 us | 6.15 us at slow |
-| powered_down_current (D = 63 and D = 0, VB1 included) | at most 20 nA | 10.02 nA | (typical only) |
-| active_current (code 63, VB1 included) | at most 15 uA | 7.00 uA | (typical only) |
-| startup (every node and supply from zero, enable high) | at most 500 us | 53.8 us | 94.3 us at slow |
-| ground_bounce (stretch, 60 mV) | at most 0.5 LSB | 0.009 LSB | 0.016 LSB at fast |
-| hold_drift (stretch, code 1, 16.7 ms at 70 C) | at most 1 LSB | 0.037 LSB | 0.207 LSB at fast |
-| model_agreement (model against transistors, held current, 64 codes) | at most 0.2 LSB | 0.166 LSB | (typical only) |
-| sequencer_bench (failed checks, RTL and model in Icarus) | 0 | 0 | (no corners) |
-| sequencer_reset (unknown outputs after reset) | 0 | 0 | (no corners) |
-| sequencer_setup_slack (routed, 5% derate) | at least 0 ns | | 22.24 ns |
-| sequencer_hold_slack (routed, 5% derate) | at least 0 ns | | 0.182 ns |
-| sequencer_route (detailed-route violations) | 0 | 0 | (no corners) |
-| pixel_sampling (project row, codes 1, 16, 63) | at most 5% | 2.82% | 3.41% at fast |
-| pixel_code1_after_black (project row) | at most 0.5 LSB | 0.008 LSB | 0.067 LSB at slow |
-| wake_first_line (project row, error over the first line after a wake) | at most 0.5 LSB | 0.235 LSB | 0.301 LSB at fast |
-| wake_short_off (project row, wake after 250 clocks off) | at most 10 us | 4.13 us | 5.97 us at slow |
+| held_full_scale_typical (OLED current at code 63, woken by the sequencer) | 56.7 to 69.3 nA | 62.00 nA | typical only |
+| deamplification (data-line over held current, code 63) | 90 to 110 | 101.6 | 102.1 at fast |
+| inl (endpoint, held current, 64 codes) | at most 0.75 LSB | 0.149 LSB | 0.201 LSB at slow |
+| full_scale_typical | 5.985 to 6.615 uA | 6.312 uA | typical only |
+| full_scale_slow (27 C, 3.3 V) | 5.04 to 7.56 uA |  | 5.985 uA |
+| full_scale_fast (27 C, 3.3 V) | 5.04 to 7.56 uA |  | 6.638 uA |
+| full_scale_sigma (30 fixed seeds) | at most 2% | 1.07% | typical only |
+| settle (63 to 1 into the loaded line) | at most 30 us | 1.93 us | 2.89 us at slow |
+| wake (after 2 ms and after 10 us off) | at most 10 us | 4.88 us | 7.28 us at slow |
+| powered_down_current (D = 63 and D = 0, VB1 included) | at most 20 nA | 10.04 nA | typical only |
+| active_current (code 63, VB1 included) | at most 15 uA | 7.02 uA | typical only |
+| startup (supply ramp, and enable 50 us after the supplies) | at most 500 us | 87.1 us | 115.0 us at slow |
+| ground_bounce (stretch, local ground up 60 mV) | at most 0.5 LSB | 0.006 LSB | 0.012 LSB at fast |
+| hold_drift (stretch, code 1, 16.7 ms at 70 C) | at most 1 LSB | 0.012 LSB | 0.033 LSB at fast |
+| model_agreement (model against transistors, 64 codes) | at most 0.2 LSB | 0.138 LSB | typical only |
+| sequencer_bench (failed checks) | 0 | 0 | no corners |
+| sequencer_reset (unknown outputs after reset) | 0 | 0 | no corners |
+| sequencer_setup_slack (5% derate) | at least 0 ns |  | 22.24 ns |
+| sequencer_hold_slack (5% derate) | at least 0 ns |  | 0.182 ns |
+| sequencer_route (detailed-route violations) | 0 | 0 | no corners |
+| pixel_sampling (project row, codes 1, 16, 63) | at most 5% | 3.11% | 4.81% at fast |
+| pixel_code1_after_black (project row) | at most 0.5 LSB | 0.012 LSB | 0.024 LSB at slow |
+| pixel_code1_after_powerup (project row, N1 at VDD) | at most 0.5 LSB | 0.068 LSB | 0.273 LSB at slow |
+| pixel_headroom (project row, DATA at code 63) | at least 1.7 V | 2.21 V | 1.80 V at slow_cold |
+| hold_drift_full_white (project row, code 63, 16.7 ms at 70 C) | at most 1 LSB | 0.29 LSB | 0.62 LSB at fast |
+| wake_first_line (project row, first line after a wake) | at most 0.5 LSB | 0.268 LSB | 0.321 LSB at slow |
+| wake_short_off (project row, wake after 250 clocks off) | at most 10 us | 4.51 us | 6.62 us at slow |
+| early_wake (project row, wake after a power-down 40 us after the first enable) | at most 10 us | 4.61 us | 6.41 us at slow |
 
-Extraction moves full scale and INL very little. With `--schematic` the same benches read the
-same full scale at typical, slow and fast (6.3123, 5.9847 and 6.6387 uA at 27 C and
-3.3 V), and INL of 0.1188, 0.2040, 0.0725 and 0.1099 LSB at typical, slow, fast and slow_cold,
-against 0.1188, 0.2042, 0.0752 and 0.1099 LSB extracted (commit 87b99b3).
+Drawing the pixel mostly moved the held current at code 0, which the edge of N2 raises through
+wire capacitance into P1's inner nodes. It reads 0.136 nA extracted against 0.076 nA on the
+schematic at typical, and sets the INL endpoint (doc/failures.rst).
 
-The drawn core is signed off on its own by `signoff run signoff/emedac_dac.toml`, which ended
-SIGNOFF PASS at commit 87b99b3 (the core has not changed since): no DRC error in the kit's
+The drawn pixel is signed off on its own by `signoff run signoff/emedac_pixel.toml`: no DRC
+error, an LVS match of 31 devices, and row pixel_deamplification (90 to 110) on the extracted
+pixel at every corner. The drawn core is signed off by `signoff run signoff/emedac_dac.toml`,
+which ended SIGNOFF PASS at commit 87b99b3 (the core has not changed since): no DRC error in the kit's
 KLayout deck, an LVS match of 128 devices, and row dac_full_scale on the extracted core of
 6.314, 5.986, 6.639 and 5.986 uA at typical, slow, fast and slow_cold (27 C and 3.3 V, 5.04 to
 7.56 uA).
@@ -130,7 +137,7 @@ and at least 5% of the period. The flow repairs at the kit's slow (1.08 V, 125 C
 (1.32 V, -40 C) standard-cell corners. The script then extracts the routed parasitics with
 OpenRCX and times the design with the same two Liberty views, one corner per OpenROAD session,
 with a 5% derate (early 0.95, late 1.05). It is the command of the bench `flow`, and took
-127 s in the sign-off run above.
+127 s in the sign-off run at commit c70e6c5.
 
 | Figure | Limit | Routed |
 |---|---|---|
