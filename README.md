@@ -214,9 +214,10 @@ make test
 ```
 
 This runs the measurement tests with pytest and then `signoff run` on every configuration in
-signoff/. The sign-off run of emedac.toml took 6 min 22 s on 8 cores at commit c70e6c5, of
-which the planted faults took 2.5 minutes. Its longest single runs are the flow bench (127 s)
-and the wake bench at slow_cold (121 s).
+signoff/. In CI at commit 9cdda21 the rows of emedac.toml took 1,234 s and its planted faults
+500 s on 8 cores, while a 100-seed weights run shared three of them. The rebuilt pixel bench,
+the startup bench with its four runs and the extracted pixel make the run about three times
+longer than at commit c70e6c5 (6 min 22 s).
 
 ## Layout of the repository
 
