@@ -14,7 +14,7 @@ sys.path.insert(0, ROOT)
 
 from measure.inl import CODES, clip_window, endpoint_inl, held_by_code, window_mean  # noqa: E402
 from measure.spice import MeasureError, deck_params, param, read_wrdata, run_cli  # noqa: E402
-from measure.timing import last_entry  # noqa: E402
+from measure.timing import last_entry, startup_cases  # noqa: E402
 
 CORNERS = ("typical", "slow", "fast", "slow_cold")
 BAND_LSB = 0.5
@@ -120,11 +120,10 @@ def settle_curve(directory):
             "full_scale": full_scale, "final": final, "lsb": lsb, "settle": seconds}
 
 
-def _from_edge(directory, name, edge, stop, reference_window, lead, reference_name=None):
+def _from_edge(directory, name, edge, stop, reference_window, lead):
     wave = read_wrdata(os.path.join(directory, name), ["i_data"])
     time, current = wave["time"], wave["i_data"]
-    settled = read_wrdata(os.path.join(directory, reference_name), ["i_data"]) if reference_name else wave
-    reference = window_mean(settled["time"], settled["i_data"], *reference_window)
+    reference = window_mean(time, current, *reference_window)
     lsb = abs(reference) / (CODES - 1)
     if not lsb > 0:
         raise MeasureError(f"{directory}: the full-scale reference of {name} is zero")
@@ -149,9 +148,12 @@ def wake_curves(directory, lead=1e-6):
 def startup_curve(directory):
     """Data current from the start of the supply ramp, against the deck's settled run."""
     params = deck_params(os.path.join(directory, "run.sp"))
-    return _from_edge(directory, "startup.dat", param(params, "tramp"), param(params, "tobs"),
-                      (param(params, "tref"), param(params, "tref_end")), 0.0,
-                      "startup_reference.dat")
+    times, reference = startup_cases(directory, params)
+    wave = read_wrdata(os.path.join(directory, "startup.dat"), ["i_data"])
+    edge = param(params, "tramp")
+    times_from_edge, values = clip_window(wave["time"], wave["i_data"], edge, param(params, "tobs"))
+    return {"time": times_from_edge - edge, "current": values, "reference": reference,
+            "lsb": abs(reference) / (CODES - 1), "settle": times["ramp"]}
 
 
 def full_scale_by_temperature(sweep):

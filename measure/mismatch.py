@@ -186,8 +186,8 @@ def main(argv):
     linearity = worst_and_mean(inl_seeds, inl)
     held_spread = sigma_over_mean(held)
 
-    # The weights deck draws the same seeds, so its pixel ratio belongs to the
-    # same pixels as the INL of each seed
+    # The weights deck draws the same seed numbers, so its pixel ratio belongs to
+    # the same pixels as the INL of each seed when both runs use one netlist
     ratio_seeds, ratio = read_samples(
         os.path.join(args.run, "weights", "spec", "weights"), "pixel_ratio", args.inl)
     if ratio_seeds != inl_seeds:

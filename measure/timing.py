@@ -66,12 +66,6 @@ def _full_scale_wave(directory, params, name, suffix):
     return time, current, reference, lsb
 
 
-def _to_full_scale(directory, params, name, suffix, start):
-    time, current, reference, lsb = _full_scale_wave(directory, params, name, suffix)
-    return last_entry(time, current, param(params, start), param(params, f"tobs{suffix}"),
-                      reference, 0.5 * lsb)
-
-
 def wake_cases(directory, params):
     """Enable to full scale within 0.5 LSB (s) and the first line's largest error (LSB), by case.
 
