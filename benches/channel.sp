@@ -41,10 +41,10 @@ vscand scand 0 pwl(0 0 1.5u 0 1.505u {vdd} 71.48u {vdd} 71.485u 0 102.48u 0 102.
 .options trtol=1
 .control
 set xtrtol=7
-save i(vdac) i(vcathode) v(en)
+save i(vdac) i(vlight) v(en)
 tran 0.2u 282u 0 0.1u
 meas tran programmed avg i(vdac) from=273u to=275u
-meas tran held avg i(vcathode) from=277u to=279.5u
+meas tran held avg i(vlight) from=277u to=279.5u
 let held_full_scale_na = held*1e9
 let deamplification = programmed/held
 echo "held_full_scale_na = $&held_full_scale_na"

@@ -18,20 +18,22 @@ ren enable en 1k
 vscan scan 0 pwl(0 0 32u 0 32.005u {vdd})
 vscand scand 0 pwl(0 0 33u 0 33.005u {vdd})
 
-* Full white loses the most to leakage into N1, because gm/Id of P1 is lowest there
+* Full white loses the most to leakage into N1, because gm/Id of P1 is lowest there.
+* The light is read from 60 us, because at code 1 the anode settles to the held
+* current over about 4 us time constants after SCAND_N rises, and over 16.7 ms.
 .control
-save i(vcathode)
-tran 10u 16.75m
-meas tran held_start find i(vcathode) at=40u
-meas tran held_end find i(vcathode) at=16.74m
+save i(vlight)
+tran 10u 16.77m
+meas tran held_start find i(vlight) at=60u
+meas tran held_end find i(vlight) at=16.76m
 let drift_lsb = abs(held_end - held_start)/held_start
 echo "drift_lsb = $&drift_lsb"
 
 alterparam high_bits=1
 reset
-tran 10u 16.75m
-meas tran white_start find i(vcathode) at=40u
-meas tran white_end find i(vcathode) at=16.74m
+tran 10u 16.77m
+meas tran white_start find i(vlight) at=60u
+meas tran white_end find i(vlight) at=16.76m
 let full_white_drift_lsb = 63*abs(white_end - white_start)/white_start
 echo "full_white_drift_lsb = $&full_white_drift_lsb"
 .endc

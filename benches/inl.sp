@@ -39,9 +39,9 @@ vscand scand 0 pulse(0 {vdd} {tlead + 31u} {tedge} {tedge} {tline - 31u - tedge}
 
 .options method=gear reltol=1e-4
 .control
-save i(vcathode)
+save i(vlight)
 tran 0.2u 2258.82u
-let i_oled = i(vcathode)
+let i_oled = i(vlight)
 set wr_singlescale
 set wr_vecnames
 wrdata inl.dat i_oled

@@ -27,10 +27,10 @@ vscand scand 0 pwl(0 0 31u 0 31.005u {vdd} 34.72u {vdd} 34.725u 0 65.72u 0 65.72
 * Without trtol=1 and the 0.1 us step ngspice stopped at the fast corner.
 .options trtol=1
 .control
-save i(vcathode) i(vpixel_data)
+save i(vlight) i(vpixel_data)
 tran 0.2u 69.4u 0 0.1u
 meas tran data63 avg i(vpixel_data) from=63.22u to=64.62u
-meas tran held63 avg i(vcathode) from=66.72u to=69.22u
+meas tran held63 avg i(vlight) from=66.72u to=69.22u
 let deamplification = data63/held63
 echo "deamplification = $&deamplification"
 .endc

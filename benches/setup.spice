@@ -37,10 +37,14 @@ vpixel_data data_pixel line 0
 xpixel vdd_pixel data_pixel scan_n scand_n anode emedac_pixel
 
 * Bench OLED: 3.0 V at 63 nA, about six diodes in series
-* vcathode reads the OLED current.
-doled anode cathode oled
+* The light is the current of the DC diode alone, read by vlight. Its 20 fF
+* sits beside it, because charge leaving that capacitance is P1's current or
+* the OLED's own discharge and not light. vcathode reads the whole OLED.
+doled anode light oled
+vlight light cathode 0
+coled anode cathode 20f
 vcathode cathode 0 -1.5
-.model oled d(is=2.5e-16 n=6 cjo=20f)
+.model oled d(is=2.5e-16 n=6)
 
 * Operating point hints
 * The reference loop has a second, zero-current solution and the control has

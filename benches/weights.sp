@@ -37,7 +37,7 @@ vscand scand 0 pwl(0 0 {t63 + 31u} 0 {t63 + 31u + tedge} {vdd})
 * at the OLED diode, 5 ns after a bit edge.
 .options trtol=1
 .control
-save i(vdac) i(vpixel_data) i(vcathode)
+save i(vdac) i(vpixel_data) i(vlight)
 tran 0.2u 177u 0 0.1u
 meas tran code0 avg i(vdac) from=17u to=22u
 meas tran bit0 avg i(vdac) from=37u to=42u
@@ -47,7 +47,7 @@ meas tran bit3 avg i(vdac) from=97u to=102u
 meas tran bit4 avg i(vdac) from=117u to=122u
 meas tran bit5 avg i(vdac) from=137u to=142u
 meas tran programmed63 avg i(vpixel_data) from=170u to=171.9u
-meas tran held63 avg i(vcathode) from=174u to=176.5u
+meas tran held63 avg i(vlight) from=174u to=176.5u
 let code0_na = code0*1e9
 let bit0_na = bit0*1e9
 let bit1_na = bit1*1e9
