@@ -59,7 +59,7 @@ empty :=
 space := $(empty) $(empty)
 
 CROSSINGS_CONFIG := sweeps/crossings.toml
-BLOCK_BENCHES := full_scale settle pixel wake startup
+BLOCK_BENCHES := full_scale settle pixel black wake startup
 LATCH_BENCHES := wake
 WHOLE_CROSSINGS := fast_hot_low slow_hot_high fast_wcs slow_bcs
 LATCH_CROSSINGS := sf_cold_wide sf_cold_narrow sf_hot_wide sf_hot_narrow \
