@@ -32,15 +32,18 @@ rcode3 code d3 1k
 rcode4 code d4 1k
 rcode5 code d5 1k
 
-* Pixel selected throughout, so the line has its load and the precharge is off
+* Pixel selected throughout, so the line has its load and the precharge's NMOS
+* is off. At code 0 its black pull-up holds DATA at VDD.
 vscan scan 0 0
 vscand scand 0 0
 
 * The step is held to 0.1 us and the truncation error to trtol=1. Without them
 * ngspice stopped with "timestep too small" at an enable or code edge at the
 * fast_wcs and sf_hot_wide crossings, and with the step limit alone at
-* fs_cold_narrow.
-.options trtol=1
+* fs_cold_narrow. With the black pull-up it stopped so at slow_cold, 19 us after
+* the first wake, and reltol=1e-4 mends it (a 0.05 us step did too, and both
+* gave the same figures within 0.02 us and 0.02 LSB).
+.options trtol=1 reltol=1e-4
 .control
 save i(vdac) i(vdump) v(xchannel.nod1) v(xchannel.vbn) v(xchannel.vbna)
 tran 0.2u 4.305m 0 0.1u
