@@ -29,7 +29,8 @@ Block diagram
                   emedac_steer: cascoded switches per bit, driven by D0 to D5
                   (VDD levels), steering each group to DATA or to DUMP
                                                                |
-             emedac_precharge (VDD to DATA while SCAND_N is high) ---------------+ DATA
+             emedac_precharge (DATA to VDD - Vtn while SCAND_N is high, ---------+ DATA
+                               to VDD at code 0 while SCAND_N is low)
                                                                                  | 2.7 pF line
              emedac_pixel (drawn)  P2 : P1 = 10 units : 10 in series, P3, P4, Cstg -+
                                   |
@@ -76,11 +77,12 @@ Channel (emedac_channel):
    * - D0 to D5
      - input
      - VDD
-     - grey level in binary, D5 is the MSB
+     - grey level in binary, D5 is the MSB; code 0 also turns on the black pull-up (filtered
+       for about 100 ns) and, between lines, the gap sink
    * - DATA
      - inout
-     - 1.7 to 2.9 V
-     - column data line, the DAC sinks from it
+     - 1.7 V to VDD
+     - column data line, the DAC sinks from it; at VDD during a black line
    * - DUMP
      - inout
      - VDD
@@ -88,12 +90,19 @@ Channel (emedac_channel):
    * - SCAND_N
      - input
      - VDD
-     - delayed scan strobe, active low; the precharge holds DATA while it is high
+     - delayed scan strobe, active low; the precharge holds DATA while it is high, and the
+       black pull-up acts only while it is low
 
 Pixel (emedac_pixel), one per row on the column: VDD, DATA, SCAN_N and SCAND_N (active low,
-VDD levels) and ANODE, which drives the OLED. The benches model the OLED as six diodes in
-series, 3.0 V at 63 nA, with the cathode at -1.5 V. The pixel has no substrate tap of its own,
-so the array must tie the substrate around it.
+VDD levels) and ANODE, which drives the OLED. The benches model the OLED as one DC diode with
+the forward slope of six junctions, 3.0 V at 63 nA, with its 20 fF as a separate capacitor and
+the cathode at -1.5 V. The light is the DC diode's current alone, so charge leaving the
+capacitance is not counted as light. ANODE runs from about 1.5 V at full white down to where
+the OLED carries P1's leakage in black: -0.04 V at fast, -0.36 V at typical and -0.64 V at slow,
+all at 70 C (black bench), and lower when colder, toward the cathode. In black P1's stack
+therefore holds up to VDD + 1.5 V from its gate to the anode; how the off stack shares it among
+its ten units was not simulated against the kit's voltage ratings. The pixel has no substrate
+tap of its own, so the array must tie the substrate around it.
 
 Sequencer (emedac_sequencer), in the 1.2 V core domain on the kit's standard cells:
 
@@ -230,6 +239,15 @@ The held current is valid from the rise of SCAND_N until the row is selected aga
 bench that programs the pixel uses exactly this timing, with 5 ns edges through 1 kohm, and no
 other strobe timing has been simulated.
 
+D0 to D5 may change as the strobes fall, and their bits need not change together. A step
+between codes with no bit in common, such as 1 to 2 or 32 to 31, then passes through code 0
+for the skew of the inputs. The precharge filters its all-zero flag for about 100 ns (48 to
+108 ns over the corners) before it turns on the black pull-up, so such a pass does not pull the
+newly selected pixel up. The pixel bench steps from code 1 to code 2 with bit 1 rising 2 ns
+after bit 0 falls, at the strobe edge, and holds code 2 within 0.007 LSB of code 2 programmed
+after code 63 at every corner (row pixel_skewed_step). A skew of more than about 50 ns is not
+covered. The code must be steady from the fall of the strobes to the rise of SCAND_N.
+
 Pixel
 -----
 
@@ -300,16 +318,25 @@ signoff/emedac_pixel.toml``).
      - 1.80 V
    * - Hold drift over 16.7 ms at 70 C, code 1 (stretch row hold_drift)
      - at most 1 LSB
-     - 0.033 LSB at fast
+     - 0.034 LSB at fast
    * - Hold drift over 16.7 ms at 70 C, code 63 (row hold_drift_full_white)
      - at most 1 LSB
      - 0.62 LSB at fast, 0.29 LSB at typical
    * - Sampling error, codes 1, 16 and 63 (row pixel_sampling)
      - at most 5%
-     - 4.81% at fast, at code 1
-   * - Code 1 after power-up (row pixel_code1_after_powerup)
+     - 4.03% at slow_cold, at code 1
+   * - Code 1 after a black line (row pixel_code1_after_black)
      - at most 0.5 LSB
-     - 0.27 LSB at slow
+     - 0.057 LSB at slow
+   * - Code 1 after power-up and after a wake at code 0 (row pixel_code1_after_powerup)
+     - at most 0.5 LSB
+     - 0.144 LSB at slow, after the wake
+   * - Code 2 from code 1 with its bits 2 ns apart (row pixel_skewed_step)
+     - at most 0.5 LSB
+     - 0.007 LSB at slow
+   * - Steady black at 70 C (row black_level)
+     - at most 6.3 pA
+     - 2.401 pA at fast
    * - Cell
      - within 45 by 45 um
      - 45 by 45 um
@@ -317,6 +344,101 @@ signoff/emedac_pixel.toml``).
 The rows are from the sign-off run named under Results, with the pixel extracted. A code-1
 pixel that has been dark since power-up lights about 170 us late in its first frame, because
 its OLED starts at the cathode voltage and 1 nA takes that long to charge the anode.
+
+Precharge and black
+-------------------
+
+emedac_precharge sets the data line between lines and makes code 0 dark. It has three parts.
+
+- The precharge M (2u/0.5u NMOS) holds DATA near VDD - Vtn while SCAND_N is high, and carries
+  the DAC's current while no pixel is selected.
+- The black pull-up (two 0.5u/2u PMOS in series) takes DATA to VDD while every bit is 0 and
+  SCAND_N is low. The selected pixel then writes its N1 to VDD, so P2 and P1 are cut off
+  instead of being left at the level where P2's own subthreshold current stops, which in the
+  first pixel held about 0.1 nA at code 0. At code 0 every unit is steered to DUMP, so the
+  pull-up carries no current once the line is at VDD. Its flag, D0 or ... or D5, comes from
+  three NOR2 gates into a NAND3 whose slow pull-down and 0.15 pF MIM filter it.
+- The gap sink (about 1 uA off VBN, behind a cascode on VCAS) pulls DATA down while every bit
+  is 0 and SCAND_N is high, after a black line, so that M catches DATA again within the 3.7 us
+  gap and the next line starts where a line after any other code starts. It carries 1.4 uA at
+  typical, 2.1 uA at slow and 4.2 uA at fast, at 70 C, from M, in the gaps after black lines
+  only. The cascode cuts it while the channel is powered down.
+
+.. list-table:: Data line by state
+   :header-rows: 1
+   :widths: 35 65
+
+   * - State
+     - Data line
+   * - Line at code 1 to 63 (SCAND_N low)
+     - the DAC sinks the code from the selected pixel
+   * - Line at code 0 (SCAND_N low)
+     - the pull-up holds DATA and the pixel's N1 at VDD, from about 100 ns into the line
+   * - Gap after a line at code 1 to 63 (SCAND_N high)
+     - M holds DATA near VDD - Vtn and carries the DAC's current
+   * - Gap after a line at code 0 (SCAND_N high)
+     - the gap sink brings DATA down from VDD, and M catches it near VDD - Vtn
+
+Black is judged as light. A steady black frame, which follows a black frame so that the anode
+is already low, starts in the black bench from its operating point at code 0 with the pixel
+selected. Its light is averaged over the last millisecond of the 16.7 ms frame, at 70 C, where
+P1 leaks the most. The bench lowers gmin to 1e-15 S and prints its floor, gmin times the OLED
+voltage, beside the figure: 0.001 pA at every corner. The first black frame after a white line
+is the bench's second run, from code 63 at its operating point to code 0 0.1 us in, with the
+light averaged over the whole frame. The anode then falls from its white level while the OLED's
+20 fF discharges through the OLED itself, and that glow, not P1, sets the figure.
+
+.. list-table:: Contrast at 70 C (black bench; held full white from the pixel bench at the corner's own temperature)
+   :header-rows: 1
+
+   * - Corner
+     - Steady black (row black_level, at most 6.3 pA)
+     - Held full white
+     - Contrast
+     - 63 nA over black
+     - First black frame after white, frame average
+   * - typical
+     - 0.409 pA
+     - 62.13 nA
+     - 152,000:1
+     - 154,000:1
+     - 4.73 pA
+   * - slow
+     - 0.085 pA
+     - 47.01 nA
+     - 554,000:1
+     - 742,000:1
+     - 4.70 pA
+   * - fast
+     - 2.401 pA
+     - 75.00 nA
+     - 31,200:1
+     - 26,200:1
+     - 6.25 pA
+   * - slow_cold
+     - 0.085 pA
+     - 68.11 nA
+     - 802,000:1
+     - 742,000:1
+     - 4.70 pA
+
+The black row runs every corner at 70 C, so slow and slow_cold, both ss at 3.0 V, read the same
+black. The held full white of slow_cold is at 0 C. Over the first black frame the light
+averages 4.7 to 6.3 pA, 10,000:1 against 63 nA at worst. The OLED's discharge falls only as
+C n UT / t, so the second black frame is still a little brighter than the steady one.
+
+Leakage floor
+~~~~~~~~~~~~~
+
+What is left in steady black is P1's leakage with N1 at VDD. Its last unit has its gate at VDD
+and its drain at the anode, below 0 V, and the review of the third plan found it leaking
+mostly through gate-induced drain leakage, which grows with the gate-drain voltage: the black
+bench reads 2.4 pA at fast (3.6 V) and 0.085 pA at slow (3.0 V), both at 70 C. The split
+between that and subthreshold leakage was not separated in our runs. The row therefore asks
+for 10,000:1 (6.3 pA), and the channel reaches 26,000:1 against 63 nA at its worst corner.
+100,000:1 at every corner (0.63 pA) needs the gate-drain voltage of P1's last unit limited, for
+example by a series PMOS at the anode on a shared bias about 1.5 V below VDD. That changes the
+pixel and is not part of this channel.
 
 Enable schedule
 ---------------
@@ -347,16 +469,15 @@ been simulated on transistors.
 Results
 -------
 
-Figures are from ``signoff run signoff/emedac.toml`` in CI on a clean clone at commit 9cdda21
-(2026-12-22), with emedac_dac and emedac_pixel extracted from their layouts (capacitance only)
-and emedac_steer, emedac_control and emedac_precharge netlisted from their schematics with
-estimated wire loads. In that run the channel bench at typical and the supply bench stopped at
-their operating point. Their rows come from ``signoff sim signoff/emedac.toml channel`` and
-``supply --corner typical`` at commit c56fae7, which starts both benches at code 63, and the
-final CI run of that design passed them. signoff labels the transistor rows "met on the
-schematic", although its netlists hold the extracted core and pixel. The corners are typical
-(tt, 3.3 V, 27 C), slow (ss, 3.0 V, 70 C), fast (ff, 3.6 V, 0 C) and slow_cold (ss, 3.0 V,
-0 C). The hold rows run every corner at 70 C.
+Figures are from ``signoff run signoff/emedac.toml`` at commit ea7f42b (2026-12-22, on this
+machine, not in CI), with emedac_dac and emedac_pixel extracted from their layouts
+(capacitance only) and emedac_steer, emedac_control and emedac_precharge netlisted from their
+schematics with estimated wire loads. In that run the wake bench stopped at slow_cold with
+"timestep too small"; it now runs at reltol=1e-4, and its three rows come from ``signoff sim
+signoff/emedac.toml wake --corner CORNER`` at commit b7206f0 at each corner. signoff labels the
+transistor rows "met on the schematic", although its netlists hold the extracted core and
+pixel. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 70 C), fast (ff, 3.6 V,
+0 C) and slow_cold (ss, 3.0 V, 0 C). The hold and black rows run every corner at 70 C.
 
 .. list-table::
    :header-rows: 1
@@ -366,18 +487,18 @@ schematic", although its netlists hold the extracted core and pixel. The corners
      - Limit
      - Typical
      - Worst
-   * - held_full_scale_typical (OLED current at code 63, woken by the sequencer)
+   * - held_full_scale_typical (OLED light at code 63, woken by the sequencer)
      - 56.7 to 69.3 nA
-     - 62.00 nA
+     - 61.91 nA
      - typical only
    * - deamplification (data-line over held current, code 63)
      - 90 to 110
      - 101.6
      - 102.1 at fast
-   * - inl (endpoint, held current, 64 codes)
+   * - inl (endpoint, held light, 64 codes)
      - at most 0.75 LSB
-     - 0.149 LSB
-     - 0.201 LSB at slow
+     - 0.104 LSB
+     - 0.156 LSB at slow
    * - full_scale_typical
      - 5.985 to 6.615 uA
      - 6.312 uA
@@ -396,12 +517,12 @@ schematic", although its netlists hold the extracted core and pixel. The corners
      - typical only
    * - settle (63 to 1 into the loaded line)
      - at most 30 us
-     - 1.93 us
-     - 2.89 us at slow
+     - 1.94 us
+     - 2.90 us at slow
    * - wake (after 2 ms and after 10 us off)
      - at most 10 us
-     - 4.88 us
-     - 7.28 us at slow
+     - 5.33 us
+     - 8.31 us at slow
    * - powered_down_current (D = 63 and D = 0, VB1 included)
      - at most 20 nA
      - 10.04 nA
@@ -420,11 +541,11 @@ schematic", although its netlists hold the extracted core and pixel. The corners
      - 0.012 LSB at fast
    * - hold_drift (stretch, code 1, 16.7 ms at 70 C)
      - at most 1 LSB
-     - 0.012 LSB
-     - 0.033 LSB at fast
+     - 0.014 LSB
+     - 0.034 LSB at fast
    * - model_agreement (model against transistors, 64 codes)
      - at most 0.2 LSB
-     - 0.138 LSB
+     - 0.111 LSB
      - typical only
    * - sequencer_bench (failed checks)
      - 0
@@ -448,41 +569,56 @@ schematic", although its netlists hold the extracted core and pixel. The corners
      - no corners
    * - pixel_sampling (project row, codes 1, 16, 63)
      - at most 5%
-     - 3.11%
-     - 4.81% at fast
+     - 3.18%
+     - 4.03% at slow_cold
    * - pixel_code1_after_black (project row)
      - at most 0.5 LSB
-     - 0.012 LSB
-     - 0.024 LSB at slow
-   * - pixel_code1_after_powerup (project row, N1 at VDD)
+     - 0.008 LSB
+     - 0.057 LSB at slow
+   * - pixel_code1_after_powerup (project row, after power-up and after a wake at code 0)
      - at most 0.5 LSB
-     - 0.068 LSB
-     - 0.273 LSB at slow
+     - 0.082 LSB
+     - 0.144 LSB at slow
+   * - pixel_skewed_step (project row, code 1 to 2 with the bits 2 ns apart)
+     - at most 0.5 LSB
+     - 0.004 LSB
+     - 0.007 LSB at slow
    * - pixel_headroom (project row, DATA at code 63)
      - at least 1.7 V
      - 2.21 V
      - 1.80 V at slow_cold
+   * - black_level (project row, steady black, last ms of 16.7 ms at 70 C)
+     - at most 6.3 pA
+     - 0.409 pA
+     - 2.401 pA at fast
    * - hold_drift_full_white (project row, code 63, 16.7 ms at 70 C)
      - at most 1 LSB
      - 0.29 LSB
      - 0.62 LSB at fast
    * - wake_first_line (project row, first line after a wake)
      - at most 0.5 LSB
-     - 0.268 LSB
-     - 0.321 LSB at slow
+     - 0.372 LSB
+     - 0.458 LSB at slow
    * - wake_short_off (project row, wake after 250 clocks off)
      - at most 10 us
-     - 4.51 us
-     - 6.62 us at slow
+     - 4.65 us
+     - 6.92 us at slow
    * - early_wake (project row, wake after a power-down 40 us after the first enable)
      - at most 10 us
-     - 4.61 us
-     - 6.41 us at slow
+     - 4.63 us
+     - 6.43 us at slow
 
 Every row is met. The drawn core is signed off on its own by ``signoff run
 signoff/emedac_dac.toml`` and the drawn pixel by ``signoff run signoff/emedac_pixel.toml``,
 whose row pixel_deamplification (90 to 110) is met at every corner on the extracted pixel with
 the rest of the channel as schematics. The flow bench routed 1,142 cells (10,825 um2) of the sequencer.
+
+Against the last run before the black pull-up (CI at commit 53b313e), INL fell from 0.149 to
+0.104 LSB at typical and from 0.201 to 0.156 LSB at slow, because code 0 is now dark. The wake
+rose from 4.88 to 5.33 us at typical and from 7.28 to 8.31 us at slow, and the first line after
+a wake from 0.268 to 0.372 LSB at typical and from 0.321 to 0.458 LSB at slow. Both come from
+the wake bench's case at code 0, whose reference now lies in the tail of the bias kick that a
+black line gives (Known limits, and doc/failures.rst).
 
 Curves
 ------
@@ -535,23 +671,25 @@ codes in Icarus, and prints the largest difference of the held currents in LSB.
      - Value
      - From
    * - LSB
-     - 100.13 nA
+     - 100.08 nA
      - sum of the bit currents over 63
    * - w0 to w5
-     - 1.0015, 2.0017, 4.0021, 8.0024, 16.001, 31.992
+     - 0.9864, 1.9963, 3.9997, 8.0034, 16.007, 32.007
      - each bit alone, over the LSB
    * - tau
-     - 0.401 us
-     - 63-to-1 settling of 1.930 us
+     - 0.402 us
+     - 63-to-1 settling of 1.939 us
    * - T_wake
-     - 4.882 us
-     - wake bench
+     - 5.291 us
+     - wake bench (at the default reltol, before commit b7206f0)
    * - pixel ratio
      - 101.61
      - data current over held current at code 63
 
-The model matches the transistors within 0.138 LSB, worst at code 0, because it leaves out the
-0.14 nA that the drawn pixel holds at code 0 in the read window. Elsewhere it is within 0.06 LSB.
+The model matches the transistors within 0.111 LSB, worst at code 0. There the inl bench reads
+0.109 nA of light in its window, a few microseconds after a code-63 line: the OLED's own 20 fF
+discharging through it, which the model leaves out. The pixel holds black itself (black bench).
+Elsewhere the model is within 0.095 LSB.
 
 Mismatch
 --------
@@ -629,11 +767,20 @@ Known limits and open items
 - Full scale falls by about 0.5% per kelvin at a fixed Vset, 7.28 uA at 0 C against 5.02 uA at
   70 C at typical, because the compensation leaves the mobility in. Vset has to follow the
   temperature where this matters, until the shared reference exists.
-- The drawn pixel holds 0.14 nA at code 0 for the first microseconds after SCAND_N rises,
-  against 0.08 nA on its schematic, from the charge that N2's edge couples into P1's inner
-  nodes. It sets the INL endpoint and most of the model's difference from the transistors.
+- Steady black is 10,000:1 or better against 63 nA at every corner (26,000:1 at fast), not
+  100,000:1, which needs a change to the pixel (Leakage floor). The first black frame after a
+  white line averages 4.7 to 6.3 pA, lit by the OLED's own capacitance.
+- A black line lifts the array bias: the pull-up's step of about 1 V on DATA reaches VCAS
+  through the data cascodes' overlap, and VBN rises by about 2 mV and recovers over some 25 us.
+  The gap sink gives most of it back, and in a one-off deck at slow the code-63 line after a
+  black line read 0.255 LSB low, 0.11 LSB more than before the pull-up (doc/failures.rst). The
+  same tail puts the wake bench's code-0 reference a few tenths of an LSB high, which is most of
+  the wake_first_line figure (0.458 LSB at slow, 0.494 LSB at the fs_hot_wide crossing).
+- In black P1's stack holds up to VDD + 1.5 V from its gate to the anode, which was not checked
+  against the kit's voltage ratings.
 - After a cold start the channel ignores a falling EN for about 140 us (190 us at slow).
 - The pixel has no substrate tap of its own.
 - The steering, control and precharge cells are judged as schematics with estimated wire
   loads.
-- ``make crossings`` has not been run on the rebuilt pixel and control.
+- The precharge's flag filter lets a code pass through 0 for about 50 ns without pulling the
+  pixel up, and only a 2 ns skew has been simulated.

@@ -246,3 +246,76 @@ come from ``signoff sim`` at commit c56fae7, which starts them at code 63.
      - hold bench at codes 1 and 63 over 16.7 ms at 70 C, every process corner (stretch row
        hold_drift, project row hold_drift_full_white)
      - code 63: 0.29 LSB (0.62 LSB at fast); code 1: 0.012 LSB (0.033 LSB at fast)
+
+Third plan: true black
+----------------------
+
+A reader with no part in the design read the third plan against the landed circuit and its
+benches, with short decks of their own on the extracted pixel, and found B1 to B6. Results
+are from ``signoff sim signoff/emedac.toml BENCH --corner CORNER`` at commit ea7f42b, one bench
+at one corner, with the core and the pixel extracted and the other cells on their schematics;
+the sign-off run named in the datasheet agrees with them. The corners are typical, slow, fast
+and slow_cold, in that order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 20 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - B1
+     - A black line, then code 1: with the pull-up on through the gap, DATA and N1 enter the
+       next line at VDD, and 100 nA must slew 5.1 pF by 0.75 to 0.9 V; code 1 after black read
+       0.79 to 0.97 LSB low.
+     - serious
+     - The pull-up conducts only while SCAND_N is low, and a gap sink of about 1 uA off VBN
+       brings DATA down after a black line, where the NMOS precharge catches it.
+     - pixel bench: code 1 after a black line, the first line after power-up and the first
+       line after a wake with D = 0 before it, every corner (rows pixel_code1_after_black and
+       pixel_code1_after_powerup); planted fault precharge_gap_sink_off
+     - after black 0.008, 0.057, 0.003 and 0.008 LSB; after power-up and after the wake 0.080
+       and 0.082, 0.097 and 0.144, 0.075 and 0.076, 0.084 and 0.086 LSB; with the sink's gate
+       on VSS 0.976 LSB at typical
+   * - B2
+     - With N1 at VDD and the anode below 0 V, P1's last unit leaks about 2.4 pA at ff, 3.6 V
+       and 70 C, above a 0.63 pA budget.
+     - serious
+     - The black row asks for 10,000:1 (6.3 pA). 100,000:1 needs P1's gate-drain voltage
+       limited in the pixel, which is later work.
+     - black bench at 70 C at every process corner (row black_level)
+     - 0.409, 0.085, 2.401 and 0.085 pA
+   * - B3
+     - i(vcathode) read the diode element's whole current, so it counted the OLED's own
+       discharge as light in black.
+     - serious
+     - The bench OLED is a DC diode beside its 20 fF, and the light is the diode's current.
+       The row reads a steady black frame; the first black frame after white is a datasheet
+       figure.
+     - benches/setup.spice; black bench's second run (first black frame after a white line,
+       frame average, 70 C)
+     - 4.73, 4.70, 6.25 and 4.70 pA
+   * - B4
+     - Codes with no bit in common pass through 0 for the input skew and pulse the pull-up
+       onto the newly selected pixel.
+     - moderate
+     - The all-zero flag is filtered for about 100 ns (48 to 108 ns over the corners) before
+       it drives the pull-up.
+     - pixel bench: code 1 to code 2 with bit 1 rising 2 ns after bit 0 falls (row
+       pixel_skewed_step)
+     - 0.004, 0.007, 0.003 and 0.003 LSB
+   * - B5
+     - gmin (1e-13 S) across the OLED carries 0.1 to 0.15 pA in black.
+     - moderate
+     - The black deck sets gmin to 1e-15 S and prints its floor beside the figure.
+     - black bench, floor_pa
+     - 0.001 pA at every corner
+   * - B6
+     - In black the anode sits below 0 V, under the range the documents gave.
+     - minor
+     - The datasheet gives the anode's range in black.
+     - datasheet, Ports
+     - -0.04 V at fast to -0.64 V at slow, at 70 C

@@ -361,3 +361,96 @@ VDD via below the pixel's tap columns
 Moving the VDD track to the bottom of each channel put the lowest one 0.3 um below the end of
 the n-tap columns, and its Metal1 pad came 0.17 um from the tap's Metal1 (M1.b, two errors).
 The tap columns now start 0.4 um below the lowest VDD track.
+
+Six-high PMOS stack in the black flag
+-------------------------------------
+
+The first black flag was a six-input NOR, six PMOS in series from VDD. At code 63 every one of
+them is off, and five of their inner nodes float. ngspice then found the operating point only
+by source stepping, and the hold bench at typical and 70 C read the held code-63 light drifting
+by 9.7 LSB over the frame (``signoff sim signoff/emedac.toml hold --corner typical``, first cut,
+not committed). The drift was the simulator's: the same stack added to the committed channel
+with its output unconnected gave the same failing operating point and the same drift. The flag
+is now three NOR2 gates into a NAND3, no stack is more than two PMOS high, the operating point
+converges without stepping at every corner, and the hold bench reads 0.288 LSB at code 63 at
+typical.
+
+Hold drift read before the light settled
+----------------------------------------
+
+With the light read through the bench OLED's DC diode alone, the hold bench's code-1 drift at
+typical rose from 0.012 to 0.048 LSB. The old reading of the whole diode element hid it: at
+code 1 the anode settles to the held current with a time constant of about 4 us after SCAND_N
+rises, and the first reading at 40 us, 7 us after SCAND_N, caught the end of that. The bench now
+reads at 60 us and at 16.76 ms, and the code-1 drift reads 0.014 LSB at typical.
+
+Pixel bench operating point with a dark OLED
+--------------------------------------------
+
+The rewritten pixel bench starts from code 1 into a pixel with N1 at VDD, with the OLED dark.
+With the OLED as a DC diode and a separate capacitor its anode has nothing but the diode's
+reverse current and P1's leakage to fix it, and the operating point at typical did not
+converge. The bench now gives the anode an initial condition of -1.4 V, near where it settles in
+black, beside N1 at VDD. The operating point then converges at every corner.
+
+Gap sink leaking while powered down
+-----------------------------------
+
+The first gap sink was one NMOS on VBN in series with its switches. Powered down, the channel
+holds VBNA but lets VBN sag, and only to about 0.3 V, so at D = 0 with SCAND_N high the sink
+still conducted and the supply bench read 0.18 nA more powered down at D = 0. A cascode KC on
+VCAS now sits above KB. The latch clamps VCAS to VSS while powered down, as it does for the
+array's cascodes, and the powered-down current reads 10.032 nA at D = 63 and 10.044 nA at
+D = 0 at typical (``signoff run signoff/emedac.toml`` at commit ea7f42b), against 10.037 and
+10.010 nA before the pull-up.
+
+Gate loads of the gap sink slowed the wake
+------------------------------------------
+
+KB and KC were first 2u/2u. Their gates sit on VBN and VCAS, which have to recover at every
+wake, and the wake bench at typical read 5.54 us and 4.83 us after the shortest power-down,
+against 5.29 and 4.62 us with both at 0.5u/0.5u, which keeps the same W/L and a sixteenth of the
+gate. The sink then carries 1.4 uA at typical and 70 C, 2.1 uA at slow and 4.2 uA at fast,
+where 0.5 uA would bring 2.7 pF down by 0.7 V in the 3.7 us gap.
+
+A black line kicks the array bias
+---------------------------------
+
+The wake row's worst case, woken at code 0 with the pixel selected, moved from 4.88 us to
+5.29 us at typical and from 7.28 us to 8.29 us at slow, and the wake_first_line row from 0.321
+to 0.447 LSB at slow (``signoff sim signoff/emedac.toml wake`` on commit ea7f42b and on commit 53b313e, before the
+pull-up). An earlier cut of the precharge read 4.92 us at typical with its pull-up removed,
+and the same with its gap sink removed as with it.
+
+The wake is not what moved. The case takes its full-scale reference from the dump current of a
+code-0 line that follows a code-63 line, 25 to 34 us after the code step. The pull-up now takes
+DATA from its code-63 level to VDD within about 2 us of that step (1.92 V to 3.0 V at slow).
+Through the gate-drain overlap of the six data cascodes the step lifts VCAS by 13 mV, and MC
+passes that charge down to VBN and the held line, which rise by 2.3 mV and recover over some
+25 us. The reference window catches the tail, 0.32 LSB above the settled current, while the
+dump current after the wake settles within 0.05 LSB of the code-63 data current. The figure
+is therefore mostly the reference's. The bench is unchanged, and the rows are met at every
+corner and crossing (0.457 LSB at slow_hot_high, the closest).
+
+In a display the same kick follows every black line. The gap sink gives most of it back when
+it brings DATA down from VDD, but the charge it moves lands 3.7 us before the next line, which
+then starts low. A one-off deck (the wake bench's fixture at slow, five lines with the normal
+strobes at codes 63, 63, 0, 63 and 63, not committed) read the code-63 data current in the line
+after the black line 0.255 LSB below the second line, and 0.052 LSB below in the line after
+that. The same deck on commit 53b313e read 0.144 LSB, so a black line now costs the next line
+0.11 LSB more. Every line's own swing of DATA, up to about 0.6 V between codes, makes the same
+kind of error in proportion. A compensating charge or a second cascode in the data path would
+cut it; neither was tried.
+
+Wake bench stopped at slow_cold
+-------------------------------
+
+The first sign-off run with the pull-up (``signoff run signoff/emedac.toml``, commit ea7f42b)
+met every row but the wake rows at slow_cold, where ngspice stopped with "timestep too small"
+19 us after the first wake, naming VB1. The same deck with a 0.05 us step limit, with
+reltol=1e-4, and with the gap sink at its first size each ran through, and the first two read
+5.59 and 5.57 us, 0.359 and 0.376 LSB, and 4.81 and 4.80 us. The stop was numerical. The wake
+bench now runs at reltol=1e-4, which cost no time in those runs, and reads 5.57 us, 0.376 LSB
+and 4.80 us at slow_cold (``signoff sim signoff/emedac.toml wake --corner slow_cold``, commit
+b7206f0). The tighter tolerance moved wake_first_line at typical from 0.336 to 0.372 LSB,
+which is the size of the figure's numerical noise.

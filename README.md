@@ -20,7 +20,8 @@ cap_cmim or a kit wire load, and the channel runs from 3.0 to 3.6 V at 0 to 70 C
  |  start-up                | VBNA VCAS  |  between DATA and DUMP, cascoded |
  +--------------------------+            +---------^------------------------+---+
                                                    | D0 to D5 (VDD levels)      |
-            emedac_precharge (VDD to DATA while SCAND_N is high) ---------------+ DATA
+            emedac_precharge (DATA to VDD - Vtn while SCAND_N is high, ---------+ DATA
+                              to VDD at code 0 while SCAND_N is low)
                                                                                 | 2.7 pF line
             emedac_pixel  P2 : P1 = 10 units : 10 in series, P3, P4, Cstg ------+
                                  |
@@ -52,49 +53,74 @@ the core and the pixel extracted.
 ## Results
 
 The datasheet, doc/datasheet.rst, describes the channel as an integrator uses it, with its
-curves. Figures here are from `signoff run signoff/emedac.toml` in CI on a clean clone at
-commit 9cdda21 (2026-12-22), with emedac_dac and emedac_pixel extracted from their layouts
-(capacitance only) and the other cells netlisted from their xschem schematics. The channel
-bench at typical and the supply bench stopped at their operating point in that run, and their
-rows come from `signoff sim` at commit c56fae7, which starts both at code 63. signoff labels the
+curves. Figures here are from `signoff run signoff/emedac.toml` at commit ea7f42b
+(2026-12-22, on this machine, not in CI), with emedac_dac and emedac_pixel extracted from their
+layouts (capacitance only) and the other cells netlisted from their xschem schematics. In that
+run the wake bench stopped at slow_cold with "timestep too small", 19 us after its first wake.
+The wake bench now runs at reltol=1e-4, and its three rows come from `signoff sim
+signoff/emedac.toml wake --corner CORNER` at commit b7206f0, at each corner. signoff labels the
 transistor rows "met on the schematic", although its netlists hold the extracted core and
 pixel. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 70 C), fast (ff, 3.6 V, 0 C)
 and slow_cold (ss, 3.0 V, 0 C).
 
 | Row | Limit | Typical | Worst corner |
 |---|---|---|---|
-| held_full_scale_typical (OLED current at code 63, woken by the sequencer) | 56.7 to 69.3 nA | 62.00 nA | typical only |
+| held_full_scale_typical (OLED light at code 63, woken by the sequencer) | 56.7 to 69.3 nA | 61.91 nA | typical only |
 | deamplification (data-line over held current, code 63) | 90 to 110 | 101.6 | 102.1 at fast |
-| inl (endpoint, held current, 64 codes) | at most 0.75 LSB | 0.149 LSB | 0.201 LSB at slow |
+| inl (endpoint, held light, 64 codes) | at most 0.75 LSB | 0.104 LSB | 0.156 LSB at slow |
 | full_scale_typical | 5.985 to 6.615 uA | 6.312 uA | typical only |
 | full_scale_slow (27 C, 3.3 V) | 5.04 to 7.56 uA |  | 5.985 uA |
 | full_scale_fast (27 C, 3.3 V) | 5.04 to 7.56 uA |  | 6.638 uA |
 | full_scale_sigma (30 fixed seeds) | at most 2% | 1.07% | typical only |
-| settle (63 to 1 into the loaded line) | at most 30 us | 1.93 us | 2.89 us at slow |
-| wake (after 2 ms and after 10 us off) | at most 10 us | 4.88 us | 7.28 us at slow |
+| settle (63 to 1 into the loaded line) | at most 30 us | 1.94 us | 2.90 us at slow |
+| wake (after 2 ms and after 10 us off) | at most 10 us | 5.33 us | 8.31 us at slow |
 | powered_down_current (D = 63 and D = 0, VB1 included) | at most 20 nA | 10.04 nA | typical only |
 | active_current (code 63, VB1 included) | at most 15 uA | 7.02 uA | typical only |
 | startup (supply ramp, and enable 50 us after the supplies) | at most 500 us | 87.1 us | 115.0 us at slow |
 | ground_bounce (stretch, local ground up 60 mV) | at most 0.5 LSB | 0.006 LSB | 0.012 LSB at fast |
-| hold_drift (stretch, code 1, 16.7 ms at 70 C) | at most 1 LSB | 0.012 LSB | 0.033 LSB at fast |
-| model_agreement (model against transistors, 64 codes) | at most 0.2 LSB | 0.138 LSB | typical only |
+| hold_drift (stretch, code 1, 16.7 ms at 70 C) | at most 1 LSB | 0.014 LSB | 0.034 LSB at fast |
+| model_agreement (model against transistors, 64 codes) | at most 0.2 LSB | 0.111 LSB | typical only |
 | sequencer_bench (failed checks) | 0 | 0 | no corners |
 | sequencer_reset (unknown outputs after reset) | 0 | 0 | no corners |
 | sequencer_setup_slack (5% derate) | at least 0 ns |  | 22.24 ns |
 | sequencer_hold_slack (5% derate) | at least 0 ns |  | 0.182 ns |
 | sequencer_route (detailed-route violations) | 0 | 0 | no corners |
-| pixel_sampling (project row, codes 1, 16, 63) | at most 5% | 3.11% | 4.81% at fast |
-| pixel_code1_after_black (project row) | at most 0.5 LSB | 0.012 LSB | 0.024 LSB at slow |
-| pixel_code1_after_powerup (project row, N1 at VDD) | at most 0.5 LSB | 0.068 LSB | 0.273 LSB at slow |
+| pixel_sampling (project row, codes 1, 16, 63) | at most 5% | 3.18% | 4.03% at slow_cold |
+| pixel_code1_after_black (project row) | at most 0.5 LSB | 0.008 LSB | 0.057 LSB at slow |
+| pixel_code1_after_powerup (project row, after power-up and after a wake at code 0) | at most 0.5 LSB | 0.082 LSB | 0.144 LSB at slow |
+| pixel_skewed_step (project row, code 1 to 2 with the bits 2 ns apart) | at most 0.5 LSB | 0.004 LSB | 0.007 LSB at slow |
 | pixel_headroom (project row, DATA at code 63) | at least 1.7 V | 2.21 V | 1.80 V at slow_cold |
+| black_level (project row, steady black, last ms of 16.7 ms at 70 C) | at most 6.3 pA | 0.409 pA | 2.401 pA at fast |
 | hold_drift_full_white (project row, code 63, 16.7 ms at 70 C) | at most 1 LSB | 0.29 LSB | 0.62 LSB at fast |
-| wake_first_line (project row, first line after a wake) | at most 0.5 LSB | 0.268 LSB | 0.321 LSB at slow |
-| wake_short_off (project row, wake after 250 clocks off) | at most 10 us | 4.51 us | 6.62 us at slow |
-| early_wake (project row, wake after a power-down 40 us after the first enable) | at most 10 us | 4.61 us | 6.41 us at slow |
+| wake_first_line (project row, first line after a wake) | at most 0.5 LSB | 0.372 LSB | 0.458 LSB at slow |
+| wake_short_off (project row, wake after 250 clocks off) | at most 10 us | 4.65 us | 6.92 us at slow |
+| early_wake (project row, wake after a power-down 40 us after the first enable) | at most 10 us | 4.63 us | 6.43 us at slow |
 
-Drawing the pixel mostly moved the held current at code 0, which the edge of N2 raises through
-wire capacitance into P1's inner nodes. It reads 0.136 nA extracted against 0.076 nA on the
-schematic at typical, and sets the INL endpoint (doc/failures.rst).
+Black is dark. The black pull-up writes the selected pixel's N1 to VDD at code 0, so the
+steady black light is P1's leakage alone, and the contrast against 63 nA is 26,000:1 at fast
+(the worst, 2.4 pA at 70 C) and 154,000:1 at typical, against 456:1 at typical before the
+pull-up, when the held current at code 0 was 0.136 nA.
+
+| Corner | Steady black at 70 C | Held full white | Contrast | First black frame after white, average |
+|---|---|---|---|---|
+| typical | 0.409 pA | 62.13 nA | 152,000:1 | 4.73 pA |
+| slow | 0.085 pA | 47.01 nA | 554,000:1 | 4.70 pA |
+| fast | 2.401 pA | 75.00 nA | 31,200:1 | 6.25 pA |
+| slow_cold | 0.085 pA | 68.11 nA | 802,000:1 | 4.70 pA |
+
+The black light and the first frame are the black bench's, and the held full white the pixel
+bench's at the corner's own temperature, both from the run above. The black bench runs every
+corner at 70 C, so slow and slow_cold read the same black. The first black frame after a
+white line is lit by the OLED's own 20 fF discharging through it, not by the pixel.
+
+Against the last run before the pull-up (CI at commit 53b313e), the pull-up took INL from
+0.149 to 0.104 LSB at typical and from 0.201 to 0.156 LSB at slow, and the model's worst code
+from 0.138 to 0.111 LSB. It moved the wake row from 4.88 to 5.33 us at typical and from 7.28
+to 8.31 us at slow, and wake_first_line from 0.268 to 0.372 LSB at typical and from 0.321 to
+0.458 LSB at slow: a black line lifts the array bias by a few millivolts for some 25 us, and
+the wake bench's full-scale reference for its code-0 case lies inside that tail
+(doc/failures.rst). The powered-down current moved by -0.005 nA at D = 63 and +0.034 nA at
+D = 0 (10.032 and 10.044 nA), and the active current by -0.005 uA (7.016 uA).
 
 The drawn pixel is signed off on its own by `signoff run signoff/emedac_pixel.toml`: no DRC
 error, an LVS match of 31 devices, and row pixel_deamplification (90 to 110) on the extracted
@@ -115,9 +141,10 @@ the weighted sum of the bits, one settling time constant, a wake-up time after E
 held current as the data current over the pixel's ratio. The bench `model` (measure/model.py)
 runs the weights, settle, wake and inl decks on transistors at its corner, sets the model's
 parameters from them, runs the model over the same 64 codes in Icarus and prints the largest
-difference of the held currents. At typical the model reads LSB 100.05 nA, weights 0.9935 to
-32.008, a time constant of 0.397 us, a wake-up time of 4.19 us and a pixel ratio of 102.24,
-and agrees within 0.166 LSB.
+difference of the held currents. In the run above, at typical, the model reads LSB 100.08 nA,
+weights 0.9864 to 32.007, a time constant of 0.402 us, a wake-up time of 5.29 us and a pixel
+ratio of 101.61, and agrees within 0.111 LSB, worst at code 0, where the transistors' read
+window still holds 0.109 nA of the OLED's own discharge after a code-63 line.
 
 ### Sequencer
 
@@ -160,14 +187,16 @@ set up, before the sequencer got its limit on the power-down.
 | Q1's n-well on VDD instead of VB1, in the schematic and the layout script | emedac.toml | full_scale_typical (15.04 uA) |
 | D3 and D4 swapped into the steering cell, so the model's weights of bits 3 and 4 trade places | emedac.toml | inl (8.05 to 8.11 LSB) |
 | The sequencer's wake window one clock short (`<=` for `<`) | emedac.toml | sequencer_bench (88 failed checks) |
+| The gap sink's bias KB with its gate on VSS, so DATA stays at VDD after a black line | emedac.toml | pixel_code1_after_black (0.976 LSB at typical, 0.986 LSB at slow) |
 | One bit-5 unit of the layout mapped to bit 4 | emedac_dac.toml | LVS (17 and 31 units against 16 and 32) |
 
 ### Sweeps outside CI
 
 `make crossings` runs each block's shortest bench at the crossings of the supply, temperature,
-process and passive ranges that the locked corners leave out (doc/crossings.rst). It took about
-21 minutes on three cores, and every row was met at every crossing, in its last run before the
-pixel was rebuilt. It has not been run on the rebuilt pixel and control.
+process and passive ranges that the locked corners leave out (doc/crossings.rst), the black
+bench among them. At commit ea7f42b, the first with the black pull-up, it took about 33 minutes
+on three cores, and every row was met at every crossing; the closest is wake_first_line, 0.491
+LSB at fs_hot_wide.
 
 `make mismatch` runs full_scale at 200 seeds, and the inl bench and the weights deck at the same
 100 seeds at typical (doc/mismatch.rst). It counts the seeds whose INL is above 0.75 LSB, and
@@ -244,10 +273,10 @@ longer than at commit c70e6c5 (6 min 22 s).
 | VSS | supply | 0 V | local ground of reference and array |
 | VB1 | in | VDD - 0.292 V | full-scale bias, from a 10 kohm source |
 | EN | in | VDDL | 1 = powered up |
-| D0 to D5 | in | VDD | grey level in binary, D5 is the MSB |
-| DATA | inout | 1.7 to 2.9 V | data line; the DAC sinks into the channel |
+| D0 to D5 | in | VDD | grey level in binary, D5 is the MSB; code 0 turns on the black pull-up |
+| DATA | inout | 1.7 V to VDD | data line; the DAC sinks into the channel; VDD during a black line |
 | DUMP | inout | VDD | return of the steered-off current, tied to VDD at the macro edge |
-| SCAND_N | in | VDD | delayed scan strobe, active low, gates the precharge |
+| SCAND_N | in | VDD | delayed scan strobe, active low, gates the precharge, the black pull-up and the gap sink |
 
 The pixel is a cell of its own (VDD, DATA, SCAN_N, SCAND_N, ANODE), because the data line
 lies between it and the channel.
