@@ -205,7 +205,8 @@ at 27 C only.
 .. figure:: datasheet_temperature.png
 
    Data-line full scale at code 63 from 0 C to 70 C, typical process, 3.3 V, extracted core
-   (``make plots``, 2026-12-22, design of commit c56fae7): 7.28 uA at 0 C, 6.21 uA at 30 C and 5.02 uA at 70 C.
+   (the temperature sweep of ``make plots``, 2026-12-22, commit da98df6): 7.28 uA at 0 C, 6.21 uA
+   at 30 C and 5.02 uA at 70 C, as at commit c56fae7.
 
 Line and strobe timing
 ----------------------
@@ -636,7 +637,8 @@ Curves
 .. figure:: datasheet_wake.png
 
    Data current from the rise of EN after 2 ms off (woken at code 63, and at code 0 with full
-   scale in DUMP) and after 10 us off, extracted core and pixel (wake bench of the run above).
+   scale in DUMP) and after 10 us off, extracted core and pixel (``signoff sim`` of the wake
+   bench at each corner, commit b7206f0).
 
 .. figure:: datasheet_startup.png
 
@@ -775,7 +777,10 @@ Known limits and open items
   The gap sink gives most of it back, and in a one-off deck at slow the code-63 line after a
   black line read 0.255 LSB low, 0.11 LSB more than before the pull-up (doc/failures.rst). The
   same tail puts the wake bench's code-0 reference a few tenths of an LSB high, which is most of
-  the wake_first_line figure (0.458 LSB at slow, 0.494 LSB at the fs_hot_wide crossing).
+  the wake_first_line figure (0.458 LSB at slow, 0.494 LSB at the fs_hot_wide crossing), and a
+  power-down within about 25 us of a black line holds the bias with part of the kick in it,
+  which the next group's first line then carries (0.381 LSB at slow in the wake bench's first
+  case, against 0.266 LSB before the pull-up).
 - In black P1's stack holds up to VDD + 1.5 V from its gate to the anode, which was not checked
   against the kit's voltage ratings.
 - After a cold start the channel ignores a falling EN for about 140 us (190 us at slow).

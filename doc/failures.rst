@@ -430,7 +430,12 @@ passes that charge down to VBN and the held line, which rise by 2.3 mV and recov
 25 us. The reference window catches the tail, 0.32 LSB above the settled current, while the
 dump current after the wake settles within 0.05 LSB of the code-63 data current. The figure
 is therefore mostly the reference's. The bench is unchanged, and the rows are met at every
-corner and crossing (0.457 LSB at slow_hot_high, the closest).
+corner and crossing (0.491 LSB at fs_hot_wide, the closest).
+
+Part of the kick is real for a wake too. The first case powers down 35 us after the same step,
+so the hold latch stores the array bias while the kick still decays, and the first line after
+that wake starts from it: its error at slow rose from 0.266 to 0.381 LSB (wake bench at commit
+b7206f0 against commit 53b313e, per case from the run folders with measure.timing).
 
 In a display the same kick follows every black line. The gap sink gives most of it back when
 it brings DATA down from VDD, but the charge it moves lands 3.7 us before the next line, which
