@@ -304,13 +304,13 @@ signoff/emedac_pixel.toml``).
      - Result
    * - Pixel-ratio sigma, typical
      - at most 0.7%
-     - 0.58% (weights deck, 100 seeds, doc/mismatch.rst)
+     - 0.589% (weights deck, 100 seeds, doc/mismatch.rst)
    * - Held full-scale sigma, typical
      - at most 1.6%
-     - 1.49% (``make mismatch``, inl bench, 100 seeds)
+     - 1.51% (``make mismatch``, inl bench, 100 seeds)
    * - Seeds with INL above 0.75 LSB
      - none
-     - none of 100, worst 0.427 LSB
+     - none of 100, worst 0.392 LSB
    * - Cstg
      - at most 2.5 pF, at least 15 times P2's gate
      - 2.41 pF
@@ -698,9 +698,10 @@ Mismatch
 
 Full scale under mismatch at typical has a sigma of 1.07% of its mean over the 30 seeds of the
 sign-off run, and 1.34% (1.22% to 1.49% at 95% confidence) over 200 seeds in ``make
-mismatch`` (doc/mismatch.rst). Over 100 seeds of the inl bench no seed reads INL above
-0.75 LSB (worst 0.427 LSB), and the held full scale spreads by 1.49%. The pixel ratio spreads by
-0.58% over 100 seeds of the weights deck.
+mismatch`` (doc/mismatch.rst, design ea7f42b with the pull-up). Over 100 seeds of the inl
+bench no seed reads INL above 0.75 LSB (worst 0.392 LSB, mean 0.172 LSB), and the held full
+scale spreads by 1.51%. The pixel ratio spreads by 0.589% over the same 100 seeds of the weights
+deck.
 
 .. figure:: full_scale_mismatch.png
 
@@ -711,7 +712,7 @@ of the reference and of the pixel ratio from the 100 weights samples (seeds 1000
 and then runs the model for 10,000 columns in Icarus (seed 1), each with its 63 units drawn
 from that spread.
 
-.. list-table:: Many-column run (``make columns``, 2026-12-22, weights samples of design daeb567)
+.. list-table:: Many-column run (``make columns``, 2026-12-22, weights samples of design ea7f42b)
    :header-rows: 1
    :widths: 60 40
 
@@ -720,11 +721,11 @@ from that spread.
    * - Transistor samples of the weights deck (extracted core and pixel)
      - 100 (seeds 10001 to 10100)
    * - Sigma of one array unit
-     - 1.33%
+     - 1.32%
    * - Sigma of the reference (LSB of the whole column)
      - 1.38%
    * - Sigma of the pixel ratio
-     - 0.58%
+     - 0.59%
    * - Sigma of the data-line full scale over the samples
      - 1.39%
    * - Model columns
@@ -732,9 +733,9 @@ from that spread.
    * - Columns with INL within 0.75 LSB
      - 100.00%
    * - INL median, 99th percentile, worst
-     - 0.073, 0.160 and 0.229 LSB
+     - 0.076, 0.163 and 0.218 LSB
    * - Held full scale, mean and sigma
-     - 62.02 nA, 1.50%
+     - 62.06 nA, 1.50%
 
 .. figure:: column_inl.png
 

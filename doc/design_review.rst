@@ -166,7 +166,8 @@ A reading of the signed-off channel found F1 to F3, and a review of the second p
 C5. F2, C1, C2 and C4 belong to the shared reference with its white-level setting, which is not
 built yet, and stay open with it. The other results are from ``signoff run
 signoff/emedac.toml`` at commit 9cdda21, with the core and the pixel extracted and the other
-cells on their schematics, and from ``make mismatch`` and the weights run of doc/mismatch.rst.
+cells on their schematics, and from ``make mismatch`` of doc/mismatch.rst, which ran on design
+ea7f42b with the black pull-up.
 The channel and supply benches at typical stopped at their operating point in that run and
 come from ``signoff sim`` at commit c56fae7, which starts them at code 63.
 
@@ -205,7 +206,7 @@ come from ``signoff sim`` at commit c56fae7, which starts them at code 63.
      - P1 and P2 are built from one 0.82u/3.27u unit, ten in series and ten in parallel,
        interleaved in one n-well with dummies.
      - ``make mismatch``: inl bench and weights deck over 100 seeds at typical
-     - no seed of 100 above 0.75 LSB, worst 0.427 LSB; pixel-ratio sigma 0.58%
+     - no seed of 100 above 0.75 LSB, worst 0.392 LSB; pixel-ratio sigma 0.589%
    * - C1
      - A per-channel Vset cell gated with the enable lets NOD1 rise while powered down, so the
        current is back in band only about 37 us after EN.
@@ -229,7 +230,7 @@ come from ``signoff sim`` at commit c56fae7, which starts them at code 63.
      - The pixel ratio gets its own budget of 0.7%, and the held full scale 1.6% as a
        root-sum-square. The pixel is split 10 by 10.
      - ``make mismatch``: pixel ratio from the weights deck, held full scale from the inl bench
-     - pixel ratio 0.58% (0.51% to 0.68%); held full scale 1.49% (1.31% to 1.73%)
+     - pixel ratio 0.589% (0.518% to 0.685%); held full scale 1.51% (1.33% to 1.75%)
    * - C4
      - Mismatch on the way from I0 to Vset reaches full scale about 2.4 times, so a reference of
        channel-sized devices passes the 2% sigma.

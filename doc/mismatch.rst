@@ -26,22 +26,23 @@ writes build/mismatch/summary.txt and draws the histogram below from the same va
    :widths: 20 80
 
    * - Command
-     - ``make mismatch MISMATCH_JOBS=4``, which runs
-       ``signoff sim sweeps/mismatch.toml full_scale --corner typical --samples 200 --seed 1 -j 4``,
+     - ``make mismatch``, which runs
+       ``signoff sim sweeps/mismatch.toml full_scale --corner typical --samples 200 --seed 1 -j 3``,
        and the same for ``inl`` and ``weights`` with ``--samples 100``
    * - Date
      - 2026-12-22
    * - Design
-     - commit 52e8268 for full_scale and inl: the rebuilt pixel drawn as in commit 0ae923b and
-       the control before the start-up latch. The weights samples of that run are not used (see
-       Pixel ratio below).
+     - commit ea7f42b, the first with the black pull-up, the gap sink and the flag filter in
+       the precharge
    * - Netlists
      - emedac_dac and emedac_pixel extracted from their layouts (capacitance only), schematics
-       of emedac_steer, emedac_control and emedac_precharge
+       of emedac_steer, emedac_control and emedac_precharge; the inl and weights samples of a
+       seed come from one netlist, so they are the same draw of the same pixel
    * - Seeds
      - 10001 to 10200 for full_scale, 10001 to 10100 for inl and weights
    * - Wall time
-     - about 100 minutes for full_scale and inl, with four runs at a time beside other work
+     - 88 minutes with three runs at a time (5 for full_scale, 73 for inl and 10 for weights),
+       beside ``make crossings`` and single benches
 
 Full scale
 ----------
@@ -67,9 +68,10 @@ divided by the sample mean. The mean is known to about 0.1% here, so its own spr
    * - Least and greatest
      - 6.069 uA and 6.518 uA
 
-The estimate is above the plan's 1.0% target, but even the top of its interval is well inside
-the 2% limit. The ``full_scale_sigma`` row, judged by signoff in the same run over the same 200
-samples, was met.
+The precharge does not take part at code 63, and the figures are those of the run before the
+pull-up to the last digit. The estimate is above the plan's 1.0% target, but even the top of its
+interval is well inside the 2% limit. The ``full_scale_sigma`` row, judged by signoff in the same
+run over the same 200 samples, was met.
 
 .. image:: full_scale_mismatch.png
    :alt: Histogram of the data-line full scale at code 63 over 200 seeds at typical
@@ -87,44 +89,33 @@ INL
    * - Samples above 0.75 LSB
      - 0
    * - Worst INL
-     - 0.427 LSB (seed 10062)
+     - 0.392 LSB (seed 10095)
    * - Mean INL
-     - 0.300 LSB
+     - 0.172 LSB
    * - INL without mismatch, same run
-     - 0.269 LSB
-   * - Held code-63 OLED current, mean and sigma
-     - 61.93 nA and 0.924 nA
+     - 0.104 LSB
+   * - Held code-63 OLED light, mean and sigma
+     - 61.96 nA and 0.935 nA
    * - Held full-scale sigma over mean
-     - 1.49% (1.31% to 1.73% at 95%)
-   * - Held code-63 OLED current, least and greatest
-     - 59.19 nA and 63.89 nA
+     - 1.51% (1.33% to 1.75% at 95%)
+   * - Held code-63 OLED light, least and greatest
+     - 59.08 nA and 63.95 nA
    * - Correlation of INL with the size of the held full-scale error
-     - 0.06
+     - -0.02
 
-Every seed is within 0.75 LSB. In the same run the first pixel (design a60aa35, 30 seeds)
-read 2 seeds above, the worst 0.995 LSB, with a held full-scale sigma of 4.7%. The INL of a
-seed no longer follows its held full-scale error, so the bow that the pixel's mismatch used to
-add is gone. Most of what is left is the held current at code 0, which was 0.255 nA in this
-layout and sets the endpoint: without mismatch the bench reads 0.269 LSB. The later layout,
-which shields N2 from P1's inner nodes, holds 0.136 nA at code 0 and reads 0.149 LSB at
-typical without mismatch (doc/failures.rst). The 100 seeds were not run again on it.
+Every seed is within 0.75 LSB. The mean INL fell from 0.300 LSB in the run before the rebuilt
+pixel's shielding and the pull-up (design 52e8268) to 0.172 LSB, because code 0 is dark now and
+no longer sets the endpoint. The worst seed, 10095, also has the highest pixel ratio of the 100
+(102.98), and the next worst, 10001, reads 0.312 LSB. The INL of a seed does not follow its held
+full-scale error.
 
-The held full-scale sigma of 1.49% meets the 1.6% budget, although the top of its interval
+The held full-scale sigma of 1.51% meets the 1.6% budget, although the top of its interval
 does not.
 
 Pixel ratio
 -----------
 
-In the run above, 96 of the 100 weights samples converged their operating point only through
-ngspice's transient fallback, because the deck started at code 0 with the pixel selected, where
-N1, N2 and the line are held by leakage alone, and two samples ended in NaN. The deck now holds
-code 63 until its first segment, and the weights were run again on the final design (commit
-daeb567), with ``signoff sim sweeps/mismatch.toml weights --corner typical --samples 100
---seed 1 -j 3``, at the same seed numbers. A seed draws other devices once the netlist changes,
-so these are another draw of the same pixel, and the per-seed lines of the summary pair them with
-the inl samples by number only.
-
-All 100 samples converged at their operating point.
+All 100 weights samples converged at their operating point.
 
 .. list-table::
    :header-rows: 1
@@ -134,15 +125,16 @@ All 100 samples converged at their operating point.
    * - Samples
      - 100
    * - Pixel ratio, mean
-     - 101.62
+     - 101.50
    * - Pixel-ratio sigma over mean
-     - 0.582% (0.511% to 0.676% at 95%)
+     - 0.589% (0.518% to 0.685% at 95%)
 
-The ratio is the data-line current over the held OLED current at code 63, so it holds the
+The ratio is the data-line current over the held OLED light at code 63, so it holds the
 mismatch of the pixel alone, apart from the small change of the ratio with the current that
 the DAC's own spread brings. The sigma meets the 0.7% budget with its whole interval, against
 4.86% for the first pixel (``make columns``, 2026-12-21).
 
-The same samples feed ``make columns``. Its 10,000 model columns, with units and ratio drawn
-from these spreads, all keep INL within 0.75 LSB (median 0.073, 99th percentile 0.160, worst
-0.229 LSB), and their held full scale spreads by 1.50%.
+The same samples feed ``make columns`` (2026-12-22, on these samples of design ea7f42b). Its
+10,000 model columns, with units and ratio drawn from these spreads (unit 1.32%, reference
+1.38%, ratio 0.59%), all keep INL within 0.75 LSB (median 0.076, 99th percentile 0.163, worst
+0.218 LSB), and their held full scale spreads by 1.50%.

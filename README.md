@@ -200,8 +200,10 @@ LSB at fs_hot_wide.
 
 `make mismatch` runs full_scale at 200 seeds, and the inl bench and the weights deck at the same
 100 seeds at typical (doc/mismatch.rst). It counts the seeds whose INL is above 0.75 LSB, and
-gives the sigmas of the held full scale and of the pixel ratio with their 95% intervals. On the
-rebuilt pixel no seed is above 0.75 LSB. It takes about 90 minutes with four runs at a time.
+gives the sigmas of the held full scale and of the pixel ratio with their 95% intervals. At
+commit ea7f42b, with the pull-up, no seed is above 0.75 LSB (worst 0.392 LSB), the held full
+scale spreads by 1.51% and the pixel ratio by 0.589%. It took 88 minutes with three runs at a
+time.
 
 `make columns` takes the spread of one array unit, of the reference and of the pixel ratio
 from the weights samples of the last `make mismatch`, and runs the model for 10,000 columns.
