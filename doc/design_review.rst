@@ -279,7 +279,7 @@ and slow_cold, in that order.
        line after a wake with D = 0 before it, every corner (rows pixel_code1_after_black and
        pixel_code1_after_powerup); planted fault precharge_gap_sink_off
      - after black 0.008, 0.057, 0.003 and 0.008 LSB; after power-up and after the wake 0.080
-       and 0.082, 0.097 and 0.144, 0.075 and 0.076, 0.084 and 0.086 LSB; with the sink's gate
+       and 0.082, 0.097 and 0.144, 0.075 and 0.076, 0.086 and 0.084 LSB; with the sink's gate
        on VSS 0.976 LSB at typical
    * - B2
      - With N1 at VDD and the anode below 0 V, P1's last unit leaks about 2.4 pA at ff, 3.6 V
