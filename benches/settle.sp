@@ -1,5 +1,6 @@
-* settle: a code-63 line, then a code-1 line into the loaded data line
+* settle, steer and precharge: a code-63 line, then a code-1 line into the loaded data line
 
+.include leaves.spice
 .include fixture.spice
 
 .param tline=34.72u t0=2u tedge=5n

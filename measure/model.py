@@ -27,12 +27,17 @@ _SPICE_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|sim
 # Decks
 
 def compose_deck(bench, text, header, netlist, fixture):
-    """A bench deck with the corner's header and netlist, and the fixture by its full path."""
+    """A bench deck with the corner's header and netlist, and the fixture by its full path.
+
+    The netlist holds every leaf, so the deck's own leaf schematics are left out.
+    """
     lines = text.splitlines()
     if not lines or not lines[0].startswith("*"):
         raise MeasureError(f"{bench}: the deck has no title line")
     body = []
     for line in lines[1:]:
+        if line.split()[:2] == [".include", "leaves.spice"]:
+            continue
         if line.split()[:2] == [".include", "fixture.spice"]:
             line = f".include {fixture}"
         body.append(line)

@@ -34,6 +34,13 @@ def test_deck_takes_header_netlist_and_fixture():
     assert ".param tline=34.72u" in lines
 
 
+def test_deck_drops_its_leaf_schematics():
+    text = "* settle: a step\n.include leaves.spice\n.include fixture.spice\n.end\n"
+    deck = model.compose_deck("settle", text, "h", "n", "/project/benches/fixture.spice")
+    assert "leaves.spice" not in deck
+    assert ".include /project/benches/fixture.spice" in deck.splitlines()
+
+
 @pytest.mark.parametrize("text", ["", ".include fixture.spice\n", "* no fixture\n.end\n"])
 def test_deck_without_title_or_fixture_fails(text):
     with pytest.raises(MeasureError):

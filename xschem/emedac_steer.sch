@@ -7,8 +7,6 @@ E {}
 T {Emedac DAC steering} 0 -240 0 0 0.8 0.8 {}
 T {VCAS diode
 MC 1u/2u, one VGS above VBN, keeps the array drains near VBN} 300 250 0 0 0.3 0.3 {}
-T {Wire loads
-estimates for the long nets} 300 830 0 0 0.3 0.3 {}
 T {Drivers
 strong PMOS, weak NMOS
 the rising gate leads and the pair is never off together} 1840 -130 0 0 0.3 0.3 {}
@@ -24,10 +22,6 @@ N 420 370 420 390 {}
 N 360 420 380 420 {}
 N 420 420 490 420 {}
 N 420 450 420 470 {}
-N 480 920 480 940 {}
-N 480 1000 480 1020 {}
-N 620 920 620 940 {}
-N 620 1000 620 1020 {}
 N 1960 10 1960 30 {}
 N 1960 60 2030 60 {}
 N 1960 230 1960 250 {}
@@ -302,10 +296,6 @@ C {lab_pin.sym} 420 470 0 0 {name=l12 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 420 370 0 1 {name=l9 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 360 420 0 0 {name=l10 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 490 420 0 1 {name=l11 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 480 920 0 1 {name=l59 sig_type=std_logic lab=VCAS}
-C {lab_pin.sym} 480 1020 0 1 {name=l60 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 620 920 0 1 {name=l61 sig_type=std_logic lab=DATA}
-C {lab_pin.sym} 620 1020 0 1 {name=l62 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1960 10 0 1 {name=l67 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2030 60 0 1 {name=l68 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1960 250 0 1 {name=l69 sig_type=std_logic lab=VSS}
@@ -500,14 +490,6 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/cap_cpara.sym} 480 970 0 0 {name=W2
-model=cparasitic
-C=30f
-spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 620 970 0 0 {name=W3
-model=cparasitic
-C=30f
-spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2000 580 0 0 {name=SD0
 l=0.5u
 w=1u
