@@ -3,7 +3,8 @@
 CELLS := emedac_dac emedac_steer emedac_control emedac_precharge emedac_pixel
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUTS := build/layout/emedac_dac.gds build/layout/emedac_pixel.gds
+LEAVES := emedac_dac emedac_steer emedac_control emedac_precharge
+LAYOUTS := $(CELLS:%=build/layout/%.gds) build/layout/emedac_channel.gds
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/emedac_sequencer_channel.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -22,6 +23,9 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -qi '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
 layout: $(LAYOUTS)
+
+# The macro reads its drawn leaves and also writes its LEF abstract
+build/layout/emedac_channel.gds: $(LEAVES:%=build/layout/%.gds)
 
 # Magic reads commands from stdin once the script ends, so give it none
 build/layout/%.gds: layout/%.tcl
