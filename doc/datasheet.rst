@@ -8,7 +8,7 @@ strobes close (63 nA at full white). Full scale is set by one bias voltage, VB1,
 difference of the gate-source voltages of two matched PMOS, so that their shared threshold
 cancels. The channel powers down between its column groups. While it is off, a hold latch keeps
 the array bias, and an enable sequencer in the 1.2 V core domain wakes it one wake-up time
-before its next group. Every device is an sg13_hv transistor, a cap_cmim or a kit wire load.
+before its next group. Every device is an sg13_hv transistor or a cap_cmim.
 There is no trim.
 
 Block diagram
@@ -470,10 +470,14 @@ been simulated on transistors.
 Results
 -------
 
-Figures are from ``signoff run signoff/emedac.toml`` at commit ea7f42b (2026-12-22, on this
-machine, not in CI), with emedac_dac and emedac_pixel extracted from their layouts
+The table below is from ``signoff run signoff/emedac.toml`` at commit ea7f42b (2026-12-22, on
+this machine, not in CI), with emedac_dac and emedac_pixel extracted from their layouts
 (capacitance only) and emedac_steer, emedac_control and emedac_precharge netlisted from their
-schematics with estimated wire loads. In that run the wake bench stopped at slow_cold with
+schematics with estimated wire loads. The same rows with every leaf drawn and extracted
+(``signoff run signoff/emedac.toml --only spec`` on the sources of commit 2b978ba) are in the
+README with a comparison of the main figures. Drawn, the wake is about a microsecond slower at
+every corner (9.27 us at slow), INL is at most 0.121 LSB (fast), and one row is missed:
+pixel_code1_after_powerup reads 0.641 LSB at slow after a wake at code 0 (limit 0.5 LSB). In that run the wake bench stopped at slow_cold with
 "timestep too small"; it now runs at reltol=1e-4, and its three rows come from ``signoff sim
 signoff/emedac.toml wake --corner CORNER`` at commit b7206f0 at each corner. signoff labels the
 transistor rows "met on the schematic", although its netlists hold the extracted core and
@@ -752,17 +756,75 @@ error, so the pixel adds no bow of its own.
 Layout
 ------
 
-.. figure:: emedac_dac_layout.png
+.. figure:: emedac_channel_layout.png
 
-   The drawn core emedac_dac, 270 by 48 um (Magic, layout/emedac_dac.tcl).
+   The assembled channel emedac_channel, 367.7 by 96.9 um (Magic, layout/emedac_channel.tcl):
+   the control on the left, the core at the bottom, the steering over it and the precharge at
+   the top right.
 
-The core holds the 63 array units, MN0's four units, the ten trickle units and the pair, as a
-grid of 1u/20u units ringed by dummies. Q1 and Q2 sit in the middle row, each in its own n-well,
-and every bit but the single bit-0 unit is point-symmetric about the centre. It passes the kit's
-KLayout DRC deck with no error and matches its schematic in LVS (``signoff run
-signoff/emedac_dac.toml``). The pixel, 45 by 45 um, is shown under Pixel above. The steering,
-control and precharge are schematics, and the sequencer's routed layout from the ORFS flow is
-197 um square.
+The channel is a hard macro of four drawn cells. The control sits left of the core behind a
+channel of vertical Metal4 straps, the steering lies over the core with each tail rising from
+its bus straight into its slice, and the precharge sits on the steering's DATA pin. The macro's
+own wiring uses Metal3 and Metal4. Metal5 and TopMetal1 appear only in the MIM capacitors of the
+control and the precharge. build/layout/emedac_channel.lef is its abstract for placement
+(origin at the lower left corner, CLASS BLOCK).
+
+.. list-table:: Drawn cells
+   :header-rows: 1
+
+   * - Cell
+     - Script
+     - Size (um)
+     - Area (um2)
+   * - emedac_dac
+     - layout/emedac_dac.tcl
+     - 270.2 x 48.5
+     - 13,098
+   * - emedac_steer
+     - layout/emedac_steer.tcl
+     - 270.2 x 19.0
+     - 5,133
+   * - emedac_control
+     - layout/emedac_control.tcl
+     - 86.0 x 93.0
+     - 7,998
+   * - emedac_precharge
+     - layout/emedac_precharge.tcl
+     - 13.8 x 15.8
+     - 218
+   * - emedac_channel (macro)
+     - layout/emedac_channel.tcl
+     - 367.7 x 96.9
+     - 35,641
+   * - emedac_pixel (own cell)
+     - layout/emedac_pixel.tcl
+     - 45.0 x 45.0
+     - 2,025
+
+.. list-table:: Macro pins
+   :header-rows: 1
+
+   * - Edge
+     - Pins
+     - Layer
+   * - top
+     - D0 to D5 (x = 25.5 + 27 k um from the core's origin), SCAND_N, DUMP, DATA
+     - Metal4
+   * - left
+     - VDD, VDDL, EN
+     - Metal4 (VDD), Metal3
+   * - bottom
+     - VSS, VB1
+     - Metal4
+
+The macro's origin in the LEF is its lower left corner, 112.4 um left of and 5.0 um below the
+core's origin. Every cell passes the kit's KLayout DRC deck with no error and matches its
+netlist in LVS, and the macro matches spice/emedac_channel.spice with its four leaves
+(``signoff run signoff/emedac_channel.toml``). The control's held lines VBNT, VBNA and VBN, its
+NOD1 and its cascode bias VCAS run between VSS shields, because a few femtofarads from the
+release delay's nets moved the bias by millivolts when the hold switches closed. The pixel,
+45 by 45 um, is shown under Pixel above, and the sequencer's routed layout from the ORFS flow
+is 197 um square.
 
 Known limits and open items
 ---------------------------
@@ -782,11 +844,12 @@ Known limits and open items
   power-down within about 25 us of a black line holds the bias with part of the kick in it,
   which the next group's first line then carries (0.381 LSB at slow in the wake bench's first
   case, against 0.266 LSB before the pull-up).
+- With every leaf drawn, code 1 programmed in the first line after a wake at code 0 reads
+  0.641 LSB low at slow (limit 0.5 LSB), against 0.144 LSB with the leaves as schematics. Its
+  cause has not been probed. Other corners read at most 0.086 LSB.
 - In black P1's stack holds up to VDD + 1.5 V from its gate to the anode, which was not checked
   against the kit's voltage ratings.
 - After a cold start the channel ignores a falling EN for about 140 us (190 us at slow).
 - The pixel has no substrate tap of its own.
-- The steering, control and precharge cells are judged as schematics with estimated wire
-  loads.
 - The precharge's flag filter lets a code pass through 0 for about 50 ns without pulling the
   pixel up, and only a 2 ns skew has been simulated.

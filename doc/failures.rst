@@ -459,3 +459,93 @@ bench now runs at reltol=1e-4, which cost no time in those runs, and reads 5.57 
 and 4.80 us at slow_cold (``signoff sim signoff/emedac.toml wake --corner slow_cold``, commit
 b7206f0). The tighter tolerance moved wake_first_line at typical from 0.336 to 0.372 LSB,
 which is the size of the figure's numerical noise.
+
+Drawn control: held lines coupled to the release delay
+------------------------------------------------------
+
+The first drawn control passed DRC and LVS, but its control bench read wake_us = 22.8 us at
+typical on the extracted cell (``signoff sim signoff/emedac_control.toml control --corner
+typical``), against 4.79 us on the schematic. Probing the run showed VBNT, the held trickle gate
+on CT, jump by +6 mV when the channel powered down (0.8013 V held, 0.7938 V on the schematic)
+and drift back by 2 mV while the release delay ramped. When the hold switches closed 21 us after
+EN, VBNT, VBNA and VBN shared the difference, and the data current dipped by 0.8 LSB and
+re-entered the 0.5 LSB band only 22.8 us after EN. The extracted cell had 1.4 fF from VBNT to
+delay and 1.3 fF to timer, mostly through CT's TopMetal1 top plate 1.6 um from the plates of CD
+and CTM, and 4 to 5 fF from VBNA to on_b and from VBN to timer along shared channels. A rail
+step on 1.4 fF moves VBNT by about 8 mV on its 600 fF.
+
+The control was drawn four times before the whole channel met its rows with it extracted.
+
+1. The first cut (64 x 75 um) read the figures above.
+2. CT stands alone beside the rows, more than 5 um from every other TopMetal1, and VBNT, VBNA,
+   VBN and NOD1 run on their own tracks between VSS shield tracks, with VSS Metal3 columns
+   beside their trunks (86 x 87 um). The control bench read 5.34, 7.23 and 5.21 us at typical,
+   slow and slow_cold. With every leaf extracted (``signoff run signoff/emedac.toml --only
+   spec``), early_wake read 18.3 to 29.9 us at the four corners and the wake bench ended "not
+   settled" at slow. The release still kicked the bias: while the release delay's node fell,
+   VBN dropped 4 mV and VCAS 2.5 mV before the hold switches closed, and VBNA took a share of it.
+   The extracted netlist, rerun with chosen capacitors deleted, located it: without VCAS's ten
+   capacitors to the release nets (rel_b 1.0 fF, delay 0.5 fF, delay_cas 0.4 fF, wake_b 0.38 fF
+   and six smaller) the early case settled in 5.5 us, while deleting every capacitor of VBN
+   changed nothing.
+3. A wider rework kept trunks off the long VBN-gated devices and the switching plates and
+   shielded VCAS too (86 x 94 um). It cut VCAS's coupling to the release nets to 0.6 fF, but
+   the early case still read 22.9 us and the control bench 29.6 us at slow, and with every
+   coupling of VBN and VCAS deleted its netlist read the same, so it had opened another path.
+   It was dropped.
+4. The second cut with VCAS as a shielded group of its own (86 x 93 um): VCAS's largest
+   coupling to a release net is now 0.12 fF (rel_b). The control bench reads 5.61 us at typical
+   and 7.58 us at slow, and early_wake 5.99 us at typical.
+
+A first try of the shields in the second cut put NOD1's pin beside wake_b (3.2 fF): each fall
+of wake_b pulled NOD1 down by 17 mV, and the bench ended "not settled" 1.2 LSB high. NOD1 got
+its own shields. The coupling left on VBN (timer 0.68 fF, under CTM's plate) does not move the
+benches.
+
+Drawn steering: DATA beside VCAS
+--------------------------------
+
+With the whole channel extracted and the control's fourth cut, three rows still missed at slow:
+wake (30.5 us in its case 2, woken at code 0), wake_first_line (0.573 LSB) and
+pixel_code1_after_powerup (0.676 LSB after a wake with D = 0). The first cut of the steering ran
+VCAS, DATA and DUMP side by side along the row, and the extracted cell had 14.8 fF from DATA to
+VCAS. A black line lifts DATA by about a volt, so the kick that the pull-up already gave VCAS
+through the cascodes' overlap (described above) grew several times. DUMP, which stays
+at VDD, now runs between VCAS and DATA, and DATA to VCAS is 4.1 fF. The DATA and DUMP pins
+traded places for it, and the macro with them.
+
+Drawn leaves: generator offsets and small rules
+-----------------------------------------------
+
+With gate contacts on one side only (``topc 1 botc 0`` or the reverse) the kit's MOS generator
+shifts the device 0.095 um off its origin, away from the contacts. In the control this sent
+gate stubs to the wrong device (11 M1.b errors) and in the steering it misplaced the switch
+pairs. Both scripts place such devices through a procedure that corrects the offset. The
+steering's first cut also had its p-tap row 0.37 um from the driver NMOS gates (pSD.j1, 0.40 um)
+and 0.063 um2 of Metal1 on the drains of its 0.3 um wide drivers (M1.d, 0.09 um2). In the
+precharge, pin boxes of 0.6 um on 0.3 um tracks left four pins off their nets in LVS until the
+boxes were painted in full, and the thick-oxide layer grown round its bottom tap row crossed the
+outline until the row moved up.
+
+Assembled macro: a supply stub across the control
+-------------------------------------------------
+
+The first assembled macro failed LVS with VDD, VSS, VDDL and EN on one net. The stubs from the
+control's left-edge VDD and VSS pins to the supply spines were drawn from the strap channel on
+the right, across the whole control on Metal3, where they touched its tracks. They now start at
+the control's left edge. The macro also read the control's pins while the control was being
+redrawn, so its script takes every pin and the outline from the cells with ``findlabel``.
+
+Drawn channel: code 1 after a wake at code 0, at slow
+-----------------------------------------------------
+
+With every leaf drawn, pixel_code1_after_powerup reads 0.641 LSB at slow (limit 0.5 LSB) in its
+case woken with D = 0 10 us before the first line, against 0.144 LSB with the three leaves as
+schematics. The held code-1 light of that line is 0.33 nA against 0.81 nA after code 63 (pixel
+bench at slow, ``signoff sim signoff/emedac.toml pixel --corner slow``), so the line ends well
+short of code 1. The three whole-channel runs of the drawn leaves read 0.465 LSB (control with
+its held lines shielded, first steering), 0.676 LSB (VCAS shielded as well) and 0.641 LSB (DUMP
+between VCAS and DATA). The same runs read the wake at slow as not settled, 30.5 us and 9.3 us, against 8.3 us
+on schematics. No probe of this case has been run, so the cause is not known. A slower return
+of VCAS and VBN after the wake would leave the gap sink less of the 3.7 us before the line, and
+DATA would enter it high, which fits the sign of the error. The row stands in signoff/pending.

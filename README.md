@@ -5,8 +5,8 @@ A 6-bit, threshold-compensated current DAC sinks 100 nA per LSB (6.3 uA at code 
 column data line, and that current programs a de-amplifying current-mirror pixel, which keeps
 one hundredth of it in its OLED once the scan strobes have closed (63 nA full white). The
 channel powers down between its column groups, keeps its array bias in a hold latch meanwhile,
-and is woken by a SystemVerilog enable sequencer. Every device is an sg13_hv transistor, a
-cap_cmim or a kit wire load, and the channel runs from 3.0 to 3.6 V at 0 to 70 C.
+and is woken by a SystemVerilog enable sequencer. Every device is an sg13_hv transistor or a
+cap_cmim, and the channel runs from 3.0 to 3.6 V at 0 to 70 C.
 
 ```
  VDDL  EN               VDD                  VB1 = VDD - Vset (10 kohm)
@@ -38,63 +38,103 @@ The matched core (emedac_dac) is drawn in Magic by layout/emedac_dac.tcl: the 63
 MN0's four units, the ten trickle units and the reference pair, in a grid of 1u/20u NMOS units
 (270 by 48 um) ringed by dummies. Q1 and Q2 sit in the middle row, each in its own n-well, and
 every bit but the single bit-0 unit is point-symmetric about the centre. The switches,
-cascodes, drivers and the VCAS diode stay a schematic (emedac_steer).
+cascodes, drivers and the VCAS diode (emedac_steer) are drawn by layout/emedac_steer.tcl in a
+strip of 270 by 19 um right above the core: six bit slices in bit order on the core's 27 um
+column pitch, each tail rising from its bus straight into its slice, and MC at the left end
+beside MN0. The control (emedac_control, layout/emedac_control.tcl, 86 by 87 um) holds the
+latch, the power gate, the release delay, the hold switches with their dummy side by side and
+the start-up, with its MIM capacitors over the devices. Its held lines VBNT, VBNA and VBN and the
+cascode bias VCAS run between VSS shields, and CT stands apart from the plates of the switching
+capacitors (doc/failures.rst). The precharge (emedac_precharge, layout/emedac_precharge.tcl)
+is 13.8 by 15.8 um with its flag filter's MIM over the devices.
 
 ![Layout of the matched core](doc/emedac_dac_layout.png)
+
+layout/emedac_channel.tcl assembles the macro emedac_channel from the four drawn cells: the
+control left of the core behind a channel of vertical straps, the steering over the core and the
+precharge on the steering's DATA pin. It draws the straps and the pins and writes the macro's
+LEF abstract (build/layout/emedac_channel.lef) for placement in OpenROAD.
+
+![Layout of the assembled channel](doc/emedac_channel_layout.png)
+
+![Layout of the steering](doc/emedac_steer_layout.png)
+
+<img src="doc/emedac_control_layout.png" alt="Layout of the control" width="300"> <img src="doc/emedac_precharge_layout.png" alt="Layout of the precharge" width="150">
 
 The pixel (emedac_pixel) is drawn by layout/emedac_pixel.tcl in a cell of 45 by 45 um. It is
 built from one 0.82u/3.27u PMOS unit: P2 is ten units in parallel and P1 ten in series, so the
 100:1 ratio is a count of units, and both interleave like a chessboard in one n-well with eight
 dummies. Cstg (2.4 pF) is MIM over the whole cell. The channel configuration runs every row with
-the core and the pixel extracted.
+every leaf and the pixel extracted.
 
 <img src="doc/emedac_pixel_layout.png" alt="Layout of the pixel" width="300">
 
 ## Results
 
 The datasheet, doc/datasheet.rst, describes the channel as an integrator uses it, with its
-curves. Figures here are from `signoff run signoff/emedac.toml` at commit ea7f42b
-(2026-12-22, on this machine, not in CI), with emedac_dac and emedac_pixel extracted from their
-layouts (capacitance only) and the other cells netlisted from their xschem schematics. In that
-run the wake bench stopped at slow_cold with "timestep too small", 19 us after its first wake.
-The wake bench now runs at reltol=1e-4, and its three rows come from `signoff sim
-signoff/emedac.toml wake --corner CORNER` at commit b7206f0, at each corner. signoff labels the
-transistor rows "met on the schematic", although its netlists hold the extracted core and
-pixel. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 70 C), fast (ff, 3.6 V, 0 C)
-and slow_cold (ss, 3.0 V, 0 C).
+curves. Figures here are from `signoff run signoff/emedac.toml --only spec` on the sources of
+commit 2b978ba (2026-12-22, on this machine, not in CI), with every leaf (emedac_dac,
+emedac_steer, emedac_control, emedac_precharge) and the pixel extracted from their layouts
+(capacitance only). signoff labels these rows "configured", because the schematic of no leaf is
+simulated. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 70 C), fast (ff, 3.6 V,
+0 C) and slow_cold (ss, 3.0 V, 0 C). One row is missed: pixel_code1_after_powerup reads
+0.641 LSB at slow in its case woken at code 0, and it stands in signoff/pending with its reason.
 
 | Row | Limit | Typical | Worst corner |
 |---|---|---|---|
-| held_full_scale_typical (OLED light at code 63, woken by the sequencer) | 56.7 to 69.3 nA | 61.91 nA | typical only |
+| held_full_scale_typical (OLED light at code 63, woken by the sequencer) | 56.7 to 69.3 nA | 61.96 nA | typical only |
 | deamplification (data-line over held current, code 63) | 90 to 110 | 101.6 | 102.1 at fast |
-| inl (endpoint, held light, 64 codes) | at most 0.75 LSB | 0.104 LSB | 0.156 LSB at slow |
+| inl (endpoint, held light, 64 codes) | at most 0.75 LSB | 0.101 LSB | 0.120 LSB at fast |
 | full_scale_typical | 5.985 to 6.615 uA | 6.312 uA | typical only |
 | full_scale_slow (27 C, 3.3 V) | 5.04 to 7.56 uA |  | 5.985 uA |
-| full_scale_fast (27 C, 3.3 V) | 5.04 to 7.56 uA |  | 6.638 uA |
+| full_scale_fast (27 C, 3.3 V) | 5.04 to 7.56 uA |  | 6.639 uA |
 | full_scale_sigma (30 fixed seeds) | at most 2% | 1.07% | typical only |
-| settle (63 to 1 into the loaded line) | at most 30 us | 1.94 us | 2.90 us at slow |
-| wake (after 2 ms and after 10 us off) | at most 10 us | 5.33 us | 8.31 us at slow |
-| powered_down_current (D = 63 and D = 0, VB1 included) | at most 20 nA | 10.04 nA | typical only |
-| active_current (code 63, VB1 included) | at most 15 uA | 7.02 uA | typical only |
-| startup (supply ramp, and enable 50 us after the supplies) | at most 500 us | 87.1 us | 115.0 us at slow |
-| ground_bounce (stretch, local ground up 60 mV) | at most 0.5 LSB | 0.006 LSB | 0.012 LSB at fast |
-| hold_drift (stretch, code 1, 16.7 ms at 70 C) | at most 1 LSB | 0.014 LSB | 0.034 LSB at fast |
+| settle (63 to 1 into the loaded line) | at most 30 us | 1.917 us | 2.866 us at slow |
+| wake (after 2 ms and after 10 us off) | at most 10 us | 6.178 us | 9.272 us at slow |
+| powered_down_current (D = 63 and D = 0, VB1 included) | at most 20 nA | 10.07 nA | typical only |
+| active_current (code 63, VB1 included) | at most 15 uA | 7.019 uA | typical only |
+| startup (supply ramp, and enable 50 us after the supplies) | at most 500 us | 91.14 us | 123.3 us at fast |
+| ground_bounce (stretch, local ground up 60 mV) | at most 0.5 LSB | 0.002 LSB | 0.009 LSB at fast |
+| hold_drift (stretch, code 1, 16.7 ms at 70 C) | at most 1 LSB | 0.016 LSB | 0.036 LSB at fast |
 | model_agreement (model against transistors, 64 codes) | at most 0.2 LSB | 0.111 LSB | typical only |
 | sequencer_bench (failed checks) | 0 | 0 | no corners |
 | sequencer_reset (unknown outputs after reset) | 0 | 0 | no corners |
 | sequencer_setup_slack (5% derate) | at least 0 ns |  | 22.24 ns |
 | sequencer_hold_slack (5% derate) | at least 0 ns |  | 0.182 ns |
 | sequencer_route (detailed-route violations) | 0 | 0 | no corners |
-| pixel_sampling (project row, codes 1, 16, 63) | at most 5% | 3.18% | 4.03% at slow_cold |
-| pixel_code1_after_black (project row) | at most 0.5 LSB | 0.008 LSB | 0.057 LSB at slow |
-| pixel_code1_after_powerup (project row, after power-up and after a wake at code 0) | at most 0.5 LSB | 0.082 LSB | 0.144 LSB at slow |
-| pixel_skewed_step (project row, code 1 to 2 with the bits 2 ns apart) | at most 0.5 LSB | 0.004 LSB | 0.007 LSB at slow |
-| pixel_headroom (project row, DATA at code 63) | at least 1.7 V | 2.21 V | 1.80 V at slow_cold |
-| black_level (project row, steady black, last ms of 16.7 ms at 70 C) | at most 6.3 pA | 0.409 pA | 2.401 pA at fast |
-| hold_drift_full_white (project row, code 63, 16.7 ms at 70 C) | at most 1 LSB | 0.29 LSB | 0.62 LSB at fast |
-| wake_first_line (project row, first line after a wake) | at most 0.5 LSB | 0.372 LSB | 0.458 LSB at slow |
-| wake_short_off (project row, wake after 250 clocks off) | at most 10 us | 4.65 us | 6.92 us at slow |
-| early_wake (project row, wake after a power-down 40 us after the first enable) | at most 10 us | 4.63 us | 6.43 us at slow |
+| pixel_sampling (project row, codes 1, 16, 63) | at most 5% | 3.33% | 4.07% at slow_cold |
+| pixel_code1_after_black (project row) | at most 0.5 LSB | 0.007 LSB | 0.056 LSB at slow |
+| pixel_code1_after_powerup (project row, after power-up and after a wake at code 0) | at most 0.5 LSB | 0.081 LSB | 0.641 LSB at slow |
+| pixel_skewed_step (project row, code 1 to 2 with the bits 2 ns apart) | at most 0.5 LSB | 0.003 LSB | 0.005 LSB at slow |
+| pixel_headroom (project row, DATA at code 63) | at least 1.7 V | 2.212 V | 1.802 V at slow_cold |
+| black_level (project row, steady black, last ms of 16.7 ms at 70 C) | at most 6.3 pA | 0.409 pA | 2.402 pA at fast |
+| hold_drift_full_white (project row, code 63, 16.7 ms at 70 C) | at most 1 LSB | 0.288 LSB | 0.621 LSB at fast |
+| wake_first_line (project row, first line after a wake) | at most 0.5 LSB | 0.337 LSB | 0.417 LSB at slow |
+| wake_short_off (project row, wake after 250 clocks off) | at most 10 us | 5.434 us | 7.841 us at slow |
+| early_wake (project row, wake after a power-down 40 us after the first enable) | at most 10 us | 5.891 us | 8.014 us at slow |
+
+The drawn steering, control and precharge against their schematics. The schematic column is CI
+at commit 66e8c3a, with the core and the pixel extracted and the other three leaves as
+schematics (the steering then with 30 fF of estimated wire load on VCAS and on DATA). The drawn
+column is the run above.
+
+| Figure | Corner | Schematic leaves | Drawn leaves |
+|---|---|---|---|
+| held_full_scale_typical | typical | 61.91 nA | 61.96 nA |
+| inl | typical / slow / fast / slow_cold | 0.104 / 0.156 / 0.117 / 0.106 LSB | 0.101 / 0.110 / 0.121 / 0.083 LSB |
+| settle | typical / slow / fast / slow_cold | 1.94 / 2.90 / 1.43 / 1.04 us | 1.92 / 2.87 / 1.41 / 1.04 us |
+| wake | typical / slow / fast / slow_cold | 5.33 / 8.31 / 3.58 / 5.57 us | 6.18 / 9.27 / 4.50 / 6.36 us |
+| startup | typical / slow / fast / slow_cold | 87.1 / 115.0 / 73.5 / 71.8 us | 91.1 / 121.9 / 123.3 / 86.9 us |
+| early_wake | typical / slow / fast / slow_cold | 4.63 / 6.43 / 3.50 / 4.88 us | 5.89 / 8.01 / 4.56 / 6.12 us |
+| wake_first_line | typical / slow / fast / slow_cold | 0.372 / 0.458 / 0.347 / 0.376 LSB | 0.337 / 0.417 / 0.243 / 0.273 LSB |
+| pixel_code1_after_powerup, woken at code 0 | slow | 0.144 LSB | 0.641 LSB (missed) |
+
+The wake is about a microsecond slower drawn, at every corner, and the start-up at fast 50 us
+slower. Only pixel_code1_after_powerup moved by more than its margin. The drawn control took
+four versions and the steering two before the rest held (doc/failures.rst): a few femtofarads
+from the release delay's nets into VCAS, and 15 fF from DATA into VCAS along the steering, moved
+the bias by millivolts at the release and after a black line.
+
 
 Black is dark. The black pull-up writes the selected pixel's N1 to VDD at code 0, so the
 steady black light is P1's leakage alone, and the contrast against 63 nA is 26,000:1 at fast
@@ -109,7 +149,8 @@ pull-up, when the held current at code 0 was 0.136 nA.
 | slow_cold | 0.085 pA | 68.11 nA | 802,000:1 | 4.70 pA |
 
 The black light and the first frame are the black bench's, and the held full white the pixel
-bench's at the corner's own temperature, both from the run above. The black bench runs every
+bench's at the corner's own temperature, both from the sign-off run at commit ea7f42b, before the
+leaves were drawn. The drawn run above reads the same steady black within 0.001 pA. The black bench runs every
 corner at 70 C, so slow and slow_cold read the same black. The first black frame after a
 white line is lit by the OLED's own 20 fF discharging through it, not by the pixel.
 
@@ -130,9 +171,22 @@ KLayout deck, an LVS match of 128 devices, and row dac_full_scale on the extract
 6.314, 5.986, 6.639 and 5.986 uA at typical, slow, fast and slow_cold (27 C and 3.3 V, 5.04 to
 7.56 uA).
 
-signoff/pending holds no unmet figure. It lists the configurations that are locked but not
-built yet: the drawn steering, control and precharge, the assembled macro and the shared
-reference.
+The drawn steering, control and precharge and the assembled macro are signed off on their own
+by `signoff run` of signoff/emedac_steer.toml, emedac_control.toml, emedac_precharge.toml and
+emedac_channel.toml, each SIGNOFF PASS on the sources of commit 2b978ba: no DRC error, an LVS
+match of each cell against its netlist and of the macro against spice/emedac_channel.spice with
+its four leaves, a LEF abstract that agrees with the macro, and their rows at every corner with
+the block extracted and the rest as schematics.
+
+| Row | Limit | Typical | Slow | Fast | Slow_cold |
+|---|---|---|---|---|---|
+| steer_settle (steering drawn) | at most 30 us | 1.915 us | 2.866 us | 1.396 us | 1.029 us |
+| control_wake (control drawn) | at most 10 us | 5.605 us | 7.585 us | 4.444 us | 5.507 us |
+| precharge_settle (precharge drawn) | at most 30 us | 1.912 us | 2.862 us | 1.405 us | 1.025 us |
+| macro_full_scale (whole macro drawn, 27 C, 3.3 V) | 5.04 to 7.56 uA | 6.313 uA | 5.984 uA | 6.639 uA | 5.984 uA |
+
+signoff/pending lists the one missed row, pixel_code1_after_powerup at slow, and the shared
+reference, which is locked but not built yet.
 
 ### Model
 
@@ -189,6 +243,7 @@ set up, before the sequencer got its limit on the power-down.
 | The sequencer's wake window one clock short (`<=` for `<`) | emedac.toml | sequencer_bench (88 failed checks) |
 | The gap sink's bias KB with its gate on VSS, so DATA stays at VDD after a black line | emedac.toml | pixel_code1_after_black (0.976 LSB at typical, 0.986 LSB at slow) |
 | One bit-5 unit of the layout mapped to bit 4 | emedac_dac.toml | LVS (17 and 31 units against 16 and 32) |
+| The release delay's cascode DC with its gate strapped to the VBN track in the control's layout script | emedac_control.toml | LVS (VCAS lacks one gate, VBN has one more) |
 
 ### Sweeps outside CI
 
@@ -221,8 +276,8 @@ python3 -m pip install -r requirements.txt
 make
 ```
 
-`make` netlists the five leaf cells from xschem into build/xschem, draws the matched core
-into build/layout, builds the sequencer for d_cosim into build/cosim, and runs the
+`make` netlists the five leaf cells from xschem into build/xschem, draws every leaf, the pixel
+and the assembled macro with its LEF into build/layout, builds the sequencer for d_cosim into build/cosim, and runs the
 whole-channel bench at typical.
 
 ## Tools
@@ -232,7 +287,7 @@ whole-channel bench at typical.
 | `signoff` | the project's sign-off: it runs the benches at every corner and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is on the pending list. |
 | ngspice 45 with XSPICE and d_cosim | every bench |
 | xschem | the leaf cells, netlisted by `make` |
-| Magic, Netgen and KLayout | the drawn core, its extraction, LVS and DRC (through `signoff`) |
+| Magic, Netgen and KLayout | the drawn cells and the macro, their extraction, LVS and DRC (through `signoff`), the macro's LEF |
 | Icarus Verilog 13 | the sequencer inside the whole-channel bench (d_cosim), the channel model, the sequencer's testbench and reset test |
 | ORFS under `$FLOW_HOME`, with Yosys 0.69 and OpenROAD 26Q2 | the sequencer from RTL to routed layout, its parasitics and its timing |
 | IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | devices, models and xschem symbols |
@@ -255,7 +310,7 @@ longer than at commit c70e6c5 (6 min 22 s).
 | Folder | Contents |
 |---|---|
 | xschem/ | one schematic for each leaf cell: emedac_dac, emedac_steer, emedac_control, emedac_precharge, emedac_pixel |
-| layout/ | the Magic scripts that draw emedac_dac and emedac_pixel |
+| layout/ | the Magic scripts that draw every leaf and the pixel, and the one that assembles the channel macro |
 | spice/ | the channel above the leaf cells, and the sequencer's d_cosim subcircuit |
 | rtl/ | the enable sequencer, its d_cosim wrapper and the real-number channel model |
 | flow/ | the sequencer's ORFS configuration, constraints, flow script and timing scripts |
@@ -263,7 +318,7 @@ longer than at commit c70e6c5 (6 min 22 s).
 | measure/ | Python measurements run after the decks (INL, settling, wake and start-up times), the model bench and its many-column run, and the flow's slack and violations |
 | tests/ | pytest tests of the measurements, with their inputs in tests/cases, and the planted faults in tests/faults |
 | sweeps/ | the configurations of the crossing and mismatch runs outside CI |
-| signoff/ | the sign-off configurations of the channel, the drawn core and the drawn pixel, the locked limits of every planned configuration and the pending list |
+| signoff/ | the sign-off configurations of the channel, of each drawn leaf, of the pixel and of the assembled macro, the locked limits of every planned configuration and the pending list |
 | doc/ | datasheet and its curves with their script, design review, design failures, crossings, mismatch and the layout picture |
 
 ## Ports
