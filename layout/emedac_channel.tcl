@@ -134,7 +134,9 @@ foreach {net y} {NOD1 45.05 Q2D 45.65 VBN 46.25} {
     vline metal4 [column $net] $low $y
 }
 
-# The held lines reach the core's Metal2 rails above its top tap row
+# The held lines reach the core's Metal2 rails above its top tap row. A
+# line within 1 um of its pin takes the pin's height, which leaves no notch
+# between the two.
 set rail_top 40.45
 foreach {net rail y} {VBNT -12.9 41.6 VBNA -12.0 42.8} {
     set low [from_control $net]
@@ -173,8 +175,8 @@ vline metal4 [column VSS] 59.85 [lindex [precharge_pin VSS] 1]
 
 # Top edge
 # The code bits rise from the steering's top pins to the macro's top edge
-# and branch on Metal3 into the precharge's left edge. SCAND_N and DUMP
-# rise beside the precharge, and DATA leaves right of it.
+# and branch on Metal3 into the precharge's left edge. SCAND_N rises left
+# of the precharge, and DUMP and DATA right of it.
 set top_edge [expr {max(86.0, $control_y + $cy2 + 1.0)}]
 for {set bit 0} {$bit < 6} {incr bit} {
     set x [expr {25.5 + 27.0 * $bit}]
