@@ -549,3 +549,13 @@ between VCAS and DATA). The same runs read the wake at slow as not settled, 30.5
 on schematics. No probe of this case has been run, so the cause is not known. A slower return
 of VCAS and VBN after the wake would leave the gap sink less of the 3.7 us before the line, and
 DATA would enter it high, which fits the sign of the error. The row stands in signoff/pending.
+
+Gap-sink fault missed once the precharge was drawn
+--------------------------------------------------
+
+The first CI run with every leaf drawn (commit b920a4e) failed its faults check: the planted
+gap-sink fault (KB's gate on VSS) patched only the precharge's schematic, and the rows now
+simulate the extracted precharge, which still had its sink, so pixel_code1_after_black passed.
+The patch now moves KB's gate in the layout script too, and the patched copy reads 1.009 LSB
+at slow_cold. Q1's well fault already patched both views, and the steering's bit swap patches
+the channel's SPICE level, which every run reads.

@@ -241,7 +241,7 @@ set up, before the sequencer got its limit on the power-down.
 | Q1's n-well on VDD instead of VB1, in the schematic and the layout script | emedac.toml | full_scale_typical (15.04 uA) |
 | D3 and D4 swapped into the steering cell, so the model's weights of bits 3 and 4 trade places | emedac.toml | inl (8.05 to 8.11 LSB) |
 | The sequencer's wake window one clock short (`<=` for `<`) | emedac.toml | sequencer_bench (88 failed checks) |
-| The gap sink's bias KB with its gate on VSS, so DATA stays at VDD after a black line | emedac.toml | pixel_code1_after_black (0.976 LSB at typical, 0.986 LSB at slow) |
+| The gap sink's bias KB with its gate on VSS, in the schematic and the precharge's layout script, so DATA stays at VDD after a black line | emedac.toml | pixel_code1_after_black (1.009 LSB at slow_cold in `signoff sim signoff/emedac.toml pixel --corner slow_cold` on a patched copy at commit b920a4e) |
 | One bit-5 unit of the layout mapped to bit 4 | emedac_dac.toml | LVS (17 and 31 units against 16 and 32) |
 | The release delay's cascode DC with its gate strapped to the VBN track in the control's layout script | emedac_control.toml | LVS (VCAS lacks one gate, VBN has one more) |
 
