@@ -3,7 +3,7 @@
 CELLS := emedac_dac emedac_steer emedac_control emedac_precharge emedac_pixel
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LEAVES := emedac_dac emedac_steer emedac_control emedac_precharge
+LEAVES := $(filter-out emedac_pixel,$(CELLS))
 LAYOUTS := $(CELLS:%=build/layout/%.gds) build/layout/emedac_channel.gds
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/emedac_sequencer_channel.vvp
