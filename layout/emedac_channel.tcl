@@ -157,7 +157,6 @@ vline metal4 [column VCAS] $low 47.2
 # VBN and VCAS run along the steering's top edge from their columns, and
 # VDD and VSS a little higher, clear of the control.
 set precharge_left [expr {$precharge_x + [lindex [dict get $precharge_pins outline] 0]}]
-set precharge_bottom [expr {$precharge_y + [lindex [dict get $precharge_pins outline] 1]}]
 lassign [precharge_pin DATA] x y
 vline metal3 $data_x $steer_top $y
 foreach {net y} {VCAS 67.8 VBN 68.7} {
