@@ -14,7 +14,7 @@ module model_columns;
   real        held_current;
 
   emedac_channel_model channel (
-    .en(en), .code(code), .scan_n(scan_n),
+    .en(en), .code(code), .w(4'd10), .scan_n(scan_n),
     .data_current(data_current), .held_current(held_current)
   );
 

@@ -30,7 +30,7 @@ module model_scan #(
     .WEIGHT3(WEIGHT3), .WEIGHT4(WEIGHT4), .WEIGHT5(WEIGHT5),
     .TAU(TAU), .WAKE_TIME(WAKE_TIME), .RATIO(RATIO), .STARTUP_TIME(1e-9)
   ) channel (
-    .en(en), .code(code), .scan_n(scan_n),
+    .en(en), .code(code), .w(4'd10), .scan_n(scan_n),
     .data_current(data_current), .held_current(held_current)
   );
 

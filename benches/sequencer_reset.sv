@@ -1,4 +1,4 @@
-// Reset test of the enable sequencer: unknown inputs until reset, then no unknown en
+// Reset test of the enable sequencer: unknown inputs until reset, then no unknown en or w
 `timescale 1ns / 1ps
 
 module sequencer_reset;
@@ -12,19 +12,27 @@ module sequencer_reset;
   logic [15:0] period = 'x;
   logic [15:0] start = 'x;
   logic [15:0] length = 'x;
+  logic        w_write = 1'bx;
+  logic [3:0]  w_next = 'x;
   logic        en;
+  logic [3:0]  w;
   int          unknowns = 0;
 
   emedac_sequencer sequencer (
     .clk(clk), .rst_n(rst_n), .sync(sync),
     .period(period), .start(start), .length(length),
-    .en(en)
+    .w_write(w_write), .w_next(w_next),
+    .en(en), .w(w)
   );
 
   task automatic look(input int clock);
     if ($isunknown(en)) begin
       unknowns++;
       $display("UNKNOWN clock %0d: en is %b", clock, en);
+    end
+    if ($isunknown(w)) begin
+      unknowns++;
+      $display("UNKNOWN clock %0d: w is %b", clock, w);
     end
   endtask
 
@@ -41,14 +49,18 @@ module sequencer_reset;
     period = 16'(PERIOD);
     start = 16'd600;
     length = 16'd500;
+    w_write = 1'b0;
+    w_next = 4'd12;
 
-    // The first sync comes at clock 100, and then one every period
+    // The first sync comes at clock 100, and then one every period. A new w
+    // is written before the second sync, so that a settle window runs as well.
     for (int clock = 1; clock <= CHECKED_CLOCKS; clock++) begin
       #20 clk = 1'b1;
       #20 clk = 1'b0;
       if (clock == 8)
         rst_n = 1'b1;
       sync = clock % PERIOD == 100;
+      w_write = clock == 1000;
       look(clock);
     end
 

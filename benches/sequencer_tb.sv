@@ -8,6 +8,8 @@ module sequencer_tb;
   localparam int MIN_OFF_CYCLES = 250;
   localparam int HOLD_CYCLES = 50_000;
   localparam int STARTUP_CYCLES = 12_500;
+  localparam int W_SETTLE_CYCLES = 5000;
+  localparam logic [3:0] W_NOMINAL = 4'd10;
 
   // The held line still carries the array until the hold switches close, about
   // 20 us after en rises, so a power-down must end 500 clocks before the hold runs out.
@@ -15,7 +17,6 @@ module sequencer_tb;
 
   localparam real LSB = 100e-9;
   localparam int CODE = 63;
-  localparam real PROGRAMMED = CODE * LSB;
 
   logic        clk = 1'b0;
   logic        rst_n = 1'b1;
@@ -23,14 +24,20 @@ module sequencer_tb;
   logic [15:0] period = 16'd2000;
   logic [15:0] start = 16'd600;
   logic [15:0] length = 16'd500;
+  logic        w_write = 1'b0;
+  logic [3:0]  w_next = W_NOMINAL;
   logic        en;
+  logic [3:0]  w;
   real         data_current;
   real         held_current;
 
-  emedac_sequencer sequencer (
+  emedac_sequencer #(
+    .W_SETTLE_CYCLES(W_SETTLE_CYCLES)
+  ) sequencer (
     .clk(clk), .rst_n(rst_n), .sync(sync),
     .period(period), .start(start), .length(length),
-    .en(en)
+    .w_write(w_write), .w_next(w_next),
+    .en(en), .w(w)
   );
 
   // Wake and start-up at the specification's limits, so that a wake one clock
@@ -41,7 +48,7 @@ module sequencer_tb;
     .WAKE_TIME(10e-6), .HOLD_TIME(2e-3), .STARTUP_TIME(500e-6),
     .REFRESH(20.0)
   ) channel (
-    .en(en), .code(6'(CODE)), .scan_n(1'b1),
+    .en(en), .code(6'(CODE)), .w(w), .scan_n(1'b1),
     .data_current(data_current), .held_current(held_current)
   );
 
@@ -64,6 +71,9 @@ module sequencer_tb;
   bit ref_en = 1'b1;
   int ref_low_for = 0;
   int ref_high_for = 0;
+  logic [3:0] ref_w_pending = W_NOMINAL;
+  logic [3:0] ref_w = W_NOMINAL;
+  int ref_settle_left = 0;
 
   // Tallies
   int clock = 0;
@@ -121,23 +131,44 @@ module sequencer_tb;
   // Reference step
   // en falls only where it can stay low for MIN_OFF_CYCLES, and once low it
   // stays low for MIN_OFF_CYCLES even when a sync cuts the power-down short.
+  // A sync that changes w holds en high for W_SETTLE_CYCLES clocks, counting its own.
   always @(posedge clk or negedge rst_n) begin
+    bit settling;
     if (!rst_n) begin
       ref_count = 0;
       ref_synced = 1'b0;
       ref_en = 1'b1;
       ref_low_for = 0;
+      ref_w_pending = W_NOMINAL;
+      ref_w = W_NOMINAL;
+      ref_settle_left = 0;
     end else begin
+      if (sync && ref_w_pending != ref_w)
+        ref_settle_left = W_SETTLE_CYCLES;
+      settling = ref_settle_left > 0;
+      if (settling)
+        ref_settle_left--;
+
       ref_count = (sync || ref_count + 1 >= period) ? 0 : ref_count + 1;
       if (!(ref_synced || sync))
         ref_en = 1'b1;
       else if (ref_en)
-        ref_en = low_left[ref_count] < MIN_OFF_CYCLES;
+        ref_en = settling || low_left[ref_count] < MIN_OFF_CYCLES;
       else
-        ref_en = low_left[ref_count] == 0 && ref_low_for >= MIN_OFF_CYCLES;
+        ref_en = (settling || low_left[ref_count] == 0) && ref_low_for >= MIN_OFF_CYCLES;
       ref_synced = ref_synced || sync;
+
+      if (sync)
+        ref_w = ref_w_pending;
+      if (w_write)
+        ref_w_pending = w_next;
     end
   end
+
+  // LSB at the white level
+  function automatic real level_lsb();
+    return LSB * (10.0 + ref_w) / 20.0;
+  endfunction
 
   // One clock, judged at its negedge
   task automatic tick();
@@ -148,6 +179,8 @@ module sequencer_tb;
 
     if (en !== ref_en)
       fail($sformatf("en %b, expected %b at count %0d", en, ref_en, ref_count));
+    if (w !== ref_w)
+      fail($sformatf("w %0d, expected %0d at count %0d", w, ref_w, ref_count));
 
     // Power-downs as the sequencer gives them, except those cut by reset
     if (!rst_n) begin
@@ -165,12 +198,18 @@ module sequencer_tb;
       en_low_for = 0;
     end
 
-    // Group start, judged where the schedule gave a whole wake-up time
-    if (ref_synced && length != 0 && ref_count == start && ref_high_for > WAKE_CYCLES) begin
+    // Group start, judged where the schedule gave a whole wake-up time. A group
+    // inside a settle window is not judged, because the new level only has to
+    // be reached by the end of the window.
+    if (ref_synced && length != 0 && ref_count == start && ref_high_for > WAKE_CYCLES
+        && ref_settle_left == 0) begin
+      real programmed;
+      programmed = CODE * level_lsb();
       judged_groups++;
-      if (data_current < PROGRAMMED - 0.5 * LSB || data_current > PROGRAMMED + 0.5 * LSB)
+      if (data_current < programmed - 0.5 * level_lsb()
+          || data_current > programmed + 0.5 * level_lsb())
         fail($sformatf("data current %.4f uA at the group start, programmed %.4f uA",
-                       data_current * 1e6, PROGRAMMED * 1e6));
+                       data_current * 1e6, programmed * 1e6));
     end
 
     // Regular sync where the counter wraps anyway
@@ -196,6 +235,29 @@ module sequencer_tb;
     plan();
     auto_sync = 1'b1;
     sync = 1'b1;
+  endtask
+
+  // One-clock write of the white level
+  task automatic write_w(input logic [3:0] value);
+    w_next = value;
+    w_write = 1'b1;
+    tick();
+    w_write = 1'b0;
+  endtask
+
+  // From a sync that changed w, where the schedule has en low at the end of the window
+  task automatic settle_window();
+    clocks(W_SETTLE_CYCLES - 1);
+    if (en !== 1'b1)
+      fail("en low before the end of the settle window");
+    tick();
+    if (en !== 1'b0)
+      fail("en still high after the settle window");
+  endtask
+
+  task automatic expect_w(input logic [3:0] value, input string where);
+    if (w !== value)
+      fail($sformatf("w %0d %s, expected %0d", w, where, value));
   endtask
 
   initial begin
@@ -319,6 +381,95 @@ module sequencer_tb;
       clocks(4);
       rst_n = 1'b1;
       clocks(3 * 2000);
+    end
+
+    // White level written in a power-down and loaded at the next sync, which
+    // wakes the group for the settle window
+    begin : w_load_powered_down
+      schedule("w_load_powered_down", 2000, 600, 200);
+      clocks(2000);
+      until_count(1500);
+      write_w(4'd14);
+      expect_w(4'd10, "after the write");
+      until_count(1999);
+      if (en !== 1'b0)
+        fail("group not powered down before the loading sync");
+      tick();
+      expect_w(4'd14, "at the loading sync");
+      if (en !== 1'b1)
+        fail("en low at the loading sync");
+      settle_window();
+      clocks(2 * 2000);
+    end
+
+    // The same level again
+    begin : w_load_same
+      case_name = "w_load_same";
+      cases++;
+      until_count(1500);
+      write_w(4'd14);
+      until_count(1999);
+      tick();
+      expect_w(4'd14, "at the sync");
+      if (en !== 1'b0)
+        fail("en high at a sync that keeps w");
+      clocks(2 * 2000);
+    end
+
+    // Reset between a write and its sync, which loses the write
+    begin : w_reset_before_sync
+      case_name = "w_reset_before_sync";
+      cases++;
+      until_count(1500);
+      write_w(4'd3);
+      #7 rst_n = 1'b0;
+      clocks(4);
+      rst_n = 1'b1;
+      expect_w(4'd10, "after reset");
+      until_count(1999);
+      tick();
+      expect_w(4'd10, "at the first sync after reset");
+      if (en !== 1'b0)
+        fail("en high after the first sync, as if w had changed");
+      clocks(2 * 2000);
+    end
+
+    // Write in the clock of a sync, loaded one sync later
+    begin : w_write_at_sync
+      schedule("w_write_at_sync", 2000, 100, 500);
+      write_w(4'd7);
+      expect_w(4'd10, "at the sync of the write");
+      until_count(1999);
+      tick();
+      expect_w(4'd7, "at the next sync");
+      settle_window();
+      clocks(2 * 2000);
+    end
+
+    // Change of w at an early sync 100 clocks after en fell. en rises only once
+    // it has been low for MIN_OFF_CYCLES.
+    begin : w_load_after_fall
+      case_name = "w_load_after_fall";
+      cases++;
+      until_count(300);
+      write_w(4'd0);
+      until_count(700);
+      sync = 1'b1;
+      tick();
+      expect_w(4'd0, "at the early sync");
+      if (en !== 1'b0)
+        fail("en high at the early sync, inside the shortest power-down");
+      settle_window();
+      clocks(2 * 2000);
+    end
+
+    // Back to the nominal level for the cases below
+    begin : w_back_to_nominal
+      case_name = "w_back_to_nominal";
+      cases++;
+      write_w(W_NOMINAL);
+      clocks(W_SETTLE_CYCLES + 2 * 2000);
+      expect_w(W_NOMINAL, "at the end");
     end
 
     // The longest period with the shortest groups

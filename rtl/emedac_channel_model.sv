@@ -1,9 +1,10 @@
 // Real-number model of one channel and the pixel it programs. The data current
-// is the LSB times the weighted sum of the code bits, and it moves to a new code
-// with one time constant. After en rises it approaches its level so that it is
-// within 0.5 LSB of full scale one wake-up time later, or one start-up time
-// later when the channel was off for longer than it holds its bias. The pixel
-// keeps the data current over its ratio from the rising edge of scan_n.
+// is the LSB, scaled by (10 + w)/20 for the white level, times the weighted sum
+// of the code bits, and it moves to a new code or level with one time constant.
+// After en rises it approaches its level so that it is within 0.5 LSB of full
+// scale one wake-up time later, or one start-up time later when the channel was
+// off for longer than it holds its bias. The pixel keeps the data current over
+// its ratio from the rising edge of scan_n.
 `timescale 1ns / 1ps
 
 module emedac_channel_model #(
@@ -25,6 +26,7 @@ module emedac_channel_model #(
 ) (
   input  logic       en,
   input  logic [5:0] code,
+  input  logic [3:0] w,
   input  logic       scan_n,
   output real        data_current,
   output real        held_current
@@ -53,7 +55,7 @@ module emedac_channel_model #(
     for (int bit_index = 0; bit_index < 6; bit_index++)
       if (bits[bit_index])
         sum += weight[bit_index];
-    return lsb * sum;
+    return lsb * ((10.0 + w) / 20.0) * sum;
   endfunction
 
   function automatic real current_at(input real now);
@@ -105,8 +107,8 @@ module emedac_channel_model #(
     data_current = current_at(now);
   end
 
-  // Code step, settling with TAU unless a wake is still under way
-  always @(code) begin
+  // Code or level step, settling with TAU unless a wake is still under way
+  always @(code or w) begin
     real now;
     now = $realtime * NS;
     retarget(now);

@@ -25,7 +25,10 @@ module emedac_sequencer_cosim #(
     .period (16'(PERIOD)),
     .start  (16'(START)),
     .length (16'(LENGTH)),
-    .en     (en)
+    .w_write(1'b0),
+    .w_next (4'd10),
+    .en     (en),
+    .w      ()
   );
 
 endmodule
