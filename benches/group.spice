@@ -37,22 +37,3 @@ vdata4 line data4 0
 vdata5 line data5 0
 vdata6 line data6 0
 vdata7 line data7 0
-
-* Operating point hints
-* The reference loops of the channels have a second, zero-current solution,
-* and so does the bandgap core, so the solver gets the powered-up state. The
-* bandgap's amplifier needs every one of its nodes within a few tens of mV, or
-* gmin stepping fails at slow_cold with two or more channels on VB1.
-.nodeset v(xgroup.vb1)={vdd - 0.29} v(xgroup.xreference.err)={vdd - 1.35} v(xgroup.xreference.nod1r)={vdd - 1.08}
-.nodeset v(xgroup.xreference.vbnr)=0.79 v(xgroup.xreference.sum)=1.61
-.nodeset v(xgroup.iref)={vdd - 0.87} v(xgroup.xbandgap.load)={vdd - 0.9} v(xgroup.xbandgap.pbias)={vdd - 0.87}
-.nodeset v(xgroup.xbandgap.a)=0.7 v(xgroup.xbandgap.b)=0.7 v(xgroup.xbandgap.gate)=1.8 v(xgroup.xbandgap.q2_e)=0.62
-.nodeset v(xgroup.xbandgap.kick)=0.66 v(xgroup.xbandgap.stack)=0.65 v(xgroup.xbandgap.nbias)=0.68 v(xgroup.xbandgap.tail)=0.1
-.nodeset v(xgroup.xchannel0.vbn)=0.79 v(xgroup.xchannel0.vbna)=0.79 v(xgroup.xchannel0.vbnt)=0.79 v(xgroup.xchannel0.nod1)={vdd - 1.08} v(xgroup.xchannel0.vcas)=1.61
-.nodeset v(xgroup.xchannel1.vbn)=0.79 v(xgroup.xchannel1.vbna)=0.79 v(xgroup.xchannel1.vbnt)=0.79 v(xgroup.xchannel1.nod1)={vdd - 1.08} v(xgroup.xchannel1.vcas)=1.61
-.nodeset v(xgroup.xchannel2.vbn)=0.79 v(xgroup.xchannel2.vbna)=0.79 v(xgroup.xchannel2.vbnt)=0.79 v(xgroup.xchannel2.nod1)={vdd - 1.08} v(xgroup.xchannel2.vcas)=1.61
-.nodeset v(xgroup.xchannel3.vbn)=0.79 v(xgroup.xchannel3.vbna)=0.79 v(xgroup.xchannel3.vbnt)=0.79 v(xgroup.xchannel3.nod1)={vdd - 1.08} v(xgroup.xchannel3.vcas)=1.61
-.nodeset v(xgroup.xchannel4.vbn)=0.79 v(xgroup.xchannel4.vbna)=0.79 v(xgroup.xchannel4.vbnt)=0.79 v(xgroup.xchannel4.nod1)={vdd - 1.08} v(xgroup.xchannel4.vcas)=1.61
-.nodeset v(xgroup.xchannel5.vbn)=0.79 v(xgroup.xchannel5.vbna)=0.79 v(xgroup.xchannel5.vbnt)=0.79 v(xgroup.xchannel5.nod1)={vdd - 1.08} v(xgroup.xchannel5.vcas)=1.61
-.nodeset v(xgroup.xchannel6.vbn)=0.79 v(xgroup.xchannel6.vbna)=0.79 v(xgroup.xchannel6.vbnt)=0.79 v(xgroup.xchannel6.nod1)={vdd - 1.08} v(xgroup.xchannel6.vcas)=1.61
-.nodeset v(xgroup.xchannel7.vbn)=0.79 v(xgroup.xchannel7.vbna)=0.79 v(xgroup.xchannel7.vbnt)=0.79 v(xgroup.xchannel7.nod1)={vdd - 1.08} v(xgroup.xchannel7.vcas)=1.61

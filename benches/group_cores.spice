@@ -20,8 +20,10 @@ ew3 w3 0 vdd 0 {w3}
 
 * Reference
 * The bench ties the replica's sense pin vb1s to vb1, or breaks the loop there.
-xbandgap vdd 0 iref emedac_bandgap
-xreference vdd 0 iref vb1 vb1s w0 w1 w2 w3 emedac_reference
+* vreference reads the supply current of the bandgap and the reference.
+vreference vdd vdd_reference 0
+xbandgap vdd_reference 0 iref emedac_bandgap
+xreference vdd_reference 0 iref vb1 vb1s w0 w1 w2 w3 emedac_reference
 
 * Channel cores at code 63, data lines held at 2.5 V
 * vdata0 to vdata7 read the current that each channel sinks.

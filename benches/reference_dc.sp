@@ -39,6 +39,10 @@ foreach step 0 0.1
   let supply = v(vdd)
   let full_scale = i(vdata0)
   wrdata supply.dat supply full_scale
+  if $step = 0
+    let reference_ua = i(vreference)*1e6
+    echo "reference_current_ua = $&reference_ua"
+  end
 end
 
 * Temperature at W = 10, from 27 C

@@ -36,7 +36,7 @@ Block diagram
                                   |
                                 ANODE --> OLED --> cathode
 
-    CLK SYNC RST_N PERIOD START LENGTH --> emedac_sequencer (1.2 V core cells) --> EN
+    CLK SYNC RST_N PERIOD START LENGTH W_NEXT W_WRITE --> emedac_sequencer (1.2 V core cells) --> EN, W
 
 The awake channel always draws full scale, from the data line or from DUMP, so every unit stays
 saturated at every code and the array gate line sees no charge that depends on the code.
@@ -131,9 +131,18 @@ Sequencer (emedac_sequencer), in the 1.2 V core domain on the kit's standard cel
    * - length[15:0]
      - input
      - length of the group in clocks (0 allowed)
+   * - w_write
+     - input
+     - writes w_next into the pending white level (one clock)
+   * - w_next[3:0]
+     - input
+     - white level to load at the next SYNC
    * - en
      - output
      - enable of the channel, through a level input at VDDL
+   * - w[3:0]
+     - output
+     - white level of the group, to W0 to W3 of the reference through level shifters to VDD
 
 Operating conditions
 --------------------

@@ -14,6 +14,13 @@ USAGE = "python3 -m measure.reference dc|startup|load DIR"
 LEVELS = 16
 NOMINAL_LEVEL = 10
 TEMPERATURES = (27.0, 0.0, 70.0)
+
+# The neighbour's data current is read through a 100 ns running mean, about the
+# time constant of the data line and pixel at full scale, so that a displacement
+# spike of a fraction of a nanosecond at the other channel's enable edge, which
+# no pixel sees, is not taken for a move of the current.
+NEIGHBOUR_WINDOW = 100e-9
+NEIGHBOUR_STEP = 1e-9
 SUPPLY_STEP = 0.1
 
 
@@ -73,6 +80,17 @@ def temperature_drift(full_scale):
     return max(abs(at_0 - at_27), abs(at_70 - at_27)) / at_27 * 100
 
 
+def running_mean(t, y, start, stop, width, step=NEIGHBOUR_STEP):
+    """y resampled every step over [start, stop] and averaged over the last width."""
+    if not (stop - start >= width > step > 0):
+        raise MeasureError(f"window of {width:g} s does not fit {start:g} to {stop:g} s in steps of {step:g} s")
+    grid = np.arange(start, stop + step / 2, step)
+    values = np.interp(grid, t, y)
+    taps = int(round(width / step))
+    sums = np.cumsum(np.concatenate(([0.0], values)))
+    return grid[taps:], (sums[taps + 1:] - sums[1:-taps]) / taps
+
+
 def dc(directory, params):
     """White levels, supply step and temperature drift from one operating point each."""
     path = os.path.join(directory, "white.dat")
@@ -98,21 +116,24 @@ def dc(directory, params):
 
 
 def startup(directory, params):
-    """Supply ramp to the replica's current within 0.5 LSB of the settled run."""
-    _, settled = read_points(os.path.join(directory, "settled.dat"), 1)
-    settled = settled[0]
+    """Supply ramp to the replica's current within 0.5 LSB of its settled value."""
+    wave = read_wrdata(os.path.join(directory, "startup.dat"), ["replica"])
+    time, replica = wave["time"], wave["replica"]
+    start, stop = param(params, "tsettled"), param(params, "tsettled_end")
+    settled = window_mean(time, replica, start, stop)
     if settled <= 0:
         raise MeasureError(f"settled replica current is {settled:g}, not positive")
-    wave = read_wrdata(os.path.join(directory, "startup.dat"), ["replica"])
-    time = wave["time"]
-    seconds = last_entry(time, wave["replica"], param(params, "tramp"), time[-1],
-                         settled, 0.5 * settled / (CODES - 1))
+    band = 0.5 * settled / (CODES - 1)
+    drift = largest_deviation(time, replica, start, stop, settled)
+    if drift > 0.1 * band:
+        raise MeasureError(f"the replica current moves by {drift:.3g} A within its settled window")
+    seconds = last_entry(time, replica, param(params, "tramp"), stop, settled, band)
     return [f"startup_us = {seconds * 1e6:.4f}", f"settled replica current: {settled * 1e9:.3f} nA"]
 
 
 def load(directory, params):
     """Wake and first line after a white-level load, the neighbours' shift, and the load's settling."""
-    channels = [f"i_data{k}" for k in range(8)]
+    channels = ["i_data0", "i_data1"]
     wave = read_wrdata(os.path.join(directory, "white_load.dat"), channels)
     time = wave["time"]
     current = wave["i_data0"]
@@ -123,21 +144,30 @@ def load(directory, params):
     lsb = final / (CODES - 1)
     wake = last_entry(time, current, param(params, "twake"), param(params, "tobs"), final, 0.5 * lsb)
     first_line = largest_deviation(time, current, param(params, "tgroup"), param(params, "tobs"), final) / lsb
-    # The window closes 1 us before the enable falls, ahead of the fall itself
-    settle = last_entry(time, current, param(params, "tload"),
-                        param(params, "tload") + param(params, "window") - 1e-6, final, 0.5 * lsb)
+    # Settling of the woken channel 0 and the awake channel 1 after the load. The
+    # window closes 1 us before channel 0's enable falls, ahead of the fall itself.
+    settle = 0.0
+    for name in channels:
+        level = window_mean(time, wave[name], param(params, "tref"), param(params, "tref_end"))
+        settle = max(settle, last_entry(time, wave[name], param(params, "tload"),
+                                        param(params, "tload") + param(params, "window") - 1e-6,
+                                        level, 0.5 * level / (CODES - 1)))
 
-    shifts = []
+    shifts, peaks = [], []
     for name in channels[1:]:
         before = window_mean(time, wave[name], param(params, "tbefore"), param(params, "twake"))
         if before <= 0:
             raise MeasureError(f"{name} is {before:g} before the wake, not positive")
-        shifts.append(largest_deviation(time, wave[name], param(params, "twake"), param(params, "tobs"), before)
-                      / (before / (CODES - 1)))
+        neighbour_lsb = before / (CODES - 1)
+        _, mean = running_mean(time, wave[name], param(params, "twake"), param(params, "tobs"), NEIGHBOUR_WINDOW)
+        shifts.append(float(np.max(np.abs(mean - before))) / neighbour_lsb)
+        peaks.append(largest_deviation(time, wave[name], param(params, "twake"), param(params, "tobs"), before)
+                     / neighbour_lsb)
     return [f"wake_us = {wake * 1e6:.4f}",
             f"first_line_error_lsb = {first_line:.4f}",
             f"neighbour_shift_lsb = {max(shifts):.4f}",
             f"load_settle_us = {settle * 1e6:.4f}",
+            f"neighbour peak without the running mean: {max(peaks):.4f} LSB",
             f"new full scale: {final * 1e6:.5f} uA"]
 
 

@@ -126,26 +126,38 @@ def test_dc_refuses_missing_and_garbled_files(tmp_path):
 TAU = 5e-6
 
 
-def test_startup_entry_time(tmp_path):
-    time = np.linspace(0, 100e-6, 2001)
-    settled = 400e-9
+STARTUP_PARAMS = {"tramp": 5e-6, "tsettled": 240e-6, "tsettled_end": 250e-6}
+
+
+def startup_folder(tmp_path, settled=400e-9, ripple=0.0):
+    time = np.linspace(0, 250e-6, 5001)
     replica = np.where(time < 20e-6, 0.0, settled * (1 - np.exp(-(time - 20e-6) / TAU)))
-    (tmp_path / "settled.dat").write_text(f" 3.3 3.3 {settled:.8e}\n")
+    replica = replica + ripple * np.sin(2 * np.pi * time / 4e-6)
     rows = "".join(f"{t:.10e} {r:.10e}\n" for t, r in zip(time, replica))
     (tmp_path / "startup.dat").write_text("time replica\n" + rows)
-    result = figures(reference.startup(tmp_path, {"tramp": 5e-6}))
+    return tmp_path
+
+
+@pytest.mark.parametrize("settled", [400e-9, 800e-9])
+def test_startup_entry_time(tmp_path, settled):
+    result = figures(reference.startup(startup_folder(tmp_path, settled), STARTUP_PARAMS))
     expected = 20e-6 + TAU * math.log(63 * 2) - 5e-6
     assert result["startup_us"] == pytest.approx(expected * 1e6, rel=0.01)
 
 
-def test_startup_needs_its_settled_run(tmp_path):
-    with pytest.raises(MeasureError, match="settled.dat"):
-        reference.startup(tmp_path, {"tramp": 5e-6})
+def test_startup_refuses_an_unsettled_end(tmp_path):
+    with pytest.raises(MeasureError, match="within its settled window"):
+        reference.startup(startup_folder(tmp_path, ripple=2e-9), STARTUP_PARAMS)
+
+
+def test_startup_needs_its_waveform(tmp_path):
+    with pytest.raises(MeasureError, match="startup.dat"):
+        reference.startup(tmp_path, STARTUP_PARAMS)
 
 
 # White-level load
 
-def load_folder(tmp_path, bump=0.3 * LSB, worst=3):
+def load_folder(tmp_path, bump=0.3 * LSB, worst=1):
     params = {"window": 200e-6, "tload": 30e-6, "twake": 240e-6, "tgroup": 250e-6,
               "tobs": 284.72e-6, "tref": 289.72e-6, "tref_end": 299.72e-6, "tbefore": 235e-6}
     time = np.linspace(0, 299.72e-6, 29973)
@@ -156,9 +168,7 @@ def load_folder(tmp_path, bump=0.3 * LSB, worst=3):
     channel0 = np.where(on, new * (1 - np.exp(-(time - params["tload"]) / TAU)), channel0)
     channel0 = np.where(woken, new * (1 - np.exp(-(time - params["twake"]) / TAU)), channel0)
     columns = {"i_data0": channel0}
-    for k in range(1, 8):
-        size = bump if k == worst else bump / 2
-        columns[f"i_data{k}"] = new + size * np.exp(-((time - 245e-6) / 2e-6) ** 2)
+    columns["i_data1"] = new + worst * bump * np.exp(-((time - 245e-6) / 2e-6) ** 2)
     header = "time " + " ".join(columns)
     rows = "".join(" ".join(f"{value:.10e}" for value in (t, *(c[i] for c in columns.values()))) + "\n"
                    for i, t in enumerate(time))
@@ -166,9 +176,9 @@ def load_folder(tmp_path, bump=0.3 * LSB, worst=3):
     return tmp_path, params
 
 
-@pytest.mark.parametrize("worst", [1, 7])
-def test_load_figures(tmp_path, worst):
-    folder, params = load_folder(tmp_path, worst=worst)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_load_figures(tmp_path, sign):
+    folder, params = load_folder(tmp_path, worst=sign)
     result = figures(reference.load(folder, params))
     new_lsb = 1.25 * FULL_SCALE / 63
     assert result["wake_us"] == pytest.approx(TAU * math.log(126) * 1e6, rel=0.01)
@@ -180,15 +190,47 @@ def test_load_figures(tmp_path, worst):
 
 def test_load_refuses_a_missing_channel(tmp_path):
     folder, params = load_folder(tmp_path)
-    text = (folder / "white_load.dat").read_text().replace("i_data5", "i_dataX", 1)
+    text = (folder / "white_load.dat").read_text().replace("i_data1", "i_dataX", 1)
     (folder / "white_load.dat").write_text(text)
-    with pytest.raises(MeasureError, match="i_data5"):
+    with pytest.raises(MeasureError, match="i_data1"):
         reference.load(folder, params)
 
 
 def test_command_line_fails_on_an_empty_folder(tmp_path):
-    (tmp_path / "run.sp").write_text("* empty\n.param tramp=5u\n")
+    (tmp_path / "run.sp").write_text("* empty\n.param tramp=5u tsettled=240u tsettled_end=250u\n")
     done = subprocess.run([sys.executable, "-m", "measure.reference", "startup", str(tmp_path)],
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 1
-    assert "settled.dat" in done.stderr
+    assert "startup.dat" in done.stderr
+
+
+# Running mean of the neighbour's current
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_running_mean_of_a_short_spike_and_a_long_step(sign):
+    time = np.linspace(0, 2e-6, 20001)
+    spike = np.where((time > 0.5e-6) & (time < 0.51e-6), sign * 1.0, 0.0)
+    step = np.where(time > 1.0e-6, sign * 0.6, 0.0)
+    _, mean = reference.running_mean(time, spike + step, 0, 2e-6, 100e-9)
+    assert np.max(np.abs(mean[: 900])) == pytest.approx(0.1, rel=0.15)
+    assert mean[-1] == pytest.approx(sign * 0.6, rel=1e-6)
+
+
+def test_running_mean_needs_room():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(MeasureError, match="does not fit"):
+        reference.running_mean(time, time, 0, 50e-9, 100e-9)
+
+
+def test_neighbour_spike_is_averaged_but_a_slow_move_is_not(tmp_path):
+    folder, params = load_folder(tmp_path)
+    text = (folder / "white_load.dat").read_text().splitlines()
+    rows = [line.split() for line in text[1:]]
+    new = 1.25 * FULL_SCALE
+    for row in rows:
+        t = float(row[0])
+        if 240.001e-6 < t < 240.0012e-6:
+            row[2] = f"{new + 2 * new / 63:.10e}"
+    (folder / "white_load.dat").write_text(text[0] + "\n" + "".join(" ".join(row) + "\n" for row in rows))
+    lines = reference.load(folder, params)
+    assert figures(lines)["neighbour_shift_lsb"] == pytest.approx(0.3 * LSB / (new / 63), rel=0.02)
