@@ -138,13 +138,15 @@ columns: cosim
 	@cat build/columns/summary.txt
 
 # The datasheet curves come from the last sign-off run and a sweep of full scale
-# over temperature at typical. Full scale against Vset is printed for its table.
+# over temperature at typical, with a fixed Vset and through the reference, and
+# the white levels from reference_dc. Full scale against Vset is printed for its table.
 # The full-scale rows are judged at 27 C and Vset = 0.292 V, so signoff sim
 # finds them missed elsewhere in both sweeps and exits 1. Its status is only
 # logged, and the script fails on any run folder without a value. --samples 0
 # leaves out the mismatch samples, which the curves do not use.
 PLOT_TEMPERATURES := 0,10,20,30,40,50,60,70
 PLOT_VSET := 0.25,0.27,0.292,0.31,0.33
+REFERENCE_CONFIG := signoff/emedac_reference.toml
 
 plots: netlists cosim layout
 	@mkdir -p build/plots
@@ -155,7 +157,13 @@ plots: netlists cosim layout
 		--samples 0 -j 2 --out build/plots/vset > build/plots/vset.log 2>&1 || status=$$?; \
 		echo "signoff sim exited $$status" | tee -a build/plots/vset.log
 	@grep '^full_scale_typical,' build/plots/vset/spec/values.csv
-	python3 doc/plot_datasheet.py build/signoff/emedac build/plots/temperature doc
+	@status=0; signoff sim $(REFERENCE_CONFIG) reference --corner typical --at temp=$(PLOT_TEMPERATURES) \
+		--samples 0 -j 2 --out build/plots/reference_temperature > build/plots/reference_temperature.log 2>&1 \
+		|| status=$$?; echo "signoff sim exited $$status" | tee -a build/plots/reference_temperature.log
+	signoff sim $(REFERENCE_CONFIG) reference_dc --corner typical --samples 0 --out build/plots/white \
+		> build/plots/white.log 2>&1
+	python3 doc/plot_datasheet.py build/signoff/emedac build/plots/temperature doc \
+		--reference-sweep build/plots/reference_temperature --white build/plots/white/spec/reference_dc/typical
 
 clean:
 	rm -rf build

@@ -207,15 +207,177 @@ vset=0.25,0.27,0.292,0.31,0.33 --samples 0``, which ``make plots`` runs (2026-12
 commit c56fae7).
 
 The compensation cancels the threshold of the pair but not its mobility, so full scale falls
-with temperature by about 0.5% per kelvin at a fixed Vset. A system that needs the same full
-scale over temperature has to move Vset with it. Note that the specification holds full scale
-at 27 C only.
+with temperature by about 0.5% per kelvin at a fixed Vset. The shared reference below moves
+Vset with temperature and holds full scale within 0.4% from 0 to 70 C. Note that the
+specification holds full scale at 27 C only.
 
 .. figure:: datasheet_temperature.png
 
    Data-line full scale at code 63 from 0 C to 70 C, typical process, 3.3 V, extracted core
    (the temperature sweep of ``make plots``, 2026-12-22, commit da98df6): 7.28 uA at 0 C, 6.21 uA
    at 30 C and 5.02 uA at 70 C, as at commit c56fae7.
+
+Shared reference
+----------------
+
+A group of eight adjacent channels shares one reference, which drives their VB1 line from the
+group's own VDD. It makes a temperature-stable current I0 in emedac_bandgap and scales it by the
+white level W in emedac_reference. The scaled current is forced into a replica of the channel's
+reference (Q1, Q2, the trickle and MN0 under its VCAS diode), and a servo moves VB1 until the
+replica's Q2 carries it. The channels' Q1s sit on the same line, so every channel of the group
+gets the replica's Vset, and full scale follows I0 instead of the mobility. VB1 never switches,
+and the trickles keep running while channels are powered down. The netlist of the group is
+spice/emedac_group.spice.
+
+The bandgap sums a PTAT current from two vertical PNPs (the kit's pnpMPA, 1 and 24 units of
+2 um2, 83 mV apart) and a current of one base-emitter voltage over rppd, with the ratio set so
+that I0 is flat near 35 C, rppd's +170 ppm/K included. Q1 of the bandgap runs at 94 to 134
+nA/um2 and each unit of Q2 at 3.3 to 4.9 nA/um2 over the corners and 0 to 70 C. The amplifier
+drives two long NMOS followers, and the second of them passes I0 straight from IREF into the
+core, so no mirror sits in the output. I0 is 407 nA at typical, which gives 6.3 uA of data-line
+full scale.
+
+The reference mirrors I0 into 20 nA units of one 1u/20u PMOS. Ten units always feed the
+replica, and W switches in 1, 2, 4 and 8 more, so the replica gets (10 + W) units; a bit at 0
+runs its units into VSS, so no unit ever leaves saturation. The replica is four times the
+channel's devices at the same current density (four Q1, four Q2, four trickle strings and
+sixteen MN0 units), because its mismatch moves the whole group. A copy of the replica's MN0
+sinks the scaled current from the node ERR, and the replica's Q2 sources into it, so ERR
+integrates their difference. ERR drives a PMOS follower that sets VB1, biased with 2 uA. CX (5
+pF) from ERR to VDD is the dominant pole, and RZ (300 kohm) in series with it puts a zero on the
+replica's slow NOD1R pole. The replica senses VB1 through its own pin VB1S, which the group ties
+to the line.
+
+.. list-table:: Ports of the reference
+   :header-rows: 1
+   :widths: 20 15 20 45
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - VDD, VSS
+     - supply
+     - 3.0 to 3.6 V
+     - the group's own supply, shared with its eight channels
+   * - IREF
+     - inout
+     - about VDD - 0.9 V
+     - I0 from emedac_bandgap into the reference's input mirror
+   * - VB1
+     - output
+     - VDD - Vset
+     - the group's VB1 line, to every channel's VB1
+   * - VB1S
+     - input
+     - VB1
+     - the replica's sense of VB1, tied to the line
+   * - W0 to W3
+     - input
+     - VDD
+     - white level W, W3 is the MSB, from the sequencer's w through level shifters
+
+.. list-table:: Full scale at each white level, typical (reference_dc, code 63)
+   :header-rows: 1
+
+   * - W
+     - 0
+     - 2
+     - 4
+     - 6
+     - 8
+     - 10
+     - 12
+     - 14
+     - 15
+   * - Full scale (uA)
+     - 3.165
+     - 3.794
+     - 4.422
+     - 5.049
+     - 5.675
+     - 6.302
+     - 6.928
+     - 7.554
+     - 7.867
+
+Every step between adjacent levels is at least 0.282 uA at every corner, and the largest error
+from FS(10) (10 + W)/20 is 0.23% of FS(10) at typical (0.19% to 0.27% over the corners).
+
+.. figure:: datasheet_reference.png
+
+   Full scale against temperature with Vset fixed (extracted channel, ``make plots``) and with
+   VB1 from the reference, and full scale against W through the reference, typical process and
+   3.3 V, channel on its schematic (the reference runs of ``make plots`` on the design of commit 008c59c).
+
+Full scale through the reference reads 6.288 uA at 0 C, 6.302 uA at 27 C and 6.314 uA at 70 C
+at typical, against 7.28 uA and 5.02 uA at 0 and 70 C with a fixed Vset. The figures below come
+from ``signoff run signoff/emedac_reference.toml`` on the design of commit 008c59c, with every
+cell on its schematic; the start-up row is from ``signoff sim`` of its final bench, which runs
+the channels as cores.
+
+.. list-table:: Reference figures by corner
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+     - Slow_cold
+   * - Full scale through the reference, W = 10 (uA)
+     - 6.304
+     - 5.723
+     - 7.006
+     - 5.698
+   * - Vset (mV)
+     - 291.9
+     - 314.6
+     - 281.1
+     - 269.3
+   * - Start-up from a supply ramp (us)
+     - 52.7
+     - 64.0
+     - 43.8
+     - 57.6
+   * - Phase margin (deg), unity gain (kHz)
+     - 82.7, 38.3
+     - 83.3, 29.8
+     - 81.3, 47.8
+     - 86.0, 35.3
+   * - Full-scale change for a 100 mV supply step (LSB)
+     - 0.033
+     - 0.032
+     - 0.041
+     - 0.033
+   * - Reference current, bandgap included (uA)
+     - 5.48
+     - 4.79
+     - 6.21
+     - 4.87
+
+The spread over the corners is that of I0, about -9% to +11%, nearly all from the sheet
+resistance of rppd. Under mismatch in the reference and the channel together, full scale has a
+sigma of 1.77% of its mean over 30 seeds at typical, against the specification's 2%. The
+reference current is drawn whether or not the channels are powered down, and it is not part of
+a channel's powered-down current.
+
+**White-level load.** The sequencer loads a new W only at SYNC and keeps the group awake for
+W_SETTLE_CYCLES (200 us) after a load that changes it. After a load from W = 0 to 15 an awake
+channel and a channel woken at the load settle within 0.5 LSB of the new full scale in 83 to
+109 us over the corners. A channel that was powered down across the load then wakes in 3.1 to
+4.2 us and holds its first line within 0.29 LSB of the new full scale. While one channel wakes,
+an awake neighbour's data current moves by at most 0.027 LSB, read as a 100 ns running mean.
+The raw current has a spike of under a nanosecond at the enable edge, up to 1.13 LSB at fast,
+which is displacement current into the bench's held data line and carries about 0.01 fC.
+
+**Rail rule.** A channel's full scale follows its own VDD minus the shared VB1 at about 0.85%
+per mV, so the VDD rail from the reference to the farthest channel of the group may drop at
+most 0.2 mV at full load. With the reference at one end and eight channels of at most 9 uA each
+at a pitch P, the drop at the far end is 36 R P I / w for a rail of sheet resistance R and
+width w. At P = 96.9 um (channels abutted along their short edge), that needs a rail of at
+least 13.8 um on Metal5 (0.088 ohm/sq) or 2.8 um on TopMetal1 (0.018 ohm/sq); at P = 367.7 um,
+52.4 um and 10.7 um. The sheet resistances are those of the kit's LVS resistance deck. VSS needs
+no such rule, because each channel's MN0, trickle and array return to its own VSS.
 
 Line and strobe timing
 ----------------------

@@ -163,8 +163,9 @@ Second plan
 -----------
 
 A reading of the signed-off channel found F1 to F3, and a review of the second plan found C1 to
-C5. F2, C1, C2 and C4 belong to the shared reference with its white-level setting, which is not
-built yet, and stay open with it. The other results are from ``signoff run
+C5. F2, C1, C2 and C4 belong to the shared reference with its white-level setting, and their
+results are from ``signoff run signoff/emedac_reference.toml`` on the design of commit 008c59c,
+every cell on its schematic. The other results are from ``signoff run
 signoff/emedac.toml`` at commit 9cdda21, with the core and the pixel extracted and the other
 cells on their schematics, and from ``make mismatch`` of doc/mismatch.rst, which ran on design
 ea7f42b with the black pull-up.
@@ -197,8 +198,10 @@ come from ``signoff sim`` at commit c56fae7, which starts them at code 63.
      - A drop on VDD that VB1 does not share moves full scale by 0.54 LSB per mV.
      - serious
      - The shared reference drives VB1 from its group's own VDD, with a rail rule.
-     - reference bench with the group's VDD stepped by 100 mV
-     - open, shared reference not built
+     - reference_dc bench, the group's VDD (reference and channels) stepped by 100 mV towards
+       3.3 V, every corner (row reference_supply_step); the datasheet's rail rule
+     - covered: 0.032 to 0.041 LSB; rail of at least 13.8 um of Metal5 for eight channels at
+       96.9 um
    * - F3
      - P1 against P2 gives a pixel-ratio sigma of 4.9% and an INL bow above 0.75 LSB in 2 of
        30 seeds.
@@ -213,16 +216,20 @@ come from ``signoff sim`` at commit c56fae7, which starts them at code 63.
      - serious
      - One reference drives the group's VB1 line, and the trickles keep running while
        channels are off.
-     - reference wake bench, one channel woken while the others run
-     - open, shared reference not built
+     - white_load bench, channel 0 woken while channel 1 and six reduced channels run, every
+       corner (row neighbour_wake, 100 ns running mean)
+     - covered: at most 0.027 LSB
    * - C2
      - A white level changed while a channel is powered down leaves its held VBNA at the old
        level, so its first line is 1 LSB or more off.
      - serious
      - W is double-buffered and loaded at SYNC, and the sequencer keeps the group awake for a
        fixed settling time after a load.
-     - sequencer bench with a W load while a group is off; reference bench of a W step
-     - open, shared reference not built
+     - sequencer bench with a W load while a group is off, an unchanged load and a reset between
+       write and SYNC; white_load bench, W from 0 to 15 with channel 0 off across the load, every
+       corner (rows white_load_wake and white_load_first_line)
+     - covered: wake 3.1 to 4.2 us, first line within 0.29 LSB; settling after the load 83 to
+       109 us against a 200 us window
    * - C3
      - A held full-scale sigma of 1.5% cannot be met with a 5 by 20 split, because the data
        line already takes 1.34%.
@@ -237,8 +244,9 @@ come from ``signoff sim`` at commit c56fae7, which starts them at code 63.
      - serious
      - Replica devices four times the channel's area, and a locked sigma row through the
        reference.
-     - reference_full_scale_sigma, 30 seeds
-     - open, shared reference not built
+     - reference_full_scale_sigma, 30 seeds at typical, mismatch in the reference and the
+       channel
+     - covered: 1.77%, against 1.07% for the channel alone
    * - C5
      - P3 (0.3u/0.45u) leaks 4.85 pA at ff and 70 C, so full white falls by many LSB within a
        frame, which the code-1 stretch row cannot see.

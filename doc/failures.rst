@@ -559,3 +559,45 @@ simulate the extracted precharge, which still had its sink, so pixel_code1_after
 The patch now moves KB's gate in the layout script too, and the patched copy reads 1.009 LSB
 at slow_cold. Q1's well fault already patched both views, and the steering's bit swap patches
 the channel's SPICE level, which every run reads.
+
+Reference start-up held back by a feed-forward capacitor
+--------------------------------------------------------
+
+The first servo of the shared reference had 5 pF from the replica's sense pin VB1S to its
+NOD1R, so that NOD1R followed VB1 above its own slow pole, and it gave 81 degrees of phase
+margin. From a supply ramp, though, that capacitor carried NOD1R up with VB1 to about 0.6 V
+above VB1, where only the replica's 40 nA trickle could pull it down. The servo meanwhile drove
+VB1 down to 1.76 V, and the replica's current was still not settled 100 us after the ramp
+(typical, cores of eight channels on VB1). The capacitor is gone, and a 300 kohm resistor in
+series with the 5 pF on ERR puts a zero on the NOD1R pole instead. The phase margin is 81 to 86
+degrees over the corners, and the start-up about 53 us at typical.
+
+Operating point of the group
+----------------------------
+
+With the bandgap in place, the operating point of the reference and eight channels failed at
+slow_cold with two or more channel cores on VB1, although it converged with one. It converges
+when every node of the bandgap has a hint within a few tens of mV, which the benches now give.
+Under mismatch seed 26 at typical it still failed, and with an ideal 407 nA source in place of
+the bandgap as well, so the servo and the channel loops share the blame. The full-scale bench
+of the reference, which runs the 30 mismatch seeds, therefore starts every run from zero supply
+and reads full scale after the channel's own start-up. Switching each white-level bit's units
+to VSS while the bit is 0, so that no unit is left floating at VDD, did not mend it, but it
+stays, because the units no longer leave saturation when W changes.
+
+Full scale 1.8% low through the reference
+-----------------------------------------
+
+With 400 nA from the bandgap the data-line full scale read 6.19 uA at typical. The replica
+sets the LSB current of the channel's Q2 branch, and the array gives 0.983 of 63 times that
+current, a gain that the external Vset of 0.292 V had absorbed. The bandgap's resistors were
+shortened by 1.8% for 407 nA, and full scale reads 6.30 uA.
+
+White-level load bench too slow with eight channels
+---------------------------------------------------
+
+The first white-level load bench ran all eight channels on transistors for 300 us. It took
+about 5 minutes at typical and more than 12 minutes at slow_cold. The woken channel and one
+awake neighbour are now whole channels, and the other six are reduced to what of a channel
+loads VB1, with their trickles on the neighbour's VBN. It takes about 4 minutes over the four
+corners on four cores.

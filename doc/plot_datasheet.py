@@ -14,6 +14,7 @@ sys.path.insert(0, ROOT)
 
 from measure.inl import CODES, clip_window, endpoint_inl, held_by_code, window_mean  # noqa: E402
 from measure.spice import MeasureError, deck_params, param, read_wrdata, run_cli  # noqa: E402
+from measure.reference import LEVELS, check_keys, read_points  # noqa: E402
 from measure.timing import last_entry, startup_cases  # noqa: E402
 
 CORNERS = ("typical", "slow", "fast", "slow_cold")
@@ -40,10 +41,11 @@ def read_text(path):
         raise MeasureError(f"{path}: {error.strerror}") from None
 
 
-def conditions(directory):
+def conditions(directory, extracted=True):
     """Process, supply and temperature of one run, from its deck.
 
-    The run must have simulated the extracted core, since every figure says so.
+    Unless told otherwise, the run must have simulated the extracted core, since
+    every figure of the channel says so.
     """
     path = os.path.join(directory, "run.sp")
     text = read_text(path)
@@ -58,7 +60,7 @@ def conditions(directory):
     vdd = param(deck_params(path), "vdd")
 
     cells = os.path.join(directory, "cells.spice")
-    if not _EXTRACTED.search(read_text(cells)):
+    if extracted and not _EXTRACTED.search(read_text(cells)):
         raise MeasureError(f"{cells}: emedac_dac is not the extracted core")
     return {"process": processes[0].lower(), "vdd": vdd, "temp": temperature}
 
@@ -156,11 +158,11 @@ def startup_curve(directory):
             "lsb": abs(reference) / (CODES - 1), "settle": times["ramp"]}
 
 
-def full_scale_by_temperature(sweep):
+def full_scale_by_temperature(sweep, row_name="full_scale_typical", bench_name="full_scale",
+                              extracted=True):
     """Temperatures and full scale in uA of the sweep, with the conditions of its runs.
 
-    Every run folder of row full_scale_typical must have exactly one value in values.csv,
-    and the reverse.
+    Every run folder of the row must have exactly one value in values.csv, and the reverse.
     """
     path = os.path.join(sweep, "spec", "values.csv")
     values = {}
@@ -172,7 +174,7 @@ def full_scale_by_temperature(sweep):
     except csv.Error as error:
         raise MeasureError(f"{path}: {error}") from None
     for number, row in enumerate(rows, 2):
-        if row.get("row") != "full_scale_typical":
+        if row.get("row") != row_name:
             continue
         where = _SWEEP_WHERE.fullmatch(row.get("where") or "")
         if not where:
@@ -189,7 +191,7 @@ def full_scale_by_temperature(sweep):
             raise MeasureError(f"{path}:{number}: a second value at {temperature:g} C")
         values[temperature] = value
 
-    bench = os.path.join(sweep, "spec", "full_scale")
+    bench = os.path.join(sweep, "spec", bench_name)
     try:
         names = os.listdir(bench)
     except OSError as error:
@@ -198,7 +200,7 @@ def full_scale_by_temperature(sweep):
     for name in names:
         match = _SWEEP_FOLDER.fullmatch(name)
         if match:
-            found = conditions(os.path.join(bench, name))
+            found = conditions(os.path.join(bench, name), extracted)
             if found["temp"] != float(match[1]):
                 raise MeasureError(f"{bench}/{name}: the deck runs at {found['temp']:g} C")
             runs[found["temp"]] = found
@@ -212,6 +214,14 @@ def full_scale_by_temperature(sweep):
     temperatures = sorted(values)
     return (np.array(temperatures), np.array([values[temperature] for temperature in temperatures]),
             runs[temperatures[0]])
+
+
+def white_levels(directory):
+    """White levels and full scale in uA from the white.dat of a reference_dc run."""
+    path = os.path.join(directory, "white.dat")
+    levels, full_scale = read_points(path, LEVELS)
+    check_keys(path, levels, range(LEVELS))
+    return levels, full_scale * 1e6
 
 
 # Figures
@@ -338,12 +348,44 @@ def plot_temperature(temperatures, full_scale, found, path):
                  path)
 
 
+def plot_reference(temperatures, without, with_reference, levels, full_scale, found, path):
+    figure, (left, right) = _figure(columns=2)
+    left.plot(temperatures[0], without, marker="o", markersize=3, linewidth=1, color="grey",
+              label="Vset fixed at 0.292 V (extracted channel)")
+    left.plot(temperatures[1], with_reference, marker="o", markersize=3, linewidth=1, color="black",
+              label="VB1 from the reference, W = 10")
+    left.set_xlabel("Temperature (C)")
+    left.set_ylabel("Data-line full scale at code 63 (uA)")
+    left.grid(linewidth=0.3)
+    left.legend(loc="lower left")
+    nominal = full_scale[10]
+    right.plot(levels, full_scale, marker="o", markersize=3, linewidth=0, color="black",
+               label="through the reference")
+    right.plot(levels, nominal * (10 + levels) / 20, linewidth=0.8, color="grey",
+               label="FS(10) (10 + W)/20")
+    right.set_xlabel("White level W")
+    right.set_ylabel("Data-line full scale at code 63 (uA)")
+    right.grid(linewidth=0.3)
+    right.legend(loc="upper left")
+    figure.suptitle(f"Full scale through the shared reference, {found['process']}, {found['vdd']:g} V, "
+                    "channel on its schematic", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    from matplotlib import pyplot
+    pyplot.close(figure)
+    return f"wrote {path} ({os.path.getsize(path) / 1000:.0f} kB)"
+
+
 def main(argv):
     parser = argparse.ArgumentParser(prog="python3 doc/plot_datasheet.py")
     parser.add_argument("run", help="folder of signoff run signoff/emedac.toml")
     parser.add_argument("sweep", help="folder of the full_scale temperature sweep")
     parser.add_argument("out", help="folder for the PNGs")
+    parser.add_argument("--reference-sweep", help="folder of the reference's temperature sweep")
+    parser.add_argument("--white", help="run folder of reference_dc at typical")
     args = parser.parse_args(argv)
+    if (args.reference_sweep is None) != (args.white is None):
+        raise MeasureError("--reference-sweep and --white go together")
 
     # Everything is read before the first figure is drawn
     labels = {}
@@ -353,6 +395,10 @@ def main(argv):
         curves[bench] = {corner: read(directory)
                          for corner, directory in bench_runs(args.run, bench, labels).items()}
     temperatures, full_scale, found = full_scale_by_temperature(args.sweep)
+    if args.reference_sweep:
+        reference_temperatures, reference_full_scale, reference_found = full_scale_by_temperature(
+            args.reference_sweep, "reference_full_scale_typical", "reference", extracted=False)
+        levels, white = white_levels(args.white)
 
     if not os.path.isdir(args.out):
         raise MeasureError(f"{args.out}: no such folder")
@@ -364,7 +410,12 @@ def main(argv):
             plot_startup(curves["startup"], labels, out["startup"]),
             plot_temperature(temperatures, full_scale, found, out["temperature"])] + [
             f"full scale at {temperature:g} C: {value:.4f} uA"
-            for temperature, value in zip(temperatures, full_scale)]
+            for temperature, value in zip(temperatures, full_scale)] + ([
+            plot_reference((temperatures, reference_temperatures), full_scale, reference_full_scale,
+                           levels, white, reference_found, os.path.join(args.out, "datasheet_reference.png"))] + [
+            f"full scale through the reference at {temperature:g} C: {value:.4f} uA"
+            for temperature, value in zip(reference_temperatures, reference_full_scale)]
+            if args.reference_sweep else [])
 
 
 if __name__ == "__main__":

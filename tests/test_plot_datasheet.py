@@ -236,3 +236,27 @@ def test_cli_fails_on_a_missing_corner_and_draws_nothing(tmp_path):
     assert result.returncode != 0
     assert "wake/slow_cold: no run folder" in result.stderr
     assert list(out.iterdir()) == []
+
+
+# Reference figure
+
+def test_white_levels_in_order(tmp_path):
+    from plot_datasheet import white_levels
+    (tmp_path / "white.dat").write_text("".join(f" 3.3 {level} {(10 + level) * 0.315e-6:.8e}\n"
+                                                for level in range(16)))
+    levels, full_scale = white_levels(tmp_path)
+    assert levels.tolist() == list(range(16))
+    assert full_scale[10] == pytest.approx(6.3, rel=1e-9)
+    assert full_scale[0] == pytest.approx(3.15, rel=1e-9)
+
+
+def test_white_levels_out_of_order_fail(tmp_path):
+    from plot_datasheet import white_levels
+    rows = [f" 3.3 {level} 1e-06\n" for level in range(16)]
+    rows[3], rows[4] = rows[4], rows[3]
+    (tmp_path / "white.dat").write_text("".join(rows))
+    with pytest.raises(MeasureError, match="expected"):
+        white_levels(tmp_path)
+    (tmp_path / "white.dat").unlink()
+    with pytest.raises(MeasureError, match="white.dat"):
+        white_levels(tmp_path)

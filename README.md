@@ -185,15 +185,45 @@ the block extracted and the rest as schematics.
 | precharge_settle (precharge drawn) | at most 30 us | 1.912 us | 2.862 us | 1.405 us | 1.025 us |
 | macro_full_scale (whole macro drawn, 27 C, 3.3 V) | 5.04 to 7.56 uA | 6.313 uA | 5.984 uA | 6.639 uA | 5.984 uA |
 
-signoff/pending lists the one missed row, pixel_code1_after_powerup at slow, and the shared
-reference, which is locked but not built yet.
+signoff/pending lists the one missed row, pixel_code1_after_powerup at slow.
+
+### Shared reference
+
+A group of eight channels shares one reference (emedac_bandgap and emedac_reference in xschem,
+the group in spice/emedac_group.spice), which drives their VB1 line from the group's VDD. A
+bandgap current of 407 nA, scaled by the white level W to (10 + W)/20 of it, is forced into a
+replica of the channel's Q1, Q2, trickle and MN0 at four times their size, and a servo sets VB1
+so that the replica carries it. Full scale then follows the bandgap instead of the mobility.
+doc/datasheet.rst gives the design, its ports, the white-level table and the rail rule.
+`signoff run signoff/emedac_reference.toml` judges it with eight channels on VB1, every cell
+on its schematic, the measured channels whole and the others reduced to what of them loads
+VB1 (design of commit 008c59c, start-up row from its final bench):
+
+| Row | Limit | Typical | Slow | Fast | Slow_cold |
+|---|---|---|---|---|---|
+| reference_full_scale (W = 10) | 5.04 to 7.56 uA, 5.985 to 6.615 at typical | 6.304 uA | 5.723 uA | 7.006 uA | 5.698 uA |
+| reference_full_scale_sigma (30 seeds) | at most 2% | 1.77% | | | |
+| reference_startup | at most 100 us | 52.7 us | 64.0 us | 43.8 us | 57.6 us |
+| reference_phase_margin | at least 60 deg | 82.7 | 83.3 | 81.3 | 86.0 |
+| reference_temperature (0 and 70 C against 27 C) | at most 2% | 0.23% | | | |
+| white_level_monotonic (smallest step) | above 0 | 0.313 uA | 0.284 uA | 0.347 uA | 0.282 uA |
+| white_level_error | at most 1% | 0.23% | | | |
+| reference_supply_step | at most 0.5 LSB | 0.033 | 0.032 | 0.041 | 0.033 |
+| white_load_wake | at most 10 us | 3.54 us | 4.02 us | 3.07 us | 4.21 us |
+| white_load_first_line | at most 0.5 LSB | 0.20 | 0.13 | 0.29 | 0.12 |
+| neighbour_wake (100 ns running mean) | at most 0.5 LSB | 0.027 | 0.027 | 0.025 | 0.026 |
+
+The operating point of the servo and eight whole channels did not converge under some mismatch
+seeds, so the full-scale bench starts every run from zero supply (doc/failures.rst). The
+reference draws 4.8 to 6.2 uA over the corners, bandgap included, whether or not its channels
+are powered down.
 
 ### Model
 
-rtl/emedac_channel_model.sv is a real-number model of the channel and its pixel: the LSB times
-the weighted sum of the bits, one settling time constant, a wake-up time after EN, and the
-held current as the data current over the pixel's ratio. The bench `model` (measure/model.py)
-runs the weights, settle, wake and inl decks on transistors at its corner, sets the model's
+rtl/emedac_channel_model.sv is a real-number model of the channel and its pixel: the LSB, scaled
+by (10 + W)/20 for the white level W, times the weighted sum of the bits, one settling time
+constant, a wake-up time after EN, and the held current as the data current over the pixel's
+ratio. The bench `model` (measure/model.py) runs the weights, settle, wake and inl decks on transistors at its corner, sets the model's
 parameters from them, runs the model over the same 64 codes in Icarus and prints the largest
 difference of the held currents. In the run above, at typical, the model reads LSB 100.08 nA,
 weights 0.9864 to 32.007, a time constant of 0.402 us, a wake-up time of 5.29 us and a pixel
@@ -205,11 +235,17 @@ window still holds 0.109 nA of the OLED's own discharge after a code-63 line.
 rtl/emedac_sequencer.sv raises EN 250 clocks before each column group and drops it after the
 group, keeps it high across gaps that leave less than 250 clocks off, ends every power-down
 after 49,500 clocks (inside the channel's 2 ms hold), and keeps EN high after reset until the
-first SYNC. benches/sequencer_tb.sv drives it together with the channel model and compares EN
-at every clock with a schedule that it computes on its own, over 21 cases and 460,905 clocks,
-and checks the model's data current at 55 group starts. benches/sequencer_reset.sv drives every
-input unknown until reset and counts unknown outputs over 6,000 clocks after it. Both run in
-the bench `sequencer`, and the counts are those of the sign-off run above.
+first SYNC. It also holds the group's white level W: w_write stores w_next in a pending
+register, SYNC loads it into w, and a SYNC that changes w keeps EN high for W_SETTLE_CYCLES
+(5,000 clocks, 200 us), about twice the longest settling of a channel after a load from W = 0
+to 15 (row white_load_wake's bench, below). Reset sets both registers to 10. A load that comes
+less than 250 clocks after EN fell waits for the 250 clocks first, as any wake does.
+benches/sequencer_tb.sv drives it together with the channel model and compares EN and w at
+every clock with a schedule that it computes on its own, over 27 cases and 517,114 clocks,
+among them a load with the group powered down, a load of an unchanged W and a reset between a
+write and its SYNC, and checks the model's data current at 70 group starts.
+benches/sequencer_reset.sv drives every input unknown until reset and counts unknown outputs
+(en and w) over 6,000 clocks after it. Both run in the bench `sequencer`.
 
 flow/run.sh takes the sequencer through the stock ORFS flow for ihp-sg13g2: Yosys with its slang
 frontend, floorplan, placement, clock tree and detailed routing. flow/config.mk holds the
@@ -222,11 +258,14 @@ with a 5% derate (early 0.95, late 1.05). It is the command of the bench `flow`,
 
 | Figure | Limit | Routed |
 |---|---|---|
-| setup slack, worst of slow and fast | at least 0 ns | 22.24 ns (slow, length[0] to off_count[0]) |
-| hold slack, worst of slow and fast | at least 0 ns | 0.182 ns (fast, off_count[7] to itself) |
+| setup slack, worst of slow and fast | at least 0 ns | 21.12 ns |
+| hold slack, worst of slow and fast | at least 0 ns | 0.180 ns |
 | detailed-route violations | 0 | 0 |
-| cells, fillers left out | | 1142 |
-| cell area | | 10825 um2 |
+| cells, fillers left out | | 1223 |
+| cell area | | 12614 um2 |
+
+The table is from the flow bench on the sequencer with its white-level registers (commit
+adc9094); before them it routed 1,142 cells (10,825 um2) with 22.24 ns of setup slack.
 
 The die is 197 um square. Synthesis maps for area (ABC_AREA), because the longest path at the
 slow corner, input delay included, fills less than half of the period. Against the default
@@ -240,8 +279,9 @@ set up, before the sequencer got its limit on the power-down.
 |---|---|---|
 | Q1's n-well on VDD instead of VB1, in the schematic and the layout script | emedac.toml | full_scale_typical (15.04 uA) |
 | D3 and D4 swapped into the steering cell, so the model's weights of bits 3 and 4 trade places | emedac.toml | inl (8.05 to 8.11 LSB) |
-| The sequencer's wake window one clock short (`<=` for `<`) | emedac.toml | sequencer_bench (88 failed checks) |
+| The sequencer's wake window one clock short (`<=` for `<`) | emedac.toml | sequencer_bench (121 failed checks) |
 | The gap sink's bias KB with its gate on VSS, in the schematic and the precharge's layout script, so DATA stays at VDD after a black line | emedac.toml | pixel_code1_after_black (1.009 LSB at slow_cold in `signoff sim signoff/emedac.toml pixel --corner slow_cold` on a patched copy at commit b920a4e) |
+| The wells of the replica's Q1 on VDD instead of VB1S in the reference's schematic | emedac_reference.toml | reference_full_scale_typical |
 | One bit-5 unit of the layout mapped to bit 4 | emedac_dac.toml | LVS (17 and 31 units against 16 and 32) |
 | The release delay's cascode DC with its gate strapped to the VBN track in the control's layout script | emedac_control.toml | LVS (VCAS lacks one gate, VBN has one more) |
 
@@ -249,7 +289,9 @@ set up, before the sequencer got its limit on the power-down.
 
 `make crossings` runs each block's shortest bench at the crossings of the supply, temperature,
 process and passive ranges that the locked corners leave out (doc/crossings.rst), the black
-bench among them. At commit ea7f42b, the first with the black pull-up, it took about 33 minutes
+bench among them, and the reference's full-scale bench at every one of those crossings
+(sweeps/reference_crossings.toml). It has not been run since the reference was added. At
+commit ea7f42b, the first with the black pull-up, it took about 33 minutes
 on three cores, and every row was met at every crossing; the closest is wake_first_line, 0.491
 LSB at fs_hot_wide.
 
@@ -300,25 +342,24 @@ make test
 ```
 
 This runs the measurement tests with pytest and then `signoff run` on every configuration in
-signoff/. In CI at commit 9cdda21 the rows of emedac.toml took 1,234 s and its planted faults
-500 s on 8 cores, while a 100-seed weights run shared three of them. The rebuilt pixel bench,
-the startup bench with its four runs and the extracted pixel make the run about three times
-longer than at commit c70e6c5 (6 min 22 s).
+signoff/. The whole of CI took 897 s on 8 cores at commit d9c48d4, before the reference; the
+reference's configuration adds its 30 mismatch runs of about 25 s each and a white-level load
+bench of about 4 minutes a corner.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| xschem/ | one schematic for each leaf cell: emedac_dac, emedac_steer, emedac_control, emedac_precharge, emedac_pixel |
+| xschem/ | one schematic for each leaf cell: emedac_dac, emedac_steer, emedac_control, emedac_precharge, emedac_pixel, emedac_bandgap, emedac_reference |
 | layout/ | the Magic scripts that draw every leaf and the pixel, and the one that assembles the channel macro |
-| spice/ | the channel above the leaf cells, and the sequencer's d_cosim subcircuit |
+| spice/ | the channel above the leaf cells, the group of eight channels with their reference, and the sequencer's d_cosim subcircuit |
 | rtl/ | the enable sequencer, its d_cosim wrapper and the real-number channel model |
 | flow/ | the sequencer's ORFS configuration, constraints, flow script and timing scripts |
 | benches/ | ngspice decks, one for each figure family, and the shared fixture; the SystemVerilog benches of the model and the sequencer |
-| measure/ | Python measurements run after the decks (INL, settling, wake and start-up times), the model bench and its many-column run, and the flow's slack and violations |
+| measure/ | Python measurements run after the decks (INL, settling, wake and start-up times, the reference's white levels, start-up and white-level load), the model bench and its many-column run, and the flow's slack and violations |
 | tests/ | pytest tests of the measurements, with their inputs in tests/cases, and the planted faults in tests/faults |
 | sweeps/ | the configurations of the crossing and mismatch runs outside CI |
-| signoff/ | the sign-off configurations of the channel, of each drawn leaf, of the pixel and of the assembled macro, the locked limits of every planned configuration and the pending list |
+| signoff/ | the sign-off configurations of the channel, of each drawn leaf, of the pixel, of the assembled macro and of the shared reference, the locked limits of every planned configuration and the pending list |
 | doc/ | datasheet and its curves with their script, design review, design failures, crossings, mismatch and the layout picture |
 
 ## Ports
