@@ -1001,8 +1001,16 @@ Known limits and open items
 ---------------------------
 
 - Full scale falls by about 0.5% per kelvin at a fixed Vset, 7.28 uA at 0 C against 5.02 uA at
-  70 C at typical, because the compensation leaves the mobility in. Vset has to follow the
-  temperature where this matters, until the shared reference exists.
+  70 C at typical, because the compensation leaves the mobility in. Through the shared
+  reference it holds within 0.4% from 0 to 70 C.
+- The shared reference is simulated on its schematics only, with the channels on theirs, and
+  is not drawn. Its benches build the group from the cells, with the channels that are not
+  measured reduced to what of them loads VB1; spice/emedac_group.spice, the netlist of the
+  whole group, is not run by any bench, because a transient of eight whole channels from zero
+  supply stopped with "timestep too small" at half of the corners. The crossings have not been
+  run on the reference.
+- The full-scale sigma through the reference is 1.77% at typical over 30 seeds, close to the
+  specification's 2%; the channel alone gives 1.07%.
 - Steady black is 10,000:1 or better against 63 nA at every corner (26,000:1 at fast), not
   100,000:1, which needs a change to the pixel (Leakage floor). The first black frame after a
   white line averages 4.7 to 6.3 pA, lit by the OLED's own capacitance.

@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from measure.inl import CODES, window_mean
-from measure.spice import MeasureError, deck_params, param, read_wrdata, run_cli, run_dir
+from measure.spice import MeasureError, param, read_wrdata, run_cli, run_kind
 from measure.timing import largest_deviation, last_entry
 
 USAGE = "python3 -m measure.reference dc|startup|load DIR"
@@ -175,11 +175,7 @@ KINDS = {"dc": dc, "startup": startup, "load": load}
 
 
 def main(argv):
-    if not argv or argv[0] not in KINDS:
-        raise MeasureError(f"usage: {USAGE}")
-    directory = run_dir(argv[1:], USAGE)
-    params = deck_params(os.path.join(directory, "run.sp"))
-    return KINDS[argv[0]](directory, params)
+    return run_kind(argv, KINDS, USAGE)
 
 
 if __name__ == "__main__":

@@ -192,6 +192,14 @@ def run_dir(argv, usage):
     return directory
 
 
+def run_kind(argv, kinds, usage):
+    """Run the measurement kinds[argv[0]] on the run folder named next, with its deck's params."""
+    if not argv or argv[0] not in kinds:
+        raise MeasureError(f"usage: {usage}")
+    directory = run_dir(argv[1:], usage)
+    return kinds[argv[0]](directory, deck_params(os.path.join(directory, "run.sp")))
+
+
 def run_cli(main, program):
     """Run main(argv) and turn any failure into one line on stderr and exit status 1."""
     try:

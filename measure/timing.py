@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 from measure.inl import CODES, clip_window, window_mean
-from measure.spice import MeasureError, deck_params, param, read_wrdata, run_cli, run_dir
+from measure.spice import MeasureError, param, read_wrdata, run_cli, run_kind
 
 USAGE = "python3 -m measure.timing settle|wake|startup DIR"
 
@@ -144,11 +144,7 @@ KINDS = {"settle": settle, "wake": wake, "startup": startup}
 
 
 def main(argv):
-    if not argv or argv[0] not in KINDS:
-        raise MeasureError(f"usage: {USAGE}")
-    directory = run_dir(argv[1:], USAGE)
-    params = deck_params(os.path.join(directory, "run.sp"))
-    return KINDS[argv[0]](directory, params)
+    return run_kind(argv, KINDS, USAGE)
 
 
 if __name__ == "__main__":
