@@ -1,11 +1,12 @@
 # Emedac: netlists, co-simulation model, benches and sign-off
 
 CELLS := emedac_dac emedac_steer emedac_control emedac_precharge emedac_pixel
+REFERENCE_CELLS := emedac_bandgap emedac_reference
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LEAVES := $(filter-out emedac_pixel,$(CELLS))
 LAYOUTS := $(CELLS:%=build/layout/%.gds) build/layout/emedac_channel.gds
-NETLISTS := $(CELLS:%=build/xschem/%.spice)
+NETLISTS := $(CELLS:%=build/xschem/%.spice) $(REFERENCE_CELLS:%=build/xschem/%.spice)
 COSIM := build/cosim/emedac_sequencer_channel.vvp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
