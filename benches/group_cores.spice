@@ -62,11 +62,7 @@ vgate7 q2d_7 vcas_7 0
 vdata7 line data7 0
 
 * Operating point hints
-.nodeset v(vb1)={vdd - 0.29} v(xreference.err)={vdd - 1.35} v(xreference.nod1r)={vdd - 1.08}
-.nodeset v(xreference.vbnr)=0.79 v(xreference.sum)=1.61
-.nodeset v(iref)={vdd - 0.87} v(xbandgap.load)={vdd - 0.9} v(xbandgap.pbias)={vdd - 0.87}
-.nodeset v(xbandgap.a)=0.7 v(xbandgap.b)=0.7 v(xbandgap.gate)=1.8 v(xbandgap.q2_e)=0.62
-.nodeset v(xbandgap.kick)=0.66 v(xbandgap.stack)=0.65 v(xbandgap.nbias)=0.68 v(xbandgap.tail)=0.1
+.include reference_hints.spice
 .nodeset v(vbn_0)=0.79 v(nod1_0)={vdd - 1.08} v(vcas_0)=1.61
 .nodeset v(vbn_1)=0.79 v(nod1_1)={vdd - 1.08} v(vcas_1)=1.61
 .nodeset v(vbn_2)=0.79 v(nod1_2)={vdd - 1.08} v(vcas_2)=1.61

@@ -51,14 +51,9 @@ xload6 vdd 0 vb1 vbn_shared vcas_shared channel_load
 xload7 vdd 0 vb1 vbn_shared vcas_shared channel_load
 
 * Operating point hints
-* The loops of the channels and of the bandgap have zero-current solutions, so
-* the solver gets the powered-up state. The bandgap's amplifier needs every one
-* of its nodes within a few tens of mV, or gmin stepping fails at slow_cold.
-.nodeset v(vb1)={vdd - 0.29} v(xreference.err)={vdd - 1.35} v(xreference.nod1r)={vdd - 1.08}
-.nodeset v(xreference.vbnr)=0.79 v(xreference.sum)=1.61
-.nodeset v(iref)={vdd - 0.87} v(xbandgap.load)={vdd - 0.9} v(xbandgap.pbias)={vdd - 0.87}
-.nodeset v(xbandgap.a)=0.7 v(xbandgap.b)=0.7 v(xbandgap.gate)=1.8 v(xbandgap.q2_e)=0.62
-.nodeset v(xbandgap.kick)=0.66 v(xbandgap.stack)=0.65 v(xbandgap.nbias)=0.68 v(xbandgap.tail)=0.1
+* The loops of the channels have zero-current solutions, so the solver gets the
+* powered-up state.
+.include reference_hints.spice
 .nodeset v(xchannel0.vbn)=0.79 v(xchannel0.vbna)=0.79 v(xchannel0.vbnt)=0.79 v(xchannel0.nod1)={vdd - 1.08} v(xchannel0.vcas)=1.61
 .nodeset v(xchannel1.vbn)=0.79 v(xchannel1.vbna)=0.79 v(xchannel1.vbnt)=0.79 v(xchannel1.nod1)={vdd - 1.08} v(xchannel1.vcas)=1.61
 

@@ -235,7 +235,9 @@ that I0 is flat near 35 C, rppd's +170 ppm/K included. Q1 of the bandgap runs at
 nA/um2 and each unit of Q2 at 3.3 to 4.9 nA/um2 over the corners and 0 to 70 C. The amplifier
 drives two long NMOS followers, and the second of them passes I0 straight from IREF into the
 core, so no mirror sits in the output. I0 is 407 nA at typical, which gives 6.3 uA of data-line
-full scale.
+full scale. These bandgap figures come from operating points of the bandgap schematic alone
+with its IREF load, decks that are not in the repository; the current densities were read at
+400 nA, before the resistors were trimmed by 1.8%.
 
 The reference mirrors I0 into 20 nA units of one 1u/20u PMOS. Ten units always feed the
 replica, and W switches in 1, 2, 4 and 8 more, so the replica gets (10 + W) units; a bit at 0

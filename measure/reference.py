@@ -138,7 +138,9 @@ def load(directory, params):
     time = wave["time"]
     current = wave["i_data0"]
 
-    final = window_mean(time, current, param(params, "tref"), param(params, "tref_end"))
+    levels = {name: window_mean(time, wave[name], param(params, "tref"), param(params, "tref_end"))
+              for name in channels}
+    final = levels["i_data0"]
     if final <= 0:
         raise MeasureError(f"channel 0's new full scale is {final:g}, not positive")
     lsb = final / (CODES - 1)
@@ -147,8 +149,7 @@ def load(directory, params):
     # Settling of the woken channel 0 and the awake channel 1 after the load. The
     # window closes 1 us before channel 0's enable falls, ahead of the fall itself.
     settle = 0.0
-    for name in channels:
-        level = window_mean(time, wave[name], param(params, "tref"), param(params, "tref_end"))
+    for name, level in levels.items():
         settle = max(settle, last_entry(time, wave[name], param(params, "tload"),
                                         param(params, "tload") + param(params, "window") - 1e-6,
                                         level, 0.5 * level / (CODES - 1)))
