@@ -601,3 +601,25 @@ about 5 minutes at typical and more than 12 minutes at slow_cold. The woken chan
 awake neighbour are now whole channels, and the other six are reduced to what of a channel
 loads VB1, with their trickles on the neighbour's VBN. It takes about 4 minutes over the four
 corners on four cores.
+
+Wake after a black last line
+----------------------------
+
+A group that ends on code 0 ends with a black line, and the sequencer drops EN at the end of
+that line, 3.7 us after SCAND_N rises. No case of the wake bench did that: its one power-down
+after a black line kept the strobes low throughout, so the pull-up stayed on and the gap sink
+never acted, and its case woken at code 0 read its reference in a black line's tail. Case 4
+now runs lines at codes 63, 1 and 0 with the strobes as in every line, powers down at the end
+of the black line for 2 ms and wakes at code 0, and every code-0 case reads its reference 140
+us after that wake. With every leaf extracted it read 30.35, 42.98, 22.53 and 28.80 us at
+typical, slow, fast and slow_cold, and its first line 0.937 to 1.059 LSB (``signoff sim
+signoff/emedac.toml wake`` at each corner, on commit 7bdb3dd with the case added). Case 2
+moved from 6.18 to 5.55 us at typical with the clean reference.
+
+A short deck on the schematic leaves at typical (the same three lines, 200 us powered down, not
+committed) shows the cause. The pull-up takes DATA to VDD, the data cascodes' overlap lifts
+VCAS, and MC passes that charge into VBN, which stands 1.47 mV high 5 us into the line. When
+SCAND_N rises the gap sink pulls DATA back down, and VBN is 2.3 mV low when EN falls. The hold
+freezes VBNA there, the array runs on it until the hold switches close about 20 us after EN,
+1.13 LSB low, and the loop then takes some 20 us more. The same deck with a code-1 last line
+wakes in 5.6 us.

@@ -21,7 +21,8 @@ CORNERS = ("typical", "slow", "fast", "slow_cold")
 BAND_LSB = 0.5
 WAKE_CASES = {1: "2 ms off, code 63",
               2: "2 ms off, code 0 (dump)",
-              3: "10 us off, code 63"}
+              3: "10 us off, code 63",
+              4: "2 ms off after a black line, code 0 (dump)"}
 SOURCE = "simulated on the extracted core"
 
 _TEMP = re.compile(r"^\.temp\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)

@@ -154,8 +154,8 @@ def test_settle_cli_fails_when_the_line_never_settles(tmp_path):
     assert_fails(run("settle", directory), "not settled")
 
 
-def wake_bench(directory, taus, short_case=1):
-    lines = [f".param ncase={len(taus)} short_case={short_case}"]
+def wake_bench(directory, taus, short_case=1, black_case=1):
+    lines = [f".param ncase={len(taus)} short_case={short_case} black_case={black_case}"]
     for k in range(1, len(taus) + 1):
         lines.append(f".param ten{k}=2u tgroup{k}=12u tobs{k}=60u tref{k}=50u tref{k}_end=60u")
     directory = write_deck(directory, *lines)
@@ -189,6 +189,15 @@ def test_wake_cli_reports_the_short_case_by_its_index(tmp_path, taus, short_case
     assert figure(result, "short_off_wake_us") == pytest.approx(wake_time(expected), rel=0.01)
 
 
+@pytest.mark.parametrize("taus, black_case, expected", [
+    ((3e-6, 1e-6), 2, 1e-6), ((3e-6, 1e-6), 1, 3e-6), ((1e-6, 3e-6), 2, 3e-6)])
+def test_wake_cli_reports_the_black_case_by_its_index(tmp_path, taus, black_case, expected):
+    result = run("wake", wake_bench(tmp_path / "run", taus, black_case=black_case))
+    line = [line for line in result.stdout.splitlines() if line.startswith("wake after a black")]
+    assert len(line) == 1
+    assert float(line[0].split(":")[1].split()[0]) == pytest.approx(wake_time(expected), rel=0.01)
+
+
 def test_largest_deviation_takes_either_sign():
     time = np.linspace(0, 10e-6, 1001)
     wave = 1e-6 + 0.2e-6 * (time > 3e-6) * (time < 4e-6) - 0.5e-6 * (time > 6e-6) * (time < 7e-6)
@@ -208,12 +217,17 @@ def test_wake_cli_fails_on_a_missing_case(tmp_path):
     assert_fails(run("wake", directory), "tref2_end")
 
 
-def test_wake_cli_fails_without_the_first_line_or_short_case(tmp_path):
+def test_wake_cli_fails_without_the_first_line_or_its_cases(tmp_path):
     directory = wake_bench(tmp_path / "run", (1e-6, 3e-6))
     deck = (directory / "run.sp").read_text().replace("tgroup2=12u", "")
     (directory / "run.sp").write_text(deck)
     assert_fails(run("wake", directory), "tgroup2")
     assert_fails(run("wake", wake_bench(tmp_path / "other", (1e-6, 3e-6), short_case=3)), "short_case")
+    assert_fails(run("wake", wake_bench(tmp_path / "third", (1e-6, 3e-6), black_case=0)), "black_case")
+    directory = wake_bench(tmp_path / "fourth", (1e-6, 3e-6))
+    deck = (directory / "run.sp").read_text().replace(" black_case=1", "")
+    (directory / "run.sp").write_text(deck)
+    assert_fails(run("wake", directory), "black_case")
 
 
 STARTUP_CASES = ROOT / "tests" / "cases" / "startup"

@@ -63,11 +63,11 @@ def test_settle_known_answer():
 
 
 def test_wake_known_answers():
-    # Ramps to full scale over 6.3, 3.15 and 12.6 us cross 0.5 LSB below it at 99.2 %
+    # Ramps to full scale over 6.3, 3.15, 12.6 and 25.2 us cross 0.5 LSB below it at 99.2 %
     curves = wake_curves(RUN / "wake" / "typical")
-    assert [curves[case]["settle"] for case in (1, 2, 3)] == pytest.approx(
-        [6.25e-6, 3.125e-6, 12.5e-6], rel=1e-6)
-    for case in (1, 2, 3):
+    assert [curves[case]["settle"] for case in (1, 2, 3, 4)] == pytest.approx(
+        [6.25e-6, 3.125e-6, 12.5e-6, 25e-6], rel=1e-6)
+    for case in (1, 2, 3, 4):
         assert curves[case]["reference"] == pytest.approx(6.3e-6, rel=1e-9)
         assert curves[case]["time"][0] == pytest.approx(-1e-6, rel=1e-9)
         assert curves[case]["time"][-1] == pytest.approx(50e-6, rel=1e-9)
@@ -109,7 +109,7 @@ def test_missing_waveform_fails(tmp_path):
 def test_unknown_wake_cases_fail(tmp_path):
     run = copy(RUN / "wake" / "typical", tmp_path / "run")
     deck = run / "run.sp"
-    deck.write_text(deck.read_text().replace("ncase=3", "ncase=2"))
+    deck.write_text(deck.read_text().replace("ncase=4", "ncase=2"))
     with pytest.raises(MeasureError, match="2 wake cases"):
         wake_curves(run)
 
