@@ -96,19 +96,20 @@ def _case_index(params, name, count):
 def wake(directory, params):
     """Enable to full scale within 0.5 LSB, worst over the cases, and the first line's error.
 
-    Case short_case is the shortest power-down, which gets a figure of its own, and
-    case black_case the power-down at the end of a black line, which gets a line.
+    Case short_case is the shortest power-down, which gets a figure of its own. A deck
+    with a power-down at the end of a black line names it black_case, and it gets a line.
     """
     times, errors = wake_cases(directory, params)
     short = _case_index(params, "short_case", len(times))
-    black = _case_index(params, "black_case", len(times))
 
     report = [f"wake_us = {max(times) * 1e6:.4f}",
               f"first_line_error_lsb = {max(errors):.4f}",
               f"short_off_wake_us = {times[short] * 1e6:.4f}"]
     report += [f"wake case {k}: {seconds * 1e6:.4f} us, first line within {error:.4f} LSB"
                for k, (seconds, error) in enumerate(zip(times, errors), 1)]
-    report.append(f"wake after a black last line: {times[black] * 1e6:.4f} us")
+    if "black_case" in params:
+        black = _case_index(params, "black_case", len(times))
+        report.append(f"wake after a black last line: {times[black] * 1e6:.4f} us")
     return report
 
 

@@ -198,6 +198,16 @@ def test_wake_cli_reports_the_black_case_by_its_index(tmp_path, taus, black_case
     assert float(line[0].split(":")[1].split()[0]) == pytest.approx(wake_time(expected), rel=0.01)
 
 
+def test_wake_cli_without_a_black_case_prints_no_black_line(tmp_path):
+    directory = wake_bench(tmp_path / "run", (1e-6, 3e-6))
+    deck = (directory / "run.sp").read_text().replace(" black_case=1", "")
+    (directory / "run.sp").write_text(deck)
+    result = run("wake", directory)
+    assert result.returncode == 0
+    assert figure(result, "wake_us") == pytest.approx(wake_time(3e-6), rel=0.01)
+    assert not [line for line in result.stdout.splitlines() if line.startswith("wake after a black")]
+
+
 def test_largest_deviation_takes_either_sign():
     time = np.linspace(0, 10e-6, 1001)
     wave = 1e-6 + 0.2e-6 * (time > 3e-6) * (time < 4e-6) - 0.5e-6 * (time > 6e-6) * (time < 7e-6)
@@ -224,10 +234,6 @@ def test_wake_cli_fails_without_the_first_line_or_its_cases(tmp_path):
     assert_fails(run("wake", directory), "tgroup2")
     assert_fails(run("wake", wake_bench(tmp_path / "other", (1e-6, 3e-6), short_case=3)), "short_case")
     assert_fails(run("wake", wake_bench(tmp_path / "third", (1e-6, 3e-6), black_case=0)), "black_case")
-    directory = wake_bench(tmp_path / "fourth", (1e-6, 3e-6))
-    deck = (directory / "run.sp").read_text().replace(" black_case=1", "")
-    (directory / "run.sp").write_text(deck)
-    assert_fails(run("wake", directory), "black_case")
 
 
 STARTUP_CASES = ROOT / "tests" / "cases" / "startup"
