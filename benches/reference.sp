@@ -24,16 +24,16 @@ vdata line data 0
 
 * The other seven channels, each reduced to what of it loads VB1. Their
 * trickles take their gate from channel 0's VBN, which every awake channel of the
-* group shares at DC, and their Q2s feed a fixed level in place of VCAS.
+* group shares at DC, and their Q2s feed a fixed level in place of VCASD.
 bshared vbn_shared 0 v=v(xchannel.vbn)
-vcascode vcas_shared 0 1.6
-xload1 vdd 0 vb1 vbn_shared vcas_shared channel_load
-xload2 vdd 0 vb1 vbn_shared vcas_shared channel_load
-xload3 vdd 0 vb1 vbn_shared vcas_shared channel_load
-xload4 vdd 0 vb1 vbn_shared vcas_shared channel_load
-xload5 vdd 0 vb1 vbn_shared vcas_shared channel_load
-xload6 vdd 0 vb1 vbn_shared vcas_shared channel_load
-xload7 vdd 0 vb1 vbn_shared vcas_shared channel_load
+vq2d q2d_shared 0 2.2
+xload1 vdd 0 vb1 vbn_shared q2d_shared channel_load
+xload2 vdd 0 vb1 vbn_shared q2d_shared channel_load
+xload3 vdd 0 vb1 vbn_shared q2d_shared channel_load
+xload4 vdd 0 vb1 vbn_shared q2d_shared channel_load
+xload5 vdd 0 vb1 vbn_shared q2d_shared channel_load
+xload6 vdd 0 vb1 vbn_shared q2d_shared channel_load
+xload7 vdd 0 vb1 vbn_shared q2d_shared channel_load
 
 
 .options trtol=1 reltol=1e-4

@@ -51,7 +51,7 @@ vcathode cathode 0 -1.5
 * latches, so the solver gets the powered-up state as a starting guess.
 * Benches that start powered up include fixture.spice, which also holds the
 * latches there.
-.nodeset v(xchannel.vbn)=0.79 v(xchannel.vbna)=0.79 v(xchannel.vbnt)=0.79 v(xchannel.nod1)=2.26 v(xchannel.vcas)=1.61
+.nodeset v(xchannel.vbn)=0.79 v(xchannel.vbna)=0.79 v(xchannel.vbnt)=0.79 v(xchannel.nod1)=2.26 v(xchannel.vcasd)=2.18 v(xchannel.vcas)=1.35
 .nodeset v(xchannel.xcontrol.on)={vdd} v(xchannel.xcontrol.on_b)=0 v(xchannel.xcontrol.latch_b)=0 v(xchannel.xcontrol.off)=0
 .nodeset v(xchannel.xcontrol.delay)=0 v(xchannel.xcontrol.rel)={vdd} v(xchannel.xcontrol.rel_b)=0 v(xchannel.xcontrol.hold)={vdd} v(xchannel.xcontrol.su)=0
 .nodeset v(xchannel.xcontrol.started)=0 v(xchannel.xcontrol.started_b)={vdd} v(xchannel.xcontrol.timer)={vdd}

@@ -42,20 +42,20 @@ vdata1 line data1 0
 * The other six channels, each reduced to what of it loads VB1, with their
 * trickles on channel 1's VBN, which every awake channel shares at DC
 bshared vbn_shared 0 v=v(xchannel1.vbn)
-vcascode vcas_shared 0 1.6
-xload2 vdd 0 vb1 vbn_shared vcas_shared channel_load
-xload3 vdd 0 vb1 vbn_shared vcas_shared channel_load
-xload4 vdd 0 vb1 vbn_shared vcas_shared channel_load
-xload5 vdd 0 vb1 vbn_shared vcas_shared channel_load
-xload6 vdd 0 vb1 vbn_shared vcas_shared channel_load
-xload7 vdd 0 vb1 vbn_shared vcas_shared channel_load
+vq2d q2d_shared 0 2.2
+xload2 vdd 0 vb1 vbn_shared q2d_shared channel_load
+xload3 vdd 0 vb1 vbn_shared q2d_shared channel_load
+xload4 vdd 0 vb1 vbn_shared q2d_shared channel_load
+xload5 vdd 0 vb1 vbn_shared q2d_shared channel_load
+xload6 vdd 0 vb1 vbn_shared q2d_shared channel_load
+xload7 vdd 0 vb1 vbn_shared q2d_shared channel_load
 
 * Operating point hints
 * The loops of the channels have zero-current solutions, so the solver gets the
 * powered-up state.
 .include reference_hints.spice
-.nodeset v(xchannel0.vbn)=0.79 v(xchannel0.vbna)=0.79 v(xchannel0.vbnt)=0.79 v(xchannel0.nod1)={vdd - 1.08} v(xchannel0.vcas)=1.61
-.nodeset v(xchannel1.vbn)=0.79 v(xchannel1.vbna)=0.79 v(xchannel1.vbnt)=0.79 v(xchannel1.nod1)={vdd - 1.08} v(xchannel1.vcas)=1.61
+.nodeset v(xchannel0.vbn)=0.79 v(xchannel0.vbna)=0.79 v(xchannel0.vbnt)=0.79 v(xchannel0.nod1)={vdd - 1.08} v(xchannel0.vcasd)=2.18 v(xchannel0.vcas)=1.35
+.nodeset v(xchannel1.vbn)=0.79 v(xchannel1.vbna)=0.79 v(xchannel1.vbnt)=0.79 v(xchannel1.nod1)={vdd - 1.08} v(xchannel1.vcasd)=2.18 v(xchannel1.vcas)=1.35
 
 * Latch states, forced at the operating point and released at the first step,
 * as in the channel fixture

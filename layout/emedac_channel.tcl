@@ -53,7 +53,7 @@ proc pins {cell names} {
     return $centres
 }
 
-set control_pins [pins emedac_control {VBN VCAS VBNT NOD1 VBNA Q2D VSS VDDL EN VDD}]
+set control_pins [pins emedac_control {VBN VCAS VCASD VBNT NOD1 VBNA Q2D VSS VDDL EN VDD}]
 set precharge_pins [pins emedac_precharge {VBN VCAS DATA VSS SCAND_N VDD D0 D1 D2 D3 D4 D5}]
 load emedac_channel
 units microns
@@ -65,7 +65,7 @@ getcell emedac_dac 0 child 0 0 parent 0 0
 getcell emedac_steer 0 child 0 0 parent 0 0
 set core_left -14.84
 set core_bottom -2.08
-set channel_left -22.84
+set channel_left -23.74
 lassign [dict get $control_pins outline] cx1 cy1 cx2 cy2
 set control_x [expr {$channel_left - $cx2}]
 set control_y [expr {$core_bottom - $cy1}]
@@ -110,7 +110,7 @@ vline metal3 3.0 46.25 $steer_bottom
 # Each net from the control's right edge takes its own Metal4 column and
 # leaves it on Metal3 at the height of its target. A target line only runs
 # right from its column, and a pin stub only left, so none of them cross.
-set column_x {VB1 -22.3 VBN -21.4 VCAS -20.5 VBNT -19.6 NOD1 -18.7 VBNA -17.8 Q2D -16.9 VDD -16.0 VSS -15.1}
+set column_x {VCASD -23.2 VB1 -22.3 VBN -21.4 VCAS -20.5 VBNT -19.6 NOD1 -18.7 VBNA -17.8 Q2D -16.9 VDD -16.0 VSS -15.1}
 proc column {net} {
     global column_x
     return [dict get $column_x $net]
@@ -147,11 +147,16 @@ foreach {net rail y} {VBNT -12.9 41.6 VBNA -12.0 42.8} {
     via via2 $rail $y
 }
 
-# VCAS to MC's diode, below the steering
+# VCAS to the follower and VCASD to the diode, below the steering
+# VCASD, whose charge ends in VBN, keeps to the top line of the two.
 set low [from_control VCAS]
-to_target VCAS 47.2 -8.0 0.2
-vline metal3 -8.0 47.2 $steer_bottom
-vline metal4 [column VCAS] $low 47.2
+to_target VCAS 46.9 -8.0
+vline metal3 -8.0 46.9 $steer_bottom
+vline metal4 [column VCAS] $low 46.9
+set low [from_control VCASD]
+to_target VCASD 47.6 -11.0
+vline metal3 -11.0 47.6 $steer_bottom 0.15
+vline metal4 [column VCASD] $low 47.6
 
 # Precharge
 # VBN and VCAS run along the steering's top edge from their columns, and

@@ -22,8 +22,9 @@ set devices {
     B2n n 0.3 20.0 off_slow_b on_b VSS VSS
     B3p p 1.0 0.45 off off_slow_b VDD VDD
     B3n n 0.5 0.45 off off_slow_b VSS VSS
-    PG p 1.0 0.45 VCAS off Q2D VDD
-    CL n 0.5 0.45 VCAS off VSS VSS
+    PG p 1.0 0.45 VCASD off Q2D VDD
+    CL n 0.5 0.45 VCASD off VSS VSS
+    CV n 0.5 0.45 VCAS off VSS VSS
     DU n 1.0 20.0 delay_unit VBN VSS VSS
     DC n 1.0 2.0 delay_cas VCAS delay_unit VSS
     DS1 n 0.5 0.45 delay rel_b delay_cas VSS
@@ -95,7 +96,7 @@ set rows {
     {TU3 TU4 D7n F2c F2d F1d}
     {TU5 DU DC DK D4n}
     {G3n D6n DS1 DS2 D5n G1c}
-    {B2n S3a S3b S3c S5 G1d G2c ptap G2d B1n B1m B3n CL S4 F1c XH1 XH2 XHD}
+    {B2n S3a S3b S3c S5 G1d G2c ptap G2d B1n B1m B3n CL CV S4 F1c XH1 XH2 XHD}
     {ltap E1p wide ptap E1n La Lb F1e gap F1a F1b F1f F2a F2b TBp TR ntap}
     {G2a G2b D4p S1 G3p B2p B3p}
     {D6p D7p TIp Lc Ld B1p B1s PG DR D5p G1a G1b}
@@ -219,9 +220,13 @@ set supply_columns {VSS {10.2 31.2 52.2 74.0} VDD {10.8 31.8 52.8}}
 # and a femtofarad from a switching net moves them by millivolts. NOD1
 # is the slow gate of the bias mirror, and a kick from wake_b on it
 # shows up as a bias error that takes tens of microseconds to decay.
+# VCASD carries only Q2's LSB current and sits one long diode above VBN,
+# so any charge coupled into it ends up on VBN. VCAS has a follower
+# behind it and needs its shields less, but they keep the release nets
+# off the cascode gates of the array.
 # Each group takes its own tracks with a VSS shield track on each side,
 # and each trunk a VSS shield column on each side.
-set groups {{VBN VBNA VBNT} {NOD1} {VCAS}}
+set groups {{VBN VBNA VBNT} {NOD1} {VCASD} {VCAS}}
 set shielded [concat {*}$groups]
 
 # Capacitors: name, size, top net, bottom net, centre, island side and
@@ -253,9 +258,12 @@ foreach {name size net bottom cx cy side island_channel} $capacitors {
 # Pins on Metal3 at the edges
 # Pins on one edge go to different channels, so that their pads stay
 # apart.
-# VBNT comes first, to keep its pin in the channel of XH2 and CT.
+# VBNT comes first, to keep its pin in the channel of XH2 and CT. VCAS
+# goes ahead of VCASD, which pushes VCASD's pin up to channel 12 and
+# leaves channel 14 to Q2D. Q2D is as quiet as VCASD while PG conducts,
+# and its pin in channel 12 would run beside off.
 set pins {
-    right {VBNT NOD1 Q2D VBNA VCAS VBN}
+    right {VBNT NOD1 Q2D VBNA VCAS VCASD VBN}
     left {EN VDDL VDD VSS}
 }
 set pin_channel [dict create]

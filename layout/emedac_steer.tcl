@@ -1,4 +1,4 @@
-# Emedac bit steering: VCAS diode, steering pairs, cascodes and drivers
+# Emedac bit steering: VCAS follower, steering pairs, cascodes and drivers
 
 drc off
 units microns
@@ -90,7 +90,10 @@ proc port_label {name layer x1 y1 x2 y2} {
 # Gates are contacted on one side only, which moves the active area by
 # 0.095 um off the cell origin, away from the contacts.
 set pair [magic::gencell_makecell sg13g2::sg13_hv_nmos w 1.0 l 0.5 nf 2 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0]
-set diode [magic::gencell_makecell sg13g2::sg13_hv_nmos w 1.0 l 2.0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
+set diode_lower [magic::gencell_makecell sg13g2::sg13_hv_nmos w 0.3 l 20.0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
+set diode_upper [magic::gencell_makecell sg13g2::sg13_hv_nmos w 0.3 l 20.0 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0]
+set follower [magic::gencell_makecell sg13g2::sg13_hv_nmos w 4.0 l 1.0 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0]
+set follower_bias [magic::gencell_makecell sg13g2::sg13_hv_nmos w 0.5 l 20.0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0]
 set cascode_cells {}
 foreach item $cascodes {
     lassign $item width fingers
@@ -109,27 +112,102 @@ proc place {cell orient x y width side} {
     getcell $cell $orient child 0 0 parent $x [expr {$y + $width / 2.0 + $shift}]
 }
 
-# VCAS diode
-# MC sits left of slice 0, with its drain and gate tied on Metal1.
-set mc_x -2.5
+# VCAS follower
+# MB lies at the bottom, and MCB and MCA above it share one row of gate
+# contacts, which is VCASD. Each long device has a VSS tap strip on its
+# outer side, so VCASD only faces its own devices, mc, VBN and VSS. MF
+# stands above MCA with its source under the VCAS pin.
+set vcasd_pin -11.0
 set vcas_pin -8.0
 set vbn_pin 3.0
-place $diode 0 $mc_x $pair_y 1.0 top
-set mc_drain [expr {$mc_x - 1.19}]
-set mc_source [expr {$mc_x + 1.19}]
-rect metal1 [expr {$mc_drain - 0.13}] [expr {$pair_y + 0.9}] [expr {$mc_drain + 0.13}] [expr {$pair_y + 1.3}]
-rect metal1 [expr {$mc_drain - 0.13}] [expr {$pair_y + 1.14}] $mc_x [expr {$pair_y + 1.3}]
-set mid [expr {$pair_y + 0.5}]
-via via1 $mc_drain $mid
-via via1 $mc_source $mid
-hline metal2 $vcas_pin $mc_drain $mid
-hline metal2 $mc_source $vbn_pin $mid
-via via2 $vcas_pin $mid 0.2
-via via2 $vbn_pin $mid 0.2
-rect metal3 [expr {$vcas_pin - 0.3}] $bottom [expr {$vcas_pin + 0.3}] [expr {$vcas_y + 0.2}]
-rect metal3 [expr {$vbn_pin - 0.3}] $bottom [expr {$vbn_pin + 0.3}] [expr {$mid + 0.3}]
-port_label VCAS metal3 [expr {$vcas_pin - 0.3}] $bottom [expr {$vcas_pin + 0.3}] [expr {$bottom + 0.6}]
+set diode_x -2.9
+set bias_x [expr {$diode_x + 0.5}]
+set follower_x [expr {$vcas_pin - 0.69}]
+set bias_y 49.4
+set lower_y 51.6
+set follower_y 54.5
+set end_contact 10.19    ;# gate centre to the end contacts at l = 20 um
+set gate_gap 0.22        ;# active edge to the gate contact row
+set strip_gap 0.755      ;# active edge to the tap strip
+set strip_x -14.0
+
+set bias_gate [expr {$bias_y + 0.5 + $gate_gap}]
+set gate_y [expr {$lower_y + 0.3 + $gate_gap}]
+set upper_y [expr {$gate_y + $gate_gap}]
+set follower_gate [expr {$follower_y - $gate_gap}]
+set bias_mid [expr {$bias_y + 0.25}]
+set lower_mid [expr {$lower_y + 0.15}]
+set upper_mid [expr {$upper_y + 0.15}]
+place $follower_bias 0 $bias_x $bias_y 0.5 top
+place $diode_lower 0 $diode_x $lower_y 0.3 top
+place $diode_upper 0 $diode_x $upper_y 0.3 bottom
+place $follower 0 $follower_x $follower_y 4.0 bottom
+
+# Tap strips
+# They join a Metal1 column at the left end that rises to the tap row.
+proc strip {x y length} {
+    global strip_x
+    set half [expr {$length / 2.0 - 0.6}]
+    rect hvpsd [expr {$x - $half}] [expr {$y - 0.15}] [expr {$x + $half}] [expr {$y + 0.15}]
+    rect hvpsc [expr {$x - $half + 0.07}] [expr {$y - 0.08}] [expr {$x + $half - 0.07}] [expr {$y + 0.08}]
+    rect metal1 [expr {$strip_x - 0.13}] [expr {$y - 0.13}] [expr {$x + $half - 0.02}] [expr {$y + 0.13}]
+}
+set bias_strip [expr {$bias_y - $strip_gap}]
+strip $bias_x $bias_strip 20.0
+strip $diode_x [expr {$lower_y - $strip_gap}] 20.0
+strip $diode_x [expr {$upper_y + 0.3 + $strip_gap}] 20.0
+vline metal1 $strip_x $bias_strip [expr {$ptap_y + 0.15}] 0.13
+rect metal1 $strip_x [expr {$ptap_y + 0.02}] [expr {$left_edge + 1.0}] [expr {$ptap_y + 0.28}]
+
+# VCASD
+# The gate row is MCA's drain at the right end and MF's gate, and the
+# pin comes up to it from the bottom edge.
+set left [expr {$diode_x - $end_contact}]
+set right [expr {$diode_x + $end_contact}]
+rect metal1 [expr {$right - 0.4}] [expr {$gate_y - 0.08}] [expr {$right + 0.13}] [expr {$upper_mid + 0.08}]
+via via1 $follower_x $follower_gate
+via via1 $follower_x $gate_y
+vline metal2 $follower_x $gate_y $follower_gate
+stack $vcasd_pin $gate_y
+rect metal3 [expr {$vcasd_pin - 0.3}] $bottom [expr {$vcasd_pin + 0.3}] [expr {$gate_y + 0.2}]
+port_label VCASD metal3 [expr {$vcasd_pin - 0.3}] $bottom [expr {$vcasd_pin + 0.3}] [expr {$bottom + 0.6}]
+
+# mc, between MCB and MCA at the left end
+rect metal1 [expr {$left - 0.45}] [expr {$lower_mid - 0.08}] $left [expr {$upper_mid + 0.08}]
+
+# VBN from MCB's source down to MB's gate
+rect metal1 [expr {$right - 0.13}] [expr {$bias_gate - 0.08}] [expr {$right + 0.13}] [expr {$lower_mid + 0.08}]
+stack $vbn_pin $bias_gate
+rect metal3 [expr {$vbn_pin - 0.3}] $bottom [expr {$vbn_pin + 0.3}] [expr {$bias_gate + 0.2}]
 port_label VBN metal3 [expr {$vbn_pin - 0.3}] $bottom [expr {$vbn_pin + 0.3}] [expr {$bottom + 0.6}]
+
+# VCAS from MB's drain and MF's source
+set bias_drain [expr {$bias_x - $end_contact}]
+via via1 $bias_drain $bias_mid
+hline metal2 $bias_drain $vcas_pin $bias_mid
+via via2 $vcas_pin $bias_mid 0.2
+stack $vcas_pin [expr {$follower_y + 1.0}]
+rect metal3 [expr {$vcas_pin - 0.3}] $bottom [expr {$vcas_pin + 0.3}] [expr {$vcas_y + 0.2}]
+port_label VCAS metal3 [expr {$vcas_pin - 0.3}] $bottom [expr {$vcas_pin + 0.3}] [expr {$bottom + 0.6}]
+
+# MB's source to its strip
+set bias_source [expr {$bias_x + $end_contact}]
+set fence_x [expr {$bias_source + 1.0}]
+vline metal1 $bias_source $bias_strip [expr {$bias_mid + 0.05}] 0.13
+hline metal1 [expr {$bias_x + 9.0}] $fence_x $bias_strip 0.13
+
+# VSS fence
+# The fence rises on Metal1 and Metal2 from the end of MB's strip, so that
+# the route of steer0 further right does not couple into VCASD and VBN.
+vline metal1 $fence_x $bias_strip [expr {$follower_y - 0.5}] 0.13
+via via1 $fence_x $bias_strip
+vline metal2 $fence_x $bias_strip [expr {$follower_y - 0.5}]
+
+# MF's drain to VDD
+set follower_drain [expr {$follower_x - 0.69}]
+via via1 $follower_drain [expr {$follower_y + 3.7}]
+vline metal2 $follower_drain [expr {$follower_y + 3.7}] [expr {$ntap_y + 0.15}]
+stack $follower_drain [expr {$ntap_y + 0.15}]
 
 # Lines along the row
 # DATA, the upper line, leaves for its pin left of DUMP, so that neither

@@ -17,10 +17,10 @@ T {Off path
 on_b = not (on or started)
 slow chain 0.3u/20u with 37 fF delays the power gate and clamp
 to about 20 ns after the hold switches open} 1400 -130 0 0 0.3 0.3 {}
-T {Power gate and clamp
+T {Power gate and clamps
 PG 1u/0.45u in the Q2 drain branch
-CL holds VCAS at VSS while off and cuts
-data and dump current for any code} 2600 -130 0 0 0.3 0.3 {}
+CL holds VCASD and CV holds VCAS at VSS while off,
+which cuts the follower, and data and dump current for any code} 2600 -130 0 0 0.3 0.3 {}
 T {Release delay
 a copy of the array unit with its gate on VBN, the live MN0 line,
 and its own cascode discharges CD (22u x 22u, 0.73 pF) and is then
@@ -113,6 +113,10 @@ N 2720 230 2720 250 {}
 N 2660 200 2680 200 {}
 N 2720 200 2790 200 {}
 N 2720 90 2720 170 {}
+N 2720 290 2720 310 {}
+N 2660 340 2680 340 {}
+N 2720 340 2790 340 {}
+N 2720 370 2720 390 {}
 N 400 910 400 930 {}
 N 400 990 400 1010 {}
 N 720 710 720 730 {}
@@ -246,11 +250,12 @@ C {iopin.sym} 0 40 0 0 {name=p2 lab=VDDL sim_pinnumber=2}
 C {iopin.sym} 0 80 0 0 {name=p3 lab=VSS sim_pinnumber=3}
 C {ipin.sym} 0 120 0 0 {name=p4 lab=EN sim_pinnumber=4}
 C {iopin.sym} 0 160 0 0 {name=p5 lab=Q2D sim_pinnumber=5}
-C {iopin.sym} 0 200 0 0 {name=p6 lab=VCAS sim_pinnumber=6}
-C {iopin.sym} 0 240 0 0 {name=p7 lab=VBN sim_pinnumber=7}
-C {iopin.sym} 0 280 0 0 {name=p8 lab=VBNA sim_pinnumber=8}
-C {iopin.sym} 0 320 0 0 {name=p9 lab=VBNT sim_pinnumber=9}
-C {iopin.sym} 0 360 0 0 {name=p10 lab=NOD1 sim_pinnumber=10}
+C {iopin.sym} 0 400 0 0 {name=p6 lab=VCASD sim_pinnumber=6}
+C {iopin.sym} 0 200 0 0 {name=p7 lab=VCAS sim_pinnumber=7}
+C {iopin.sym} 0 240 0 0 {name=p8 lab=VBN sim_pinnumber=8}
+C {iopin.sym} 0 280 0 0 {name=p9 lab=VBNA sim_pinnumber=9}
+C {iopin.sym} 0 320 0 0 {name=p10 lab=VBNT sim_pinnumber=10}
+C {iopin.sym} 0 360 0 0 {name=p11 lab=NOD1 sim_pinnumber=11}
 C {lab_pin.sym} 420 10 0 1 {name=l1 sig_type=std_logic lab=VDDL}
 C {lab_pin.sym} 490 60 0 1 {name=l2 sig_type=std_logic lab=VDDL}
 C {lab_pin.sym} 420 250 0 1 {name=l3 sig_type=std_logic lab=VSS}
@@ -297,7 +302,11 @@ C {lab_pin.sym} 2790 60 0 1 {name=l43 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2720 250 0 1 {name=l44 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2660 200 0 0 {name=l45 sig_type=std_logic lab=off}
 C {lab_pin.sym} 2790 200 0 1 {name=l46 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2720 130 0 1 {name=l47 sig_type=std_logic lab=VCAS}
+C {lab_pin.sym} 2720 130 0 1 {name=l47 sig_type=std_logic lab=VCASD}
+C {lab_pin.sym} 2720 290 0 1 {name=l47a sig_type=std_logic lab=VCAS}
+C {lab_pin.sym} 2660 340 0 0 {name=l47b sig_type=std_logic lab=off}
+C {lab_pin.sym} 2790 340 0 1 {name=l47c sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2720 390 0 1 {name=l47d sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 400 910 0 1 {name=l48 sig_type=std_logic lab=delay}
 C {lab_pin.sym} 400 1010 0 1 {name=l49 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 710 0 1 {name=l50 sig_type=std_logic lab=VDD}
@@ -508,6 +517,14 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 2700 200 0 0 {name=CL
+l=0.45u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 340 0 0 {name=CV
 l=0.45u
 w=0.5u
 ng=1

@@ -5,8 +5,12 @@ V {}
 S {}
 E {}
 T {Emedac DAC steering} 0 -240 0 0 0.8 0.8 {}
-T {VCAS diode
-MC 1u/2u, one VGS above VBN, keeps the array drains near VBN} 300 250 0 0 0.3 0.3 {}
+T {VCAS follower
+MCA and MCB, 0.3u/20u in series, about 1.37 V above VBN at the LSB current
+MF 4u/1u at about 50 nA from MB sits about 0.83 V below that, which keeps
+the array drains about 0.2 V under VBN and Q2 at 0.6 V or more at slow_cold
+A DATA step on the cascodes' overlap goes to VDD or VSS through MF and MB,
+not through the diode into VBN} 300 190 0 0 0.3 0.3 {}
 T {Drivers
 strong PMOS, weak NMOS
 the rising gate leads and the pair is never off together} 1840 -130 0 0 0.3 0.3 {}
@@ -22,6 +26,18 @@ N 420 370 420 390 {}
 N 360 420 380 420 {}
 N 420 420 490 420 {}
 N 420 450 420 470 {}
+N 420 570 420 590 {}
+N 360 620 380 620 {}
+N 420 620 490 620 {}
+N 420 650 420 670 {}
+N 720 370 720 390 {}
+N 660 420 680 420 {}
+N 720 420 790 420 {}
+N 720 450 720 470 {}
+N 720 570 720 590 {}
+N 660 620 680 620 {}
+N 720 620 790 620 {}
+N 720 650 720 670 {}
 N 1960 10 1960 30 {}
 N 1960 60 2030 60 {}
 N 1960 230 1960 250 {}
@@ -292,10 +308,22 @@ N 7420 580 7490 580 {}
 N 7020 610 7020 650 {}
 N 7420 610 7420 650 {}
 N 7020 650 7420 650 {}
-C {lab_pin.sym} 420 470 0 0 {name=l12 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 420 370 0 1 {name=l9 sig_type=std_logic lab=VCAS}
-C {lab_pin.sym} 360 420 0 0 {name=l10 sig_type=std_logic lab=VCAS}
+C {lab_pin.sym} 420 470 0 0 {name=l12 sig_type=std_logic lab=mc}
+C {lab_pin.sym} 420 370 0 1 {name=l9 sig_type=std_logic lab=VCASD}
+C {lab_pin.sym} 360 420 0 0 {name=l10 sig_type=std_logic lab=VCASD}
 C {lab_pin.sym} 490 420 0 1 {name=l11 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 570 0 1 {name=l13 sig_type=std_logic lab=mc}
+C {lab_pin.sym} 360 620 0 0 {name=l14 sig_type=std_logic lab=VCASD}
+C {lab_pin.sym} 490 620 0 1 {name=l15 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 670 0 0 {name=l16 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 720 370 0 1 {name=l17 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 660 420 0 0 {name=l18 sig_type=std_logic lab=VCASD}
+C {lab_pin.sym} 790 420 0 1 {name=l19 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 470 0 0 {name=l20 sig_type=std_logic lab=VCAS}
+C {lab_pin.sym} 720 570 0 1 {name=l21 sig_type=std_logic lab=VCAS}
+C {lab_pin.sym} 660 620 0 0 {name=l22 sig_type=std_logic lab=VBN}
+C {lab_pin.sym} 790 620 0 1 {name=l23 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 670 0 0 {name=l24 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1960 10 0 1 {name=l67 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2030 60 0 1 {name=l68 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1960 250 0 1 {name=l69 sig_type=std_logic lab=VSS}
@@ -482,9 +510,33 @@ C {lab_pin.sym} 7420 530 0 0 {name=l373 sig_type=std_logic lab=dump_cascode5}
 C {lab_pin.sym} 7360 580 0 0 {name=l374 sig_type=std_logic lab=steer5_b}
 C {lab_pin.sym} 7490 580 0 1 {name=l375 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 7420 650 0 1 {name=l376 sig_type=std_logic lab=TAIL5}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 420 0 0 {name=MC
-l=2u
-w=1u
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 420 0 0 {name=MCA
+l=20u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 620 0 0 {name=MCB
+l=20u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 420 0 0 {name=MF
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 620 0 0 {name=MB
+l=20u
+w=0.5u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -981,10 +1033,11 @@ C {ipin.sym} 0 280 0 0 {name=p8 lab=D5 sim_pinnumber=8}
 C {iopin.sym} 0 320 0 0 {name=p9 lab=DATA sim_pinnumber=9}
 C {iopin.sym} 0 360 0 0 {name=p10 lab=DUMP sim_pinnumber=10}
 C {iopin.sym} 0 400 0 0 {name=p11 lab=VCAS sim_pinnumber=11}
-C {iopin.sym} 0 440 0 0 {name=p12 lab=VBN sim_pinnumber=12}
-C {iopin.sym} 0 480 0 0 {name=p13 lab=TAIL0 sim_pinnumber=13}
-C {iopin.sym} 0 520 0 0 {name=p14 lab=TAIL1 sim_pinnumber=14}
-C {iopin.sym} 0 560 0 0 {name=p15 lab=TAIL2 sim_pinnumber=15}
-C {iopin.sym} 0 600 0 0 {name=p16 lab=TAIL3 sim_pinnumber=16}
-C {iopin.sym} 0 640 0 0 {name=p17 lab=TAIL4 sim_pinnumber=17}
-C {iopin.sym} 0 680 0 0 {name=p18 lab=TAIL5 sim_pinnumber=18}
+C {iopin.sym} 0 720 0 0 {name=p12 lab=VCASD sim_pinnumber=12}
+C {iopin.sym} 0 440 0 0 {name=p13 lab=VBN sim_pinnumber=13}
+C {iopin.sym} 0 480 0 0 {name=p14 lab=TAIL0 sim_pinnumber=14}
+C {iopin.sym} 0 520 0 0 {name=p15 lab=TAIL1 sim_pinnumber=15}
+C {iopin.sym} 0 560 0 0 {name=p16 lab=TAIL2 sim_pinnumber=16}
+C {iopin.sym} 0 600 0 0 {name=p17 lab=TAIL3 sim_pinnumber=17}
+C {iopin.sym} 0 640 0 0 {name=p18 lab=TAIL4 sim_pinnumber=18}
+C {iopin.sym} 0 680 0 0 {name=p19 lab=TAIL5 sim_pinnumber=19}
