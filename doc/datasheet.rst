@@ -21,13 +21,13 @@ Block diagram
     +-----v-----------------v--+            +-----v----------------------------+  DUMP (VDD)
     | emedac_control           |  Q2 drain  | emedac_dac (drawn)               |------------
     |  level-shifting latch    |<-----------|  Q1 (at VB1) and Q2 (at VDD)     |
-    |  power gate, VCAS clamp  |----------->|  MN0, trickle sink               |
+    |  power gate, clamps      |----------->|  MN0, trickle sink               |
     |  hold switches, release  |<---------->|  63 units in binary groups       |
     |  delay, start-up         | NOD1 VBN   |                                  |
     +--------------------------+ VBNA VCAS  +------------------+---------------+
                                                                | TAIL0 to TAIL5
-                  emedac_steer: cascoded switches per bit, driven by D0 to D5
-                  (VDD levels), steering each group to DATA or to DUMP
+                  emedac_steer: VCAS follower, and cascoded switches per bit,
+                  driven by D0 to D5 (VDD levels), steering each group to DATA or to DUMP
                                                                |
              emedac_precharge (DATA to VDD - Vtn while SCAND_N is high, ---------+ DATA
                                to VDD at code 0 while SCAND_N is low)
@@ -196,15 +196,15 @@ and 1 mV of Vset moves full scale by about 0.8% near the nominal setting.
      - 0.310
      - 0.330
    * - Full scale (uA)
-     - 4.311
-     - 5.221
-     - 6.312
-     - 7.276
-     - 8.419
+     - 4.294
+     - 5.202
+     - 6.292
+     - 7.254
+     - 8.395
 
 The values come from ``signoff sim signoff/emedac.toml full_scale --corner typical --at
-vset=0.25,0.27,0.292,0.31,0.33 --samples 0``, which ``make plots`` runs (2026-12-22, design of
-commit c56fae7).
+vset=0.25,0.27,0.292,0.31,0.33 --samples 0``, which ``make plots`` runs (2026-12-23, design of
+commit b8cdebb).
 
 The compensation cancels the threshold of the pair but not its mobility, so full scale falls
 with temperature by about 0.5% per kelvin at a fixed Vset. The shared reference below moves
@@ -214,8 +214,8 @@ specification holds full scale at 27 C only.
 .. figure:: datasheet_temperature.png
 
    Data-line full scale at code 63 from 0 C to 70 C, typical process, 3.3 V, extracted core
-   (the temperature sweep of ``make plots``, 2026-12-22, commit da98df6): 7.28 uA at 0 C, 6.21 uA
-   at 30 C and 5.02 uA at 70 C, as at commit c56fae7.
+   (the temperature sweep of ``make plots``, 2026-12-23, design of commit b8cdebb): 7.26 uA at
+   0 C, 6.19 uA at 30 C and 5.01 uA at 70 C.
 
 Shared reference
 ----------------
@@ -293,30 +293,29 @@ to the line.
      - 14
      - 15
    * - Full scale (uA)
-     - 3.165
-     - 3.794
-     - 4.422
-     - 5.049
-     - 5.675
-     - 6.302
-     - 6.928
-     - 7.554
-     - 7.867
+     - 3.152
+     - 3.779
+     - 4.405
+     - 5.031
+     - 5.657
+     - 6.282
+     - 6.907
+     - 7.532
+     - 7.844
 
-Every step between adjacent levels is at least 0.282 uA at every corner, and the largest error
-from FS(10) (10 + W)/20 is 0.23% of FS(10) at typical (0.19% to 0.27% over the corners).
+Every step between adjacent levels is at least 0.281 uA at every corner, and the largest error
+from FS(10) (10 + W)/20 is 0.18% of FS(10) at typical.
 
 .. figure:: datasheet_reference.png
 
    Full scale against temperature with Vset fixed (extracted channel, ``make plots``) and with
    VB1 from the reference, and full scale against W through the reference, typical process and
-   3.3 V, channel on its schematic (the reference runs of ``make plots`` on the design of commit 008c59c).
+   3.3 V, channel on its schematic (the reference runs of ``make plots`` on the design of commit b8cdebb).
 
-Full scale through the reference reads 6.288 uA at 0 C, 6.302 uA at 27 C and 6.314 uA at 70 C
-at typical, against 7.28 uA and 5.02 uA at 0 and 70 C with a fixed Vset. The figures below come
-from ``signoff run signoff/emedac_reference.toml`` on the design of commit 008c59c, with every
-cell on its schematic; the start-up row is from ``signoff sim`` of its final bench, which runs
-the channels as cores.
+Full scale through the reference reads 6.265 uA at 0 C, 6.282 uA at 27 C and 6.296 uA at 70 C
+at typical, against 7.26 uA and 5.01 uA at 0 and 70 C with a fixed Vset. The figures below come
+from ``signoff run signoff/emedac_reference.toml`` on the sources of commit b8cdebb, with every
+cell on its schematic; its start-up bench runs the channels as cores.
 
 .. list-table:: Reference figures by corner
    :header-rows: 1
@@ -327,10 +326,10 @@ the channels as cores.
      - Fast
      - Slow_cold
    * - Full scale through the reference, W = 10 (uA)
-     - 6.304
-     - 5.723
-     - 7.006
-     - 5.698
+     - 6.284
+     - 5.701
+     - 6.986
+     - 5.672
    * - Vset (mV)
      - 291.9
      - 314.6
@@ -344,13 +343,13 @@ the channels as cores.
    * - Phase margin (deg), unity gain (kHz)
      - 82.7, 38.3
      - 83.3, 29.8
-     - 81.3, 47.8
-     - 86.0, 35.3
+     - 81.2, 47.8
+     - 85.9, 35.3
    * - Full-scale change for a 100 mV supply step (LSB)
-     - 0.033
-     - 0.032
-     - 0.041
-     - 0.033
+     - 0.038
+     - 0.040
+     - 0.043
+     - 0.042
    * - Reference current, bandgap included (uA)
      - 5.48
      - 4.79
@@ -365,11 +364,11 @@ a channel's powered-down current.
 
 **White-level load.** The sequencer loads a new W only at SYNC and keeps the group awake for
 W_SETTLE_CYCLES (200 us) after a load that changes it. After a load from W = 0 to 15 an awake
-channel and a channel woken at the load settle within 0.5 LSB of the new full scale in 83 to
-109 us over the corners. A channel that was powered down across the load then wakes in 3.1 to
-4.2 us and holds its first line within 0.29 LSB of the new full scale. While one channel wakes,
-an awake neighbour's data current moves by at most 0.027 LSB, read as a 100 ns running mean.
-The raw current has a spike of under a nanosecond at the enable edge, up to 1.13 LSB at fast,
+channel and a channel woken at the load settle within 0.5 LSB of the new full scale in 76 to
+100 us over the corners. A channel that was powered down across the load then wakes in 0.3 to
+0.4 us and holds its first line within 0.29 LSB of the new full scale. While one channel wakes,
+an awake neighbour's data current moves by at most 0.028 LSB, read as a 100 ns running mean.
+The raw current has a spike of under a nanosecond at the enable edge, up to 0.17 LSB at fast,
 which is displacement current into the bench's held data line and carries about 0.01 fC.
 
 **Rail rule.** A channel's full scale follows its own VDD minus the shared VB1 at about 0.85%
@@ -492,22 +491,22 @@ signoff/emedac_pixel.toml``).
      - 1.80 V
    * - Hold drift over 16.7 ms at 70 C, code 1 (stretch row hold_drift)
      - at most 1 LSB
-     - 0.034 LSB at fast
+     - 0.036 LSB at fast
    * - Hold drift over 16.7 ms at 70 C, code 63 (row hold_drift_full_white)
      - at most 1 LSB
      - 0.62 LSB at fast, 0.29 LSB at typical
    * - Sampling error, codes 1, 16 and 63 (row pixel_sampling)
      - at most 5%
-     - 4.03% at slow_cold, at code 1
+     - 4.09% at slow_cold, at code 1
    * - Code 1 after a black line (row pixel_code1_after_black)
      - at most 0.5 LSB
-     - 0.057 LSB at slow
+     - 0.053 LSB at slow
    * - Code 1 after power-up and after a wake at code 0 (row pixel_code1_after_powerup)
      - at most 0.5 LSB
-     - 0.144 LSB at slow, after the wake
+     - 0.098 LSB at slow, after power-up
    * - Code 2 from code 1 with its bits 2 ns apart (row pixel_skewed_step)
      - at most 0.5 LSB
-     - 0.007 LSB at slow
+     - 0.0009 LSB at slow_cold
    * - Steady black at 70 C (row black_level)
      - at most 6.3 pA
      - 2.401 pA at fast
@@ -573,26 +572,26 @@ light averaged over the whole frame. The anode then falls from its white level w
      - First black frame after white, frame average
    * - typical
      - 0.409 pA
-     - 62.13 nA
-     - 152,000:1
+     - 61.93 nA
+     - 151,000:1
      - 154,000:1
-     - 4.73 pA
+     - 4.74 pA
    * - slow
      - 0.085 pA
-     - 47.01 nA
-     - 554,000:1
+     - 46.83 nA
+     - 552,000:1
      - 742,000:1
      - 4.70 pA
    * - fast
      - 2.401 pA
-     - 75.00 nA
-     - 31,200:1
+     - 74.79 nA
+     - 31,100:1
      - 26,200:1
-     - 6.25 pA
+     - 6.26 pA
    * - slow_cold
      - 0.085 pA
-     - 68.11 nA
-     - 802,000:1
+     - 67.82 nA
+     - 799,000:1
      - 742,000:1
      - 4.70 pA
 
@@ -613,6 +612,61 @@ for 10,000:1 (6.3 pA), and the channel reaches 26,000:1 against 63 nA at its wor
 100,000:1 at every corner (0.63 pA) needs the gate-drain voltage of P1's last unit limited, for
 example by a series PMOS at the anode on a shared bias about 1.5 V below VDD. That changes the
 pixel and is not part of this channel.
+
+Power-down and wake
+-------------------
+
+The array's cascodes take their gate bias VCAS from a source follower. Q2's LSB current flows
+through the power gate and a long diode (MCA and MCB, 0.3u/20u each in series) into MN0, so the
+diode's top VCASD sits about 1.37 V above VBN. The follower MF (4u/1u), biased at about 50 nA by
+MB on VBN, puts VCAS about 0.83 V below VCASD, and the array's drains sit about 0.2 V under VBN.
+A black line's pull-up lifts DATA by about a volt and the gap sink brings it back, and the
+charge that these steps couple through the data cascodes' overlap goes to VDD through MF or to
+VSS through MB. VBN moves by a few microvolts, so the bias that the hold latch keeps does not
+depend on the code of the last line.
+
+When EN falls, the hold switches open first, isolating the array line VBNA and the trickle's
+gate VBNT on their capacitors. The power gate then cuts the Q2 branch, and CL and CV clamp VCASD
+and VCAS to VSS, which cuts the follower and every cascode, so the channel sinks nothing from
+DATA or DUMP whatever the code. When EN rises, the follower brings VCAS back within about a
+microsecond while the array runs from the held VBNA, and the hold switches close again once
+the release delay has run, 15 to 30 us after EN.
+
+.. list-table:: Wake, EN to full scale within 0.5 LSB, every leaf extracted (wake bench)
+   :header-rows: 1
+
+   * - Process, VDD, temperature
+     - After a black last line
+     - Worst other case
+     - First line after a wake
+   * - typical (tt, 3.3 V, 27 C)
+     - 1.46 us
+     - 1.46 us
+     - 0.141 LSB
+   * - slow (ss, 3.0 V, 70 C)
+     - 2.40 us
+     - 2.41 us
+     - 0.092 LSB
+   * - fast (ff, 3.6 V, 0 C)
+     - 0.80 us
+     - 0.95 us
+     - 0.203 LSB
+   * - slow_cold (ss, 3.0 V, 0 C)
+     - 1.68 us
+     - 1.68 us
+     - 0.085 LSB
+   * - worst of the other eight crossings of 3.0 and 3.6 V with 0 and 70 C at tt, ss and ff
+     - 2.14 us (tt, 3.0 V, 70 C)
+     - 2.16 us (tt, 3.0 V, 70 C)
+     - 0.233 LSB (ff, 3.6 V, 70 C)
+
+The wake bench powers the channel down for 2 ms after a code-0 line, after a code-63 line and at
+the end of a black line with the strobes running, as the sequencer does whenever a group ends
+on code 0, and for 250 clocks, and wakes it at code 63 or at code 0 with full scale in DUMP.
+Each code-0 case is read against the dump current 140 us after the last wake. The corners come
+from the sign-off run under Results, and the crossings from ``signoff sim signoff/emedac.toml
+wake --corner CORNER --at vdd=V --at temp=T`` on commit 2e017a5. The README lists every
+crossing. The sequencer still allows 250 clocks (10 us) for the wake.
 
 Enable schedule
 ---------------
@@ -643,19 +697,12 @@ been simulated on transistors.
 Results
 -------
 
-The table below is from ``signoff run signoff/emedac.toml`` at commit ea7f42b (2026-12-22, on
-this machine, not in CI), with emedac_dac and emedac_pixel extracted from their layouts
-(capacitance only) and emedac_steer, emedac_control and emedac_precharge netlisted from their
-schematics with estimated wire loads. The same rows with every leaf drawn and extracted
-(``signoff run signoff/emedac.toml --only spec`` on the sources of commit 2b978ba) are in the
-README with a comparison of the main figures. Drawn, the wake is about a microsecond slower at
-every corner (9.27 us at slow), INL is at most 0.121 LSB (fast), and one row is missed:
-pixel_code1_after_powerup reads 0.641 LSB at slow after a wake at code 0 (limit 0.5 LSB). In that run the wake bench stopped at slow_cold with
-"timestep too small"; it now runs at reltol=1e-4, and its three rows come from ``signoff sim
-signoff/emedac.toml wake --corner CORNER`` at commit b7206f0 at each corner. signoff labels the
-transistor rows "met on the schematic", although its netlists hold the extracted core and
-pixel. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 70 C), fast (ff, 3.6 V,
-0 C) and slow_cold (ss, 3.0 V, 0 C). The hold and black rows run every corner at 70 C.
+The table below is from ``signoff run signoff/emedac.toml`` on the sources of commit b8cdebb
+(2026-12-23, on this machine, not in CI), with every leaf (emedac_dac, emedac_steer,
+emedac_control, emedac_precharge) and the pixel extracted from their layouts (capacitance
+only). signoff labels the transistor rows "configured". The corners are typical (tt, 3.3 V,
+27 C), slow (ss, 3.0 V, 70 C), fast (ff, 3.6 V, 0 C) and slow_cold (ss, 3.0 V, 0 C). The hold
+and black rows run every corner at 70 C.
 
 .. list-table::
    :header-rows: 1
@@ -667,60 +714,60 @@ pixel. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 70 C), fast (
      - Worst
    * - held_full_scale_typical (OLED light at code 63, woken by the sequencer)
      - 56.7 to 69.3 nA
-     - 61.91 nA
+     - 61.93 nA
      - typical only
    * - deamplification (data-line over held current, code 63)
      - 90 to 110
      - 101.6
-     - 102.1 at fast
+     - 102.2 at fast
    * - inl (endpoint, held light, 64 codes)
      - at most 0.75 LSB
-     - 0.104 LSB
-     - 0.156 LSB at slow
+     - 0.136 LSB
+     - 0.144 LSB at fast
    * - full_scale_typical
      - 5.985 to 6.615 uA
-     - 6.312 uA
+     - 6.292 uA
      - typical only
    * - full_scale_slow (27 C, 3.3 V)
      - 5.04 to 7.56 uA
      -
-     - 5.985 uA
+     - 5.963 uA
    * - full_scale_fast (27 C, 3.3 V)
      - 5.04 to 7.56 uA
      -
-     - 6.638 uA
+     - 6.621 uA
    * - full_scale_sigma (30 fixed seeds)
      - at most 2%
      - 1.07%
      - typical only
    * - settle (63 to 1 into the loaded line)
      - at most 30 us
-     - 1.94 us
-     - 2.90 us at slow
-   * - wake (after 2 ms and after 10 us off)
+     - 1.91 us
+     - 2.86 us at slow
+   * - wake (after 2 ms, after a black last line and after 10 us off)
      - at most 10 us
-     - 5.33 us
-     - 8.31 us at slow
+     - 1.46 us
+     - 2.41 us at slow
    * - powered_down_current (D = 63 and D = 0, VB1 included)
      - at most 20 nA
-     - 10.04 nA
+     - 10.08 nA
      - typical only
    * - active_current (code 63, VB1 included)
      - at most 15 uA
-     - 7.02 uA
+     - 7.05 uA
      - typical only
    * - startup (supply ramp, and enable 50 us after the supplies)
      - at most 500 us
-     - 87.1 us
-     - 115.0 us at slow
+     - 83.3 us
+     - 118.3 us at slow
    * - ground_bounce (stretch, local ground up 60 mV)
      - at most 0.5 LSB
-     - 0.006 LSB
+     - 0.005 LSB
      - 0.012 LSB at fast
    * - hold_drift (stretch, code 1, 16.7 ms at 70 C)
      - at most 1 LSB
-     - 0.014 LSB
-     - 0.034 LSB at fast
+     - 0.016 LSB
+     - 0.036 LSB at fast
    * - model_agreement (model against transistors, 64 codes)
      - at most 0.2 LSB
      - 0.111 LSB
@@ -736,31 +783,31 @@ pixel. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 70 C), fast (
    * - sequencer_setup_slack (5% derate)
      - at least 0 ns
      -
-     - 22.24 ns
+     - 21.12 ns
    * - sequencer_hold_slack (5% derate)
      - at least 0 ns
      -
-     - 0.182 ns
+     - 0.180 ns
    * - sequencer_route (detailed-route violations)
      - 0
      - 0
      - no corners
    * - pixel_sampling (project row, codes 1, 16, 63)
      - at most 5%
-     - 3.18%
-     - 4.03% at slow_cold
+     - 3.38%
+     - 4.09% at slow_cold
    * - pixel_code1_after_black (project row)
      - at most 0.5 LSB
-     - 0.008 LSB
-     - 0.057 LSB at slow
+     - 0.004 LSB
+     - 0.053 LSB at slow
    * - pixel_code1_after_powerup (project row, after power-up and after a wake at code 0)
      - at most 0.5 LSB
-     - 0.082 LSB
-     - 0.144 LSB at slow
+     - 0.077 LSB
+     - 0.098 LSB at slow
    * - pixel_skewed_step (project row, code 1 to 2 with the bits 2 ns apart)
      - at most 0.5 LSB
-     - 0.004 LSB
-     - 0.007 LSB at slow
+     - 0.0002 LSB
+     - 0.0009 LSB at slow_cold
    * - pixel_headroom (project row, DATA at code 63)
      - at least 1.7 V
      - 2.21 V
@@ -775,52 +822,71 @@ pixel. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 70 C), fast (
      - 0.62 LSB at fast
    * - wake_first_line (project row, first line after a wake)
      - at most 0.5 LSB
-     - 0.372 LSB
-     - 0.458 LSB at slow
+     - 0.141 LSB
+     - 0.203 LSB at fast
    * - wake_short_off (project row, wake after 250 clocks off)
      - at most 10 us
-     - 4.65 us
-     - 6.92 us at slow
+     - 0.74 us
+     - 1.17 us at slow
    * - early_wake (project row, wake after a power-down 40 us after the first enable)
      - at most 10 us
-     - 4.63 us
-     - 6.43 us at slow
+     - 1.59 us
+     - 1.63 us at slow
 
 Every row is met. The drawn core is signed off on its own by ``signoff run
 signoff/emedac_dac.toml`` and the drawn pixel by ``signoff run signoff/emedac_pixel.toml``,
 whose row pixel_deamplification (90 to 110) is met at every corner on the extracted pixel with
-the rest of the channel as schematics. The flow bench routed 1,142 cells (10,825 um2) of the sequencer.
+the rest of the channel as schematics. The flow bench routed 1,223 cells (12,614 um2) of the
+sequencer.
 
-Against the last run before the black pull-up (CI at commit 53b313e), INL fell from 0.149 to
-0.104 LSB at typical and from 0.201 to 0.156 LSB at slow, because code 0 is now dark. The wake
-rose from 4.88 to 5.33 us at typical and from 7.28 to 8.31 us at slow, and the first line after
-a wake from 0.268 to 0.372 LSB at typical and from 0.321 to 0.458 LSB at slow. Both come from
-the wake bench's case at code 0, whose reference now lies in the tail of the bias kick that a
-black line gives (Known limits, and doc/failures.rst).
+.. list-table:: Supply current by corner (supply bench, every leaf extracted, VB1 included)
+   :header-rows: 1
+
+   * - Corner
+     - Powered down, D = 63 and D = 0
+     - Active, code 63
+   * - typical
+     - 10.08 nA
+     - 7.054 uA
+   * - slow
+     - 7.62 nA
+     - 5.258 uA
+   * - fast
+     - 12.27 nA
+     - 8.664 uA
+   * - slow_cold
+     - 11.06 nA
+     - 7.568 uA
+
+The specification holds both currents at typical only. The other corners come from ``signoff
+sim signoff/emedac.toml supply --corner CORNER`` on commit 2e017a5. Most of the powered-down
+current is the trickle, drawn from VB1 (7.5 to 12.2 nA). The follower's bias adds 30 to 42 nA
+to the active current, against the old VCAS diode (the same bench on commit 131f495).
 
 Curves
 ------
 
 .. figure:: datasheet_inl.png
 
-   Held OLED current and endpoint INL against code at every corner, extracted core and pixel (inl bench
-   of the run above).
+   Held OLED current and endpoint INL against code at every corner, every leaf and the pixel
+   extracted (inl bench of the run above).
 
 .. figure:: datasheet_settle.png
 
    Step from code 63 to code 1 into the loaded data line at every corner, with the 0.5 LSB
-   band, extracted core and pixel (settle bench of the run above). The spikes are the scan edges.
+   band, every leaf and the pixel extracted (settle bench of the run above). The spikes are the
+   scan edges.
 
 .. figure:: datasheet_wake.png
 
    Data current from the rise of EN after 2 ms off (woken at code 63, and at code 0 with full
-   scale in DUMP) and after 10 us off, extracted core and pixel (``signoff sim`` of the wake
-   bench at each corner, commit b7206f0).
+   scale in DUMP), after 10 us off, and after 2 ms off at the end of a black line, every leaf
+   extracted (wake bench of the run above).
 
 .. figure:: datasheet_startup.png
 
    Data current at code 63 from a supply ramp with EN high, every node starting at zero,
-   extracted core and pixel (first case of the startup bench of the run above).
+   every leaf and the pixel extracted (first case of the startup bench of the run above).
 
 Model
 -----
@@ -842,7 +908,7 @@ settle, wake and inl decks, takes tau as the 63-to-1 settling time over ln 124 (
 0.5 LSB) and the wake-up time as the wake row's figure, runs the model over the inl deck's 64
 codes in Icarus, and prints the largest difference of the held currents in LSB.
 
-.. list-table:: Model parameters at typical (``model`` bench of the run above, core and pixel extracted)
+.. list-table:: Model parameters at typical (``model`` bench of the run above, every leaf and the pixel extracted)
    :header-rows: 1
    :widths: 40 30 30
 
@@ -850,17 +916,17 @@ codes in Icarus, and prints the largest difference of the held currents in LSB.
      - Value
      - From
    * - LSB
-     - 100.08 nA
+     - 99.87 nA
      - sum of the bit currents over 63
    * - w0 to w5
-     - 0.9864, 1.9963, 3.9997, 8.0034, 16.007, 32.007
+     - 0.9895, 2.0009, 4.0012, 8.0020, 16.003, 32.004
      - each bit alone, over the LSB
    * - tau
-     - 0.402 us
-     - 63-to-1 settling of 1.939 us
+     - 0.397 us
+     - 63-to-1 settling of 1.914 us
    * - T_wake
-     - 5.291 us
-     - wake bench (at the default reltol, before commit b7206f0)
+     - 1.463 us
+     - wake bench, worst of its four cases
    * - pixel ratio
      - 101.61
      - data current over held current at code 63
@@ -868,7 +934,7 @@ codes in Icarus, and prints the largest difference of the held currents in LSB.
 The model matches the transistors within 0.111 LSB, worst at code 0. There the inl bench reads
 0.109 nA of light in its window, a few microseconds after a code-63 line: the OLED's own 20 fF
 discharging through it, which the model leaves out. The pixel holds black itself (black bench).
-Elsewhere the model is within 0.095 LSB.
+Elsewhere the model is within 0.077 LSB.
 
 Mismatch
 --------
@@ -931,7 +997,7 @@ Layout
 
 .. figure:: emedac_channel_layout.png
 
-   The assembled channel emedac_channel, 367.7 by 96.9 um (Magic, layout/emedac_channel.tcl):
+   The assembled channel emedac_channel, 368.6 by 99.9 um (Magic, layout/emedac_channel.tcl):
    the control on the left, the core at the bottom, the steering over it and the precharge at
    the top right.
 
@@ -959,16 +1025,16 @@ control and the precharge. build/layout/emedac_channel.lef is its abstract for p
      - 5,133
    * - emedac_control
      - layout/emedac_control.tcl
-     - 86.0 x 93.0
-     - 7,998
+     - 86.0 x 96.0
+     - 8,256
    * - emedac_precharge
      - layout/emedac_precharge.tcl
      - 13.8 x 15.8
      - 218
    * - emedac_channel (macro)
      - layout/emedac_channel.tcl
-     - 367.7 x 96.9
-     - 35,641
+     - 368.6 x 99.9
+     - 36,835
    * - emedac_pixel (own cell)
      - layout/emedac_pixel.tcl
      - 45.0 x 45.0
@@ -990,19 +1056,21 @@ control and the precharge. build/layout/emedac_channel.lef is its abstract for p
      - VSS, VB1
      - Metal4
 
-The macro's origin in the LEF is its lower left corner, 112.4 um left of and 5.0 um below the
+The macro's origin in the LEF is its lower left corner, 113.3 um left of and 5.0 um below the
 core's origin. Every cell passes the kit's KLayout DRC deck with no error and matches its
 netlist in LVS, and the macro matches spice/emedac_channel.spice with its four leaves
 (``signoff run signoff/emedac_channel.toml``). The control's held lines VBNT, VBNA and VBN, its
-NOD1 and its cascode bias VCAS run between VSS shields, because a few femtofarads from the
-release delay's nets moved the bias by millivolts when the hold switches closed. The pixel,
+NOD1, the diode node VCASD and the cascode bias VCAS run between VSS shields, because a few
+femtofarads from the release delay's nets moved the bias by millivolts when the hold switches
+closed. VCASD carries only Q2's LSB current, so a charge coupled into it ends on VBN, and in the
+steering it faces only its own devices, VBN and VSS. The pixel,
 45 by 45 um, is shown under Pixel above, and the sequencer's routed layout from the ORFS flow
 is 197 um square.
 
 Known limits and open items
 ---------------------------
 
-- Full scale falls by about 0.5% per kelvin at a fixed Vset, 7.28 uA at 0 C against 5.02 uA at
+- Full scale falls by about 0.5% per kelvin at a fixed Vset, 7.26 uA at 0 C against 5.01 uA at
   70 C at typical, because the compensation leaves the mobility in. Through the shared
   reference it holds within 0.4% from 0 to 70 C.
 - The shared reference is simulated on its schematics only, with the channels on theirs, and
@@ -1016,18 +1084,16 @@ Known limits and open items
 - Steady black is 10,000:1 or better against 63 nA at every corner (26,000:1 at fast), not
   100,000:1, which needs a change to the pixel (Leakage floor). The first black frame after a
   white line averages 4.7 to 6.3 pA, lit by the OLED's own capacitance.
-- A black line lifts the array bias: the pull-up's step of about 1 V on DATA reaches VCAS
-  through the data cascodes' overlap, and VBN rises by about 2 mV and recovers over some 25 us.
-  The gap sink gives most of it back, and in a one-off deck at slow the code-63 line after a
-  black line read 0.255 LSB low, 0.11 LSB more than before the pull-up (doc/failures.rst). The
-  same tail puts the wake bench's code-0 reference a few tenths of an LSB high, which is most of
-  the wake_first_line figure (0.458 LSB at slow, 0.494 LSB at the fs_hot_wide crossing), and a
-  power-down within about 25 us of a black line holds the bias with part of the kick in it,
-  which the next group's first line then carries (0.381 LSB at slow in the wake bench's first
-  case, against 0.266 LSB before the pull-up).
-- With every leaf drawn, code 1 programmed in the first line after a wake at code 0 reads
-  0.641 LSB low at slow (limit 0.5 LSB), against 0.144 LSB with the leaves as schematics. Its
-  cause has not been probed. Other corners read at most 0.086 LSB.
+- With the VCAS follower, INL at typical reads 0.136 LSB against 0.101 LSB with the old VCAS
+  diode. The weights deck reads every bit within 1.1% of its binary weight, so the bow is in
+  the pixel's held current. It has not been probed further.
+- The replica in the reference keeps a copy of the channel's old VCAS diode, so its Q2 drains
+  at about 1.6 V while a channel's Q2 drains into VCASD at about 2.2 V. Q2 is 40 um long, and
+  full scale through the reference moved by -0.3% with the follower (6.284 against 6.304 uA at
+  typical), as the channel's own full scale did.
+- ``make mismatch``, ``make columns`` and ``make crossings`` have not been run since the VCAS
+  follower, so their figures (Mismatch, and doc/crossings.rst) are of design ea7f42b. Of the
+  crossings only the wake bench has been run on the present design (Power-down and wake).
 - In black P1's stack holds up to VDD + 1.5 V from its gate to the anode, which was not checked
   against the kit's voltage ratings.
 - After a cold start the channel ignores a falling EN for about 140 us (190 us at slow).

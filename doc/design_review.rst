@@ -328,3 +328,27 @@ and slow_cold, in that order.
      - The datasheet gives the anode's range in black.
      - datasheet, Ports
      - -0.04 V at fast to -0.64 V at slow, at 70 C
+
+Drawn channel: wake after a black last line
+-------------------------------------------
+
+A case met after the channel was signed off drawn. Its result is from the sign-off run named in
+the datasheet, at typical, slow, fast and slow_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 20 12
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+   * - W1
+     - A group ending on code 0 powers down 3.7 us after the gap sink moves DATA, and the hold
+       keeps the kick (22 to 43 us).
+     - serious
+     - VCAS follower
+     - wake bench, case 4
+     - 1.46, 2.40, 0.80 and 1.68 us

@@ -546,9 +546,17 @@ bench at slow, ``signoff sim signoff/emedac.toml pixel --corner slow``), so the 
 short of code 1. The three whole-channel runs of the drawn leaves read 0.465 LSB (control with
 its held lines shielded, first steering), 0.676 LSB (VCAS shielded as well) and 0.641 LSB (DUMP
 between VCAS and DATA). The same runs read the wake at slow as not settled, 30.5 us and 9.3 us, against 8.3 us
-on schematics. No probe of this case has been run, so the cause is not known. A slower return
-of VCAS and VBN after the wake would leave the gap sink less of the 3.7 us before the line, and
-DATA would enter it high, which fits the sign of the error. The row stands in signoff/pending.
+on schematics.
+
+A probe of that bench at slow on commit d25b0d9 (DATA, VBN, VBNA, VCAS and N1 written out, in a
+copy of the bench) found the cause. The wake at 408.64 us brings VBN back only slowly (0.38 V
+1.4 us after EN, 0.62 V when SCAND_N rises at 414.92 us, against 0.78 V settled), and the gap
+sink, biased off VBN, pulls 0.2 to 0.55 uA in the gap instead of about 2 uA. DATA enters line
+12 at 2.58 V against 2.30 V after a black line in an awake channel, and 100 nA cannot bring
+DATA and N1 down within the line. With the VCAS follower (Wake after a black last line, below)
+VBN is back at 0.781 V when the gap starts, DATA enters the line at 1.97 V, and the row reads
+0.098 LSB at slow in the same probe on commit 2e017a5, and 0.074 to 0.098 LSB over the corners in the sign-off
+run of commit b8cdebb.
 
 Gap-sink fault missed once the precharge was drawn
 --------------------------------------------------
@@ -613,7 +621,7 @@ now runs lines at codes 63, 1 and 0 with the strobes as in every line, powers do
 of the black line for 2 ms and wakes at code 0, and every code-0 case reads its reference 140
 us after that wake. With every leaf extracted it read 30.35, 42.98, 22.53 and 28.80 us at
 typical, slow, fast and slow_cold, and its first line 0.937 to 1.059 LSB (``signoff sim
-signoff/emedac.toml wake`` at each corner, on commit 7bdb3dd with the case added). Case 2
+signoff/emedac.toml wake`` at each corner, with the bench of commit d25b0d9). Case 2
 moved from 6.18 to 5.55 us at typical with the clean reference.
 
 A short deck on the schematic leaves at typical (the same three lines, 200 us powered down, not
@@ -623,3 +631,39 @@ SCAND_N rises the gap sink pulls DATA back down, and VBN is 2.3 mV low when EN f
 freezes VBNA there, the array runs on it until the hold switches close about 20 us after EN,
 1.13 LSB low, and the loop then takes some 20 us more. The same deck with a code-1 last line
 wakes in 5.6 us.
+
+The cascodes now take VCAS from a source follower, so that the charge a DATA step couples into
+them returns to a rail. MF (4u/1u) hangs from VDD with its gate on VCASD, the top of a long
+diode (MCA and MCB, 0.3u/20u each in series) that carries Q2's LSB current into MN0, and MB
+(0.5u/20u on VBN, about 50 nA) biases it. An up step of VCAS is taken by MB to VSS and a down
+step by MF from VDD, and only the follower's bootstrapped gate charge passes into VBN and back.
+While the channel is off CL clamps VCASD and a new CV clamps VCAS, so that MF cannot draw from
+VDD into the clamp. Two sizings failed first, in operating points of the schematic channel:
+
+- A second 1u/2u diode in series with MC put VCASD at 2.73 to 2.79 V at slow_cold, which took Q2
+  out of saturation (full scale 6.32 uA against 6.90 uA).
+- One long diode of 0.3u/20u with MF at 4u/1u left VCAS at 1.17 to 1.29 V and the array's tails
+  at 0.43 to 0.47 V, and full scale fell by 0.4% at typical. At 0.3u/40u the tails sit at 0.54
+  to 0.60 V, 0.2 V under VBN, full scale is 0.3% below the old 6.312 uA, and Q2 keeps 0.6 V at
+  slow_cold, where VCASD is 2.38 V.
+
+In the short deck the black line now moves VBN by 0.002 mV (1.47 mV before), and the wake
+after it takes 0.47 us. With every leaf drawn (``signoff run signoff/emedac.toml`` on commit
+b8cdebb) case 4 reads 1.46, 2.40, 0.80 and 1.68 us at typical, slow, fast and slow_cold, and
+the wake row, worst of the four cases, 1.46, 2.41, 0.95 and 1.68 us. The follower also charges
+VCAS within about a microsecond of EN, where Q2's 100 nA had to do it before, so the other
+cases fell from 5.4 to 9.3 us to 0.5 to 2.4 us. At the twelve crossings of 3.0 and 3.6 V with 0
+and 70 C at tt, ss and ff the wake bench reads at most 2.40 us (README). The first line after a
+wake reads 0.08 to 0.20 LSB, against 0.24 to 0.42 LSB, and early_wake 1.18 to 1.63 us, against
+4.6 to 8.0 us. The active current rose by 35 nA to 7.054 uA at typical, the powered-down
+current reads 10.08 nA (10.07 nA), and the control grew from 86 by 93 um to 86 by 96 um for the
+shielded tracks of VCASD.
+
+Control bench without a black case
+----------------------------------
+
+The first cut of the measurement for case 4 required every wake deck to name its black case.
+The control bench has none, so its row control_wake lost its figure and emedac_control.toml
+failed, which the redraw of the control showed. The line is now printed only for a deck that
+names the case, and a test holds the deck without it to its old figures.
+

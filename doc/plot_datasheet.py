@@ -22,7 +22,7 @@ BAND_LSB = 0.5
 WAKE_CASES = {1: "2 ms off, code 63",
               2: "2 ms off, code 0 (dump)",
               3: "10 us off, code 63",
-              4: "2 ms off after a black line, code 0 (dump)"}
+              4: "black line, 2 ms off,\ncode 0 (dump)"}
 SOURCE = "simulated on the extracted core"
 
 _TEMP = re.compile(r"^\.temp\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
@@ -233,7 +233,7 @@ def _figure(columns=1, sharey=False):
     from matplotlib import pyplot
 
     pyplot.rcParams.update({"font.size": 8, "axes.titlesize": 8, "legend.fontsize": 7})
-    figure, axes = pyplot.subplots(1, columns, figsize=(6, 3.5), dpi=100, sharey=sharey,
+    figure, axes = pyplot.subplots(1, columns, figsize=(max(6, 2 * columns), 3.5), dpi=100, sharey=sharey,
                                    squeeze=False)
     return figure, list(axes[0])
 
@@ -307,7 +307,7 @@ def plot_wake(curves, path):
             case = cases[number]
             axes.plot(case["time"] * 1e6, case["current"] * 1e6, linewidth=1,
                       label=f"{corner}, {case['settle'] * 1e6:.2f} us")
-        axes.set_title(f"Case {number}: {title}")
+        axes.set_title(f"Case {number}\n{title}")
         axes.set_xlim(-1, end)
         axes.set_xlabel("Time from EN (us)")
         axes.grid(linewidth=0.3)

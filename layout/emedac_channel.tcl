@@ -103,7 +103,7 @@ for {set bit 0} {$bit < 6} {incr bit} {
     vline metal3 $x 47.6 $steer_bottom
 }
 
-# VBN from the top bus of the core to MC's source
+# VBN from the top bus of the core to the diode and the follower's bias
 vline metal3 3.0 46.25 $steer_bottom
 
 # Strap channel

@@ -14,7 +14,7 @@ not through the diode into VBN} 300 190 0 0 0.3 0.3 {}
 T {Drivers
 strong PMOS, weak NMOS
 the rising gate leads and the pair is never off together} 1840 -130 0 0 0.3 0.3 {}
-T {Cascodes 1u/2u per unit of the bit, same current density as MC
+T {Cascodes 1u/2u per unit of the bit, at the LSB current per unit
 Steering switches 1u/0.5u in triode at full VDD drive, about 10 mV at 3.2 uA} 1840 340 0 0 0.3 0.3 {}
 T {Bit 0} 2280 -50 0 0 0.5 0.5 {}
 T {Bit 1} 3280 -50 0 0 0.5 0.5 {}

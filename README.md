@@ -14,7 +14,7 @@ cap_cmim, and the channel runs from 3.0 to 3.6 V at 0 to 70 C.
  +-----v-----------------v--+            +-----v----------------------------+  DUMP (VDD)
  | emedac_control           |  Q2 drain  | emedac_dac                       |------------
  |  level-shifting latch    |<-----------|  Q1 (at VB1) and Q2 (at VDD)     |
- |  power gate, VCAS clamp  |----------->|  MN0 with the VCAS diode on it   |
+ |  power gate, VCAS clamps |----------->|  MN0 with the VCAS follower on it|
  |  hold switches and their |  NOD1 VBN  |  trickle sink on its own gate    |
  |  release delay           |<---------->|  63 units, steered per bit       |
  |  start-up                | VBNA VCAS  |  between DATA and DUMP, cascoded |
@@ -34,18 +34,26 @@ LSB current follows the difference of their gate-source voltages (Vset = VDD - V
 and their common threshold cancels. Full scale moves by about 5% between the slow and fast
 process corners.
 
+The cascodes of the array take their gate bias VCAS from a source follower. Q2's LSB current
+flows through a long diode (MCA and MCB, 0.3u/20u each in series) into MN0, so the diode's top
+VCASD sits about 1.37 V above VBN, and the follower MF, biased at about 50 nA by MB on VBN, puts
+VCAS about 0.83 V below that. A black line moves DATA by about a volt, and the charge that this
+couples through the cascodes' overlap goes to VDD or VSS through MF and MB instead of into the
+array bias, which the hold latch would otherwise freeze at the next power-down. While the
+channel is off, the control clamps VCASD and VCAS to VSS.
+
 The matched core (emedac_dac) is drawn in Magic by layout/emedac_dac.tcl: the 63 array units,
 MN0's four units, the ten trickle units and the reference pair, in a grid of 1u/20u NMOS units
 (270 by 48 um) ringed by dummies. Q1 and Q2 sit in the middle row, each in its own n-well, and
 every bit but the single bit-0 unit is point-symmetric about the centre. The switches,
-cascodes, drivers and the VCAS diode (emedac_steer) are drawn by layout/emedac_steer.tcl in a
-strip of 270 by 19 um right above the core: six bit slices in bit order on the core's 27 um
-column pitch, each tail rising from its bus straight into its slice, and MC at the left end
-beside MN0. The control (emedac_control, layout/emedac_control.tcl, 86 by 87 um) holds the
-latch, the power gate, the release delay, the hold switches with their dummy side by side and
-the start-up, with its MIM capacitors over the devices. Its held lines VBNT, VBNA and VBN and the
-cascode bias VCAS run between VSS shields, and CT stands apart from the plates of the switching
-capacitors (doc/failures.rst). The precharge (emedac_precharge, layout/emedac_precharge.tcl)
+cascodes, drivers and the VCAS follower (emedac_steer) are drawn by layout/emedac_steer.tcl in
+a strip of 270 by 19 um right above the core: six bit slices in bit order on the core's 27 um
+column pitch, each tail rising from its bus straight into its slice, and the follower at the
+left end beside MN0. The control (emedac_control, layout/emedac_control.tcl, 86 by 96 um) holds
+the latch, the power gate, the clamps, the release delay, the hold switches with their dummy
+side by side and the start-up, with its MIM capacitors over the devices. Its held lines VBNT,
+VBNA and VBN, the diode node VCASD and the cascode bias VCAS run between VSS shields, and CT
+stands apart from the plates of the switching capacitors (doc/failures.rst). The precharge (emedac_precharge, layout/emedac_precharge.tcl)
 is 13.8 by 15.8 um with its flag filter's MIM over the devices.
 
 ![Layout of the matched core](doc/emedac_dac_layout.png)
@@ -72,69 +80,77 @@ every leaf and the pixel extracted.
 ## Results
 
 The datasheet, doc/datasheet.rst, describes the channel as an integrator uses it, with its
-curves. Figures here are from `signoff run signoff/emedac.toml --only spec` on the sources of
-commit 2b978ba (2026-12-22, on this machine, not in CI), with every leaf (emedac_dac,
-emedac_steer, emedac_control, emedac_precharge) and the pixel extracted from their layouts
-(capacitance only). signoff labels these rows "configured", because the schematic of no leaf is
-simulated. The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 70 C), fast (ff, 3.6 V,
-0 C) and slow_cold (ss, 3.0 V, 0 C). One row is missed: pixel_code1_after_powerup reads
-0.641 LSB at slow in its case woken at code 0, and it stands in signoff/pending with its reason.
+curves. Figures here are from `signoff run signoff/emedac.toml` on the sources of commit
+b8cdebb (2026-12-23, on this machine, not in CI), with every leaf (emedac_dac, emedac_steer,
+emedac_control, emedac_precharge) and the pixel extracted from their layouts (capacitance
+only). signoff labels these rows "configured", because the schematic of no leaf is simulated.
+The corners are typical (tt, 3.3 V, 27 C), slow (ss, 3.0 V, 70 C), fast (ff, 3.6 V, 0 C) and
+slow_cold (ss, 3.0 V, 0 C). Every row is met.
 
 | Row | Limit | Typical | Worst corner |
 |---|---|---|---|
-| held_full_scale_typical (OLED light at code 63, woken by the sequencer) | 56.7 to 69.3 nA | 61.96 nA | typical only |
-| deamplification (data-line over held current, code 63) | 90 to 110 | 101.6 | 102.1 at fast |
-| inl (endpoint, held light, 64 codes) | at most 0.75 LSB | 0.101 LSB | 0.120 LSB at fast |
-| full_scale_typical | 5.985 to 6.615 uA | 6.312 uA | typical only |
-| full_scale_slow (27 C, 3.3 V) | 5.04 to 7.56 uA |  | 5.985 uA |
-| full_scale_fast (27 C, 3.3 V) | 5.04 to 7.56 uA |  | 6.639 uA |
+| held_full_scale_typical (OLED light at code 63, woken by the sequencer) | 56.7 to 69.3 nA | 61.93 nA | typical only |
+| deamplification (data-line over held current, code 63) | 90 to 110 | 101.6 | 102.2 at fast |
+| inl (endpoint, held light, 64 codes) | at most 0.75 LSB | 0.136 LSB | 0.144 LSB at fast |
+| full_scale_typical | 5.985 to 6.615 uA | 6.292 uA | typical only |
+| full_scale_slow (27 C, 3.3 V) | 5.04 to 7.56 uA |  | 5.963 uA |
+| full_scale_fast (27 C, 3.3 V) | 5.04 to 7.56 uA |  | 6.621 uA |
 | full_scale_sigma (30 fixed seeds) | at most 2% | 1.07% | typical only |
-| settle (63 to 1 into the loaded line) | at most 30 us | 1.917 us | 2.866 us at slow |
-| wake (after 2 ms and after 10 us off) | at most 10 us | 6.178 us | 9.272 us at slow |
-| powered_down_current (D = 63 and D = 0, VB1 included) | at most 20 nA | 10.07 nA | typical only |
-| active_current (code 63, VB1 included) | at most 15 uA | 7.019 uA | typical only |
-| startup (supply ramp, and enable 50 us after the supplies) | at most 500 us | 91.14 us | 123.3 us at fast |
-| ground_bounce (stretch, local ground up 60 mV) | at most 0.5 LSB | 0.002 LSB | 0.009 LSB at fast |
+| settle (63 to 1 into the loaded line) | at most 30 us | 1.914 us | 2.864 us at slow |
+| wake (after 2 ms, after a black last line and after 10 us off) | at most 10 us | 1.463 us | 2.414 us at slow |
+| powered_down_current (D = 63 and D = 0, VB1 included) | at most 20 nA | 10.08 nA | typical only |
+| active_current (code 63, VB1 included) | at most 15 uA | 7.054 uA | typical only |
+| startup (supply ramp, and enable 50 us after the supplies) | at most 500 us | 83.27 us | 118.3 us at slow |
+| ground_bounce (stretch, local ground up 60 mV) | at most 0.5 LSB | 0.005 LSB | 0.012 LSB at fast |
 | hold_drift (stretch, code 1, 16.7 ms at 70 C) | at most 1 LSB | 0.016 LSB | 0.036 LSB at fast |
 | model_agreement (model against transistors, 64 codes) | at most 0.2 LSB | 0.111 LSB | typical only |
 | sequencer_bench (failed checks) | 0 | 0 | no corners |
 | sequencer_reset (unknown outputs after reset) | 0 | 0 | no corners |
-| sequencer_setup_slack (5% derate) | at least 0 ns |  | 22.24 ns |
-| sequencer_hold_slack (5% derate) | at least 0 ns |  | 0.182 ns |
+| sequencer_setup_slack (5% derate) | at least 0 ns |  | 21.12 ns |
+| sequencer_hold_slack (5% derate) | at least 0 ns |  | 0.180 ns |
 | sequencer_route (detailed-route violations) | 0 | 0 | no corners |
-| pixel_sampling (project row, codes 1, 16, 63) | at most 5% | 3.33% | 4.07% at slow_cold |
-| pixel_code1_after_black (project row) | at most 0.5 LSB | 0.007 LSB | 0.056 LSB at slow |
-| pixel_code1_after_powerup (project row, after power-up and after a wake at code 0) | at most 0.5 LSB | 0.081 LSB | 0.641 LSB at slow |
-| pixel_skewed_step (project row, code 1 to 2 with the bits 2 ns apart) | at most 0.5 LSB | 0.003 LSB | 0.005 LSB at slow |
-| pixel_headroom (project row, DATA at code 63) | at least 1.7 V | 2.212 V | 1.802 V at slow_cold |
-| black_level (project row, steady black, last ms of 16.7 ms at 70 C) | at most 6.3 pA | 0.409 pA | 2.402 pA at fast |
-| hold_drift_full_white (project row, code 63, 16.7 ms at 70 C) | at most 1 LSB | 0.288 LSB | 0.621 LSB at fast |
-| wake_first_line (project row, first line after a wake) | at most 0.5 LSB | 0.337 LSB | 0.417 LSB at slow |
-| wake_short_off (project row, wake after 250 clocks off) | at most 10 us | 5.434 us | 7.841 us at slow |
-| early_wake (project row, wake after a power-down 40 us after the first enable) | at most 10 us | 5.891 us | 8.014 us at slow |
+| pixel_sampling (project row, codes 1, 16, 63) | at most 5% | 3.38% | 4.09% at slow_cold |
+| pixel_code1_after_black (project row) | at most 0.5 LSB | 0.004 LSB | 0.053 LSB at slow |
+| pixel_code1_after_powerup (project row, after power-up and after a wake at code 0) | at most 0.5 LSB | 0.077 LSB | 0.098 LSB at slow |
+| pixel_skewed_step (project row, code 1 to 2 with the bits 2 ns apart) | at most 0.5 LSB | 0.0002 LSB | 0.0009 LSB at slow_cold |
+| pixel_headroom (project row, DATA at code 63) | at least 1.7 V | 2.212 V | 1.803 V at slow_cold |
+| black_level (project row, steady black, last ms of 16.7 ms at 70 C) | at most 6.3 pA | 0.409 pA | 2.401 pA at fast |
+| hold_drift_full_white (project row, code 63, 16.7 ms at 70 C) | at most 1 LSB | 0.290 LSB | 0.624 LSB at fast |
+| wake_first_line (project row, first line after a wake) | at most 0.5 LSB | 0.141 LSB | 0.203 LSB at fast |
+| wake_short_off (project row, wake after 250 clocks off) | at most 10 us | 0.736 us | 1.173 us at slow |
+| early_wake (project row, wake after a power-down 40 us after the first enable) | at most 10 us | 1.595 us | 1.626 us at slow |
 
-The drawn steering, control and precharge against their schematics. The schematic column is CI
-at commit 66e8c3a, with the core and the pixel extracted and the other three leaves as
-schematics (the steering then with 30 fF of estimated wire load on VCAS and on DATA). The drawn
-column is the run above.
+The wake bench's case 4 powers the channel down at the end of a black line, as the sequencer
+does whenever a group ends on code 0, and wakes it at code 0 after 2 ms. Its other cases power
+down after a code-0 line and after a code-63 line for 2 ms, and for 250 clocks. The table gives
+the wake at the corners and at the twelve crossings of 3.0 and 3.6 V with 0 and 70 C at tt, ss
+and ff, from the sign-off run above for the four corners and from `signoff sim
+signoff/emedac.toml wake --corner CORNER --at vdd=V --at temp=T` on commit 2e017a5 for the
+rest (VDDL as at the corner named, 1.2 V at tt), every leaf extracted.
 
-| Figure | Corner | Schematic leaves | Drawn leaves |
+| Process, VDD, temperature | Wake after a black last line | Worst other case | First line after a wake |
 |---|---|---|---|
-| held_full_scale_typical | typical | 61.91 nA | 61.96 nA |
-| inl | typical / slow / fast / slow_cold | 0.104 / 0.156 / 0.117 / 0.106 LSB | 0.101 / 0.110 / 0.121 / 0.083 LSB |
-| settle | typical / slow / fast / slow_cold | 1.94 / 2.90 / 1.43 / 1.04 us | 1.92 / 2.87 / 1.41 / 1.04 us |
-| wake | typical / slow / fast / slow_cold | 5.33 / 8.31 / 3.58 / 5.57 us | 6.18 / 9.27 / 4.50 / 6.36 us |
-| startup | typical / slow / fast / slow_cold | 87.1 / 115.0 / 73.5 / 71.8 us | 91.1 / 121.9 / 123.3 / 86.9 us |
-| early_wake | typical / slow / fast / slow_cold | 4.63 / 6.43 / 3.50 / 4.88 us | 5.89 / 8.01 / 4.56 / 6.12 us |
-| wake_first_line | typical / slow / fast / slow_cold | 0.372 / 0.458 / 0.347 / 0.376 LSB | 0.337 / 0.417 / 0.243 / 0.273 LSB |
-| pixel_code1_after_powerup, woken at code 0 | slow | 0.144 LSB | 0.641 LSB (missed) |
+| typical (tt, 3.3 V, 27 C) | 1.46 us | 1.46 us | 0.141 LSB |
+| tt, 3.0 V, 0 C | 1.49 us | 1.50 us | 0.101 LSB |
+| tt, 3.0 V, 70 C | 2.14 us | 2.16 us | 0.124 LSB |
+| tt, 3.6 V, 0 C | 0.91 us | 1.12 us | 0.164 LSB |
+| tt, 3.6 V, 70 C | 1.36 us | 1.73 us | 0.192 LSB |
+| slow_cold (ss, 3.0 V, 0 C) | 1.68 us | 1.68 us | 0.085 LSB |
+| slow (ss, 3.0 V, 70 C) | 2.40 us | 2.41 us | 0.092 LSB |
+| ss, 3.6 V, 0 C | 1.02 us | 1.33 us | 0.143 LSB |
+| ss, 3.6 V, 70 C | 1.52 us | 1.86 us | 0.161 LSB |
+| ff, 3.0 V, 0 C | 1.32 us | 1.34 us | 0.136 LSB |
+| ff, 3.0 V, 70 C | 1.91 us | 2.15 us | 0.168 LSB |
+| fast (ff, 3.6 V, 0 C) | 0.80 us | 0.95 us | 0.203 LSB |
+| ff, 3.6 V, 70 C | 1.25 us | 1.75 us | 0.233 LSB |
 
-The wake is about a microsecond slower drawn, at every corner, and the start-up at fast 50 us
-slower. Only pixel_code1_after_powerup moved by more than its margin. The drawn control took
-four versions and the steering two before the rest held (doc/failures.rst): a few femtofarads
-from the release delay's nets into VCAS, and 15 fF from DATA into VCAS along the steering, moved
-the bias by millivolts at the release and after a black line.
-
+The VCAS follower made the wake this short. Before it, the black line's pull-up and gap sink
+moved VBN through the data cascodes' overlap, the hold latch froze that bias at the power-down,
+and case 4 read 22.5 to 43.0 us at the corners (doc/failures.rst). It also lowered the array's
+tails from about VBN to about 0.2 V under it, and full scale is 0.3% lower than with the old
+VCAS diode (6.312 uA at typical). INL at typical reads 0.136 LSB, against 0.101 LSB with the old
+diode. The weights deck reads every bit within 1.1% of its binary weight, so the bow is in the
+held current of the pixel, and it has not been probed further.
 
 Black is dark. The black pull-up writes the selected pixel's N1 to VDD at code 0, so the
 steady black light is P1's leakage alone, and the contrast against 63 nA is 26,000:1 at fast
@@ -143,49 +159,41 @@ pull-up, when the held current at code 0 was 0.136 nA.
 
 | Corner | Steady black at 70 C | Held full white | Contrast | First black frame after white, average |
 |---|---|---|---|---|
-| typical | 0.409 pA | 62.13 nA | 152,000:1 | 4.73 pA |
-| slow | 0.085 pA | 47.01 nA | 554,000:1 | 4.70 pA |
-| fast | 2.401 pA | 75.00 nA | 31,200:1 | 6.25 pA |
-| slow_cold | 0.085 pA | 68.11 nA | 802,000:1 | 4.70 pA |
+| typical | 0.409 pA | 61.93 nA | 151,000:1 | 4.74 pA |
+| slow | 0.085 pA | 46.83 nA | 552,000:1 | 4.70 pA |
+| fast | 2.401 pA | 74.79 nA | 31,100:1 | 6.26 pA |
+| slow_cold | 0.085 pA | 67.82 nA | 799,000:1 | 4.70 pA |
 
 The black light and the first frame are the black bench's, and the held full white the pixel
-bench's at the corner's own temperature, both from the sign-off run at commit ea7f42b, before the
-leaves were drawn. The drawn run above reads the same steady black within 0.001 pA. The black bench runs every
-corner at 70 C, so slow and slow_cold read the same black. The first black frame after a
+bench's at the corner's own temperature, both from the sign-off run above. The black bench runs
+every corner at 70 C, so slow and slow_cold read the same black. The first black frame after a
 white line is lit by the OLED's own 20 fF discharging through it, not by the pixel.
-
-Against the last run before the pull-up (CI at commit 53b313e), the pull-up took INL from
-0.149 to 0.104 LSB at typical and from 0.201 to 0.156 LSB at slow, and the model's worst code
-from 0.138 to 0.111 LSB. It moved the wake row from 4.88 to 5.33 us at typical and from 7.28
-to 8.31 us at slow, and wake_first_line from 0.268 to 0.372 LSB at typical and from 0.321 to
-0.458 LSB at slow: a black line lifts the array bias by a few millivolts for some 25 us, and
-the wake bench's full-scale reference for its code-0 case lies inside that tail
-(doc/failures.rst). The powered-down current moved by -0.005 nA at D = 63 and +0.034 nA at
-D = 0 (10.032 and 10.044 nA), and the active current by -0.005 uA (7.016 uA).
 
 The drawn pixel is signed off on its own by `signoff run signoff/emedac_pixel.toml`: no DRC
 error, an LVS match of 31 devices, and row pixel_deamplification (90 to 110) on the extracted
-pixel at every corner. The drawn core is signed off by `signoff run signoff/emedac_dac.toml`,
-which ended SIGNOFF PASS at commit 87b99b3 (the core has not changed since): no DRC error in the kit's
-KLayout deck, an LVS match of 128 devices, and row dac_full_scale on the extracted core of
-6.314, 5.986, 6.639 and 5.986 uA at typical, slow, fast and slow_cold (27 C and 3.3 V, 5.04 to
-7.56 uA).
+pixel at every corner. The drawn core is signed off by `signoff run signoff/emedac_dac.toml`:
+no DRC error in the kit's KLayout deck, an LVS match of 128 devices, and row dac_full_scale on
+the extracted core, loaded by the steering's schematic (27 C and 3.3 V, 5.04 to 7.56 uA).
 
 The drawn steering, control and precharge and the assembled macro are signed off on their own
 by `signoff run` of signoff/emedac_steer.toml, emedac_control.toml, emedac_precharge.toml and
-emedac_channel.toml, each SIGNOFF PASS on the sources of commit 2b978ba: no DRC error, an LVS
-match of each cell against its netlist and of the macro against spice/emedac_channel.spice with
-its four leaves, a LEF abstract that agrees with the macro, and their rows at every corner with
-the block extracted and the rest as schematics.
+emedac_channel.toml. Each ended SIGNOFF PASS on the sources of commit b8cdebb, as did
+emedac_dac.toml and emedac_pixel.toml: no DRC error, an LVS match of each cell against its
+netlist and of the macro against spice/emedac_channel.spice with its four leaves, a LEF
+abstract that agrees with the macro, and their rows at every corner with the block extracted
+and the rest as schematics.
 
 | Row | Limit | Typical | Slow | Fast | Slow_cold |
 |---|---|---|---|---|---|
-| steer_settle (steering drawn) | at most 30 us | 1.915 us | 2.866 us | 1.396 us | 1.029 us |
-| control_wake (control drawn) | at most 10 us | 5.605 us | 7.585 us | 4.444 us | 5.507 us |
-| precharge_settle (precharge drawn) | at most 30 us | 1.912 us | 2.862 us | 1.405 us | 1.025 us |
-| macro_full_scale (whole macro drawn, 27 C, 3.3 V) | 5.04 to 7.56 uA | 6.313 uA | 5.984 uA | 6.639 uA | 5.984 uA |
+| steer_settle (steering drawn) | at most 30 us | 1.910 us | 2.862 us | 1.392 us | 1.029 us |
+| control_wake (control drawn) | at most 10 us | 1.391 us | 2.034 us | 1.053 us | 1.499 us |
+| precharge_settle (precharge drawn) | at most 30 us | 1.904 us | 2.852 us | 1.398 us | 1.026 us |
+| dac_full_scale (core drawn, 27 C, 3.3 V) | 5.04 to 7.56 uA | 6.294 uA | 5.963 uA | 6.621 uA | 5.963 uA |
+| pixel_deamplification (pixel drawn) | 90 to 110 | 101.6 | 101.1 | 102.2 | 101.4 |
+| macro_full_scale (whole macro drawn, 27 C, 3.3 V) | 5.04 to 7.56 uA | 6.292 uA | 5.962 uA | 6.621 uA | 5.962 uA |
 
-signoff/pending lists the one missed row, pixel_code1_after_powerup at slow.
+signoff/pending lists no row of the channel. It lists the two configurations of the drawn
+bandgap and reference cell, whose locked limits are copied but which are not drawn yet.
 
 ### Shared reference
 
@@ -197,21 +205,21 @@ so that the replica carries it. Full scale then follows the bandgap instead of t
 doc/datasheet.rst gives the design, its ports, the white-level table and the rail rule.
 `signoff run signoff/emedac_reference.toml` judges it with eight channels on VB1, every cell
 on its schematic, the measured channels whole and the others reduced to what of them loads
-VB1 (design of commit 008c59c, start-up row from its final bench):
+VB1 (SIGNOFF PASS on the sources of commit b8cdebb, with the VCAS follower in the channels):
 
 | Row | Limit | Typical | Slow | Fast | Slow_cold |
 |---|---|---|---|---|---|
-| reference_full_scale (W = 10) | 5.04 to 7.56 uA, 5.985 to 6.615 at typical | 6.304 uA | 5.723 uA | 7.006 uA | 5.698 uA |
+| reference_full_scale (W = 10) | 5.04 to 7.56 uA, 5.985 to 6.615 at typical | 6.284 uA | 5.701 uA | 6.986 uA | 5.672 uA |
 | reference_full_scale_sigma (30 seeds) | at most 2% | 1.77% | | | |
 | reference_startup | at most 100 us | 52.7 us | 64.0 us | 43.8 us | 57.6 us |
-| reference_phase_margin | at least 60 deg | 82.7 | 83.3 | 81.3 | 86.0 |
-| reference_temperature (0 and 70 C against 27 C) | at most 2% | 0.23% | | | |
-| white_level_monotonic (smallest step) | above 0 | 0.313 uA | 0.284 uA | 0.347 uA | 0.282 uA |
-| white_level_error | at most 1% | 0.23% | | | |
-| reference_supply_step | at most 0.5 LSB | 0.033 | 0.032 | 0.041 | 0.033 |
-| white_load_wake | at most 10 us | 3.54 us | 4.02 us | 3.07 us | 4.21 us |
+| reference_phase_margin | at least 60 deg | 82.7 | 83.3 | 81.2 | 85.9 |
+| reference_temperature (0 and 70 C against 27 C) | at most 2% | 0.27% | | | |
+| white_level_monotonic (smallest step) | above 0 | 0.312 uA | 0.283 uA | 0.347 uA | 0.281 uA |
+| white_level_error | at most 1% | 0.18% | | | |
+| reference_supply_step | at most 0.5 LSB | 0.038 | 0.040 | 0.043 | 0.042 |
+| white_load_wake | at most 10 us | 0.34 us | 0.40 us | 0.30 us | 0.39 us |
 | white_load_first_line | at most 0.5 LSB | 0.20 | 0.13 | 0.29 | 0.12 |
-| neighbour_wake (100 ns running mean) | at most 0.5 LSB | 0.027 | 0.027 | 0.025 | 0.026 |
+| neighbour_wake (100 ns running mean) | at most 0.5 LSB | 0.027 | 0.028 | 0.026 | 0.027 |
 
 The operating point of the servo and eight whole channels did not converge under some mismatch
 seeds, so the full-scale bench starts every run from zero supply (doc/failures.rst). The
@@ -225,9 +233,9 @@ by (10 + W)/20 for the white level W, times the weighted sum of the bits, one se
 constant, a wake-up time after EN, and the held current as the data current over the pixel's
 ratio. The bench `model` (measure/model.py) runs the weights, settle, wake and inl decks on transistors at its corner, sets the model's
 parameters from them, runs the model over the same 64 codes in Icarus and prints the largest
-difference of the held currents. In the run above, at typical, the model reads LSB 100.08 nA,
-weights 0.9864 to 32.007, a time constant of 0.402 us, a wake-up time of 5.29 us and a pixel
-ratio of 101.61, and agrees within 0.111 LSB, worst at code 0, where the transistors' read
+difference of the held currents. In the sign-off run above, at typical, the model reads LSB
+99.87 nA, weights 0.9895 to 32.004, a time constant of 0.397 us, a wake-up time of 1.46 us and
+a pixel ratio of 101.61, and agrees within 0.111 LSB, worst at code 0, where the transistors' read
 window still holds 0.109 nA of the OLED's own discharge after a code-63 line.
 
 ### Sequencer
@@ -290,15 +298,16 @@ set up, before the sequencer got its limit on the power-down.
 `make crossings` runs each block's shortest bench at the crossings of the supply, temperature,
 process and passive ranges that the locked corners leave out (doc/crossings.rst), the black
 bench among them, and the reference's full-scale bench at every one of those crossings
-(sweeps/reference_crossings.toml). It has not been run since the reference was added. At
-commit ea7f42b, the first with the black pull-up, it took about 33 minutes
-on three cores, and every row was met at every crossing; the closest is wake_first_line, 0.491
-LSB at fs_hot_wide.
+(sweeps/reference_crossings.toml). It has not been run since the reference was added, nor
+since the VCAS follower; of the crossings, only the wake bench at the twelve above has been
+run on the present design. At commit ea7f42b, the first with the black pull-up, it took about
+33 minutes on three cores, and every row was met at every crossing; the closest was
+wake_first_line, 0.491 LSB at fs_hot_wide.
 
 `make mismatch` runs full_scale at 200 seeds, and the inl bench and the weights deck at the same
 100 seeds at typical (doc/mismatch.rst). It counts the seeds whose INL is above 0.75 LSB, and
-gives the sigmas of the held full scale and of the pixel ratio with their 95% intervals. At
-commit ea7f42b, with the pull-up, no seed is above 0.75 LSB (worst 0.392 LSB), the held full
+gives the sigmas of the held full scale and of the pixel ratio with their 95% intervals. It has
+not been run since the VCAS follower. At commit ea7f42b, with the pull-up, no seed is above 0.75 LSB (worst 0.392 LSB), the held full
 scale spreads by 1.51% and the pixel ratio by 0.589%. It took 88 minutes with three runs at a
 time.
 
