@@ -351,9 +351,12 @@ make test
 ```
 
 This runs the measurement tests with pytest and then `signoff run` on every configuration in
-signoff/. The whole of CI took 897 s on 8 cores at commit d9c48d4, before the reference; the
-reference's configuration adds its 30 mismatch runs of about 25 s each and a white-level load
-bench of about 4 minutes a corner.
+signoff/. The whole of CI took 3,378 s on 8 cores on a clean clone of commit 2a144cc, against
+1,390 s before the VCAS follower and the wake bench's fourth case. In that run the rows of
+emedac.toml took 1,423 s, with the wake bench at slow_cold (1,007 s) and the model (604 s,
+started last) the longest, and the reference's rows 1,136 s, with reference_dc at slow_cold
+(830 s) the longest, whose 21 operating points of eight channel cores converge about twice as
+slowly with the follower. Both configurations have listed their longest benches first since.
 
 ## Layout of the repository
 
